@@ -1,0 +1,36 @@
+# HADRIS build, checks and sign-off
+
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+export PYTHONPATH := $(CURDIR)/src
+
+CELLS := xo_amp
+
+.PHONY: layout netlist signoff test check-guard demo pytest clean
+
+layout:
+	$(PYTHON) -m hadris.cells build/gds $(CELLS)
+
+netlist:
+	bash scripts/netlist.sh $(CELLS)
+
+check-guard:
+	$(PYTHON) -m hadris.checks guard --table src/hadris/cells/guards.toml --gds build/gds --cells $(CELLS)
+
+signoff: layout netlist
+	signoff run signoff/xo.toml
+
+pytest: layout netlist
+	$(PYTHON) -m pytest -q
+
+test: pytest check-guard
+	signoff run signoff/xo.toml
+	@echo "open rows in signoff/pending:"
+	@cat signoff/pending
+
+demo: layout netlist
+	$(PYTHON) -m hadris.bench amp_op tt
+	$(PYTHON) -m hadris.bench amp_negres tt
+	$(PYTHON) -m hadris.bench amp_swing tt
+
+clean:
+	rm -rf build

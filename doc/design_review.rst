@@ -1,0 +1,174 @@
+Design review
+=============
+
+This table keeps every finding against the oscillator plan, with the case that
+fails, its severity, the fix and what covers it. Findings R1 to R12 come from
+the first review of the plan, which is kept beside the locked specification.
+Findings S1 to S4 come from a second review of the plan and the specification.
+Where the covering test or run belongs to a cell that is not built yet, the
+row names that cell, and the cell's row in ``signoff/pending`` stays open until
+it is built.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - Lock judged at each reversal. A perfect detector reverses three ring
+       periods after f_01, so each reversal lies 2034 ppm to 4068 ppm from
+       f_01, outside a 2000 ppm band, and a working loop fails.
+     - high
+     - Lock is judged on the midpoints of successive reversals, within
+       1000 ppm of f_01, and S4 narrows this to pairs of fine reversals. The
+       overshoot is printed, not judged.
+     - ``lock_shift`` bench and a unit test of the lock measure with
+       reversals placed by hand, both with ``xo_top``.
+   * - R2
+     - A current source above a self-biased inverter leaves 5 mV to 82 mV
+       across the source at ss_cold against a Vdsat of 120 mV to 143 mV. The
+       current collapses and gm falls under the 0.56 mS needed.
+     - high
+     - ``xo_amp`` uses an NMOS transconductor with a PMOS source whose gate is
+       AC-coupled to ``xi``. Every current source keeps Vds at least 50 mV
+       above Vdsat at ss_cold.
+     - Operating-point test of ``xo_amp`` at three corners
+       (``tests/test_amp_op.py``), the amplifier's negative-resistance bench
+       (``benches/amp_negres.sp``), and later ``negres`` on ``xo_top``.
+   * - R3
+     - A trapezoidal step of 1 ns shifts the simulated resonance by about
+       -4810 ppm, larger than the lock band.
+     - high
+     - Every bench that judges a frequency against f_01 carries a passive copy
+       of the crystal and CL2 and takes f_01 from it in the same run.
+     - ``tests/test_trap_shift.py`` compares the copy's shift with
+       -(omega h)^2/12 at 1 ns and 0.2 ns.
+   * - R4
+     - ``vctrl`` has no floor, so a missed first crossing stops the ring
+       before the timeout, and ``ready`` never rises.
+     - high
+     - Clamp on ``vctrl`` with a ring floor of at least 15 MHz, timeout of
+       1024 ring periods, and a no-crystal run in which ``ready`` must rise.
+     - ``xo_vco`` and ``xo_fsm``, and the no-crystal run of row
+       ``hadris:crossings``.
+   * - R5
+     - The ring trim was calibrated at the precharge level, so at ff_hot with
+       the ring 20% fast its floor stays above f_01.
+     - high
+     - The trim is calibrated where the unshifted ring runs at f_01.
+       Precharge at least 50.4 MHz and floor at most 30.4 MHz at every corner.
+     - ``xo_vco`` corner table and the trim search, ``lock_shift`` bench.
+   * - R6
+     - Lock over mismatch samples printed only 0 or 1, so nothing showed that
+       mismatch acts.
+     - high
+     - The mismatch row moves to the detection unit with an analog figure,
+       ``detect.offset_ppm``.
+     - ``detect`` bench on ``xo_zpd``, row detect_mismatch.
+   * - R7
+     - The first plan's runs came to about 3.5 h on two cores.
+     - high
+     - Budget in time steps, at most 250 devices in ``xo_top`` and 150 us of
+       top-level transient in one run. S3 shows that the listed runs exceed
+       this budget.
+     - CI time and the cost per time step, recorded in ``doc/ci.md`` by each
+       issue.
+   * - R8
+     - A plain starved ring spreads 2.87 times over corners, so at ff_hot the
+       sweep passes the timeout.
+     - high
+     - PTAT or resistor-defined V-to-I with a spread under 1.5 times, coarse
+       rate 2 MHz/us to 4 MHz/us, injection buffer of at most 150 ohm.
+     - ``xo_vco`` corner table, ``startup`` bench.
+   * - R9
+     - A self-biased squarer draws 3.3 to 3.8 times its typical current at
+       ff_hot, so the total passes 200 uA.
+     - medium
+     - The squarer's first stage is starved from a PTAT mirror, and the budget
+       is given per consumer and corner.
+     - ``xo_clk`` and the ``steady`` bench at three corners.
+   * - R10
+     - A 5 us run cannot settle the steady amplitude, and a 90% crossing can
+       come before ``ready``.
+     - medium
+     - I_ss is bracketed by short runs above and below it, and start-up ends
+       when the motional current holds 0.9 I_ss for 50 periods after
+       ``ready``.
+     - ``startup`` bench and a unit test of the hold measure, with ``xo_top``.
+   * - R11
+     - The injection run had no stop time, a sentinel plain time made the
+       ratio pass, and a guard region recorded by the ring generator vanished
+       with its ring.
+     - medium
+     - Injection stops at 60 us, a missing crossing fails its measure, and the
+       guarded regions are a fixed table (``src/hadris/cells/guards.toml``)
+       that the generators only read.
+     - Fault ``guard_ring`` (``tests/faults/guard_ring_removed.patch``), the
+       guard check's tests with a gap and a wrong tap
+       (``tests/test_guard_check.py``), and later fault ``amp_size``.
+   * - R12
+     - The pending pattern for the typical supply row also matched the corner
+       row.
+     - medium
+     - The rows are named idd_typical and idd_corners.
+     - The locked pending list.
+   * - S1
+     - With the mirror's reference device on a fixed gate, the mean PMOS
+       current in oscillation rises with the swing on its AC-coupled gate.
+       In the amplifier with the crystal at tt this gave 297 uA of supply
+       current in place of 95 uA, with 1.24 V peak to peak on ``xo``.
+     - high
+     - The reference device ``MR`` shares the AC-coupled gate ``pg`` with the
+       source ``MP``. Its drain ``ib`` is filtered by ``CF``, and ``MRB``
+       closes the DC loop from ``ib`` to ``pg`` within about a microsecond,
+       so that the mean current stays at eight times the reference. The same
+       run then gave 96 uA.
+     - ``benches/amp_swing.sp`` on the ``xo_amp`` netlist, reported in
+       ``doc/xo_amp.md``, and later the ``steady`` bench.
+   * - S2
+     - ``steady`` measures the supply current only with ``aid`` low, so start-up
+       circuits left running after an aided start are never seen.
+     - high
+     - Not built yet. ``steady`` must also measure at I_ss with ``aid`` high
+       after an aided start has raised ``ready``, and print the larger of the
+       two readings as ``idd_ua``.
+     - ``steady`` bench with ``xo_top``. The rows idd_typical and idd_corners
+       in ``signoff/pending`` carry the rule.
+   * - S3
+     - The listed top-level runs add up to 237 us, not 150 us, and 22
+       flip-flops of about 22 devices each exceed the 250-device budget of
+       ``xo_top``, so CI would take about 80 minutes on two cores.
+     - high
+     - Not built yet. ``xo_fsm`` shares one counter between adapt and
+       timeout, each run stops once its figure is decided, and the budget is
+       set again from counted cells before ``xo_fsm`` is drawn.
+     - ``xo_fsm`` and ``xo_top``. The rows ``hadris:cell:xo_fsm`` and
+       ``hadris:cell:xo_top`` in ``signoff/pending`` carry the rule.
+   * - S4
+     - The first reversal ends the coarse sweep. At 2 MHz/us it lies 4070 ppm
+       below f_01 and the first fine reversal 2035 ppm above, so their
+       midpoint lies at -1017 ppm and a correct lock fails.
+     - high
+     - Not built yet. The lock measure judges midpoints only for pairs in
+       which both reversals end a fine sweep, and requires at least two such
+       pairs, with the 1000 ppm limit kept.
+     - ``lock_shift`` bench and the unit test of the lock measure, with
+       ``xo_top``. The rows lock_fast and lock_slow in ``signoff/pending``
+       carry the rule.
+
+Second review, case by case
+---------------------------
+
+S1 was shown by simulation of the amplifier with the crystal at tt, and the
+fix is built into ``xo_amp``. S2, S3 and S4 concern parts that are not built.
+Their figures were checked by arithmetic only. For S3 the runs add up to
+3 x 8 + 3 x (8 + 5 + 35) + 3 x (2 + 16) + 3 x 5 = 237 us of simulated time,
+and for S4 three ring periods at 38.4 MHz are 78 ns, which at 2 MHz/us is
+0.156 MHz or 4070 ppm.

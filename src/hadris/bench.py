@@ -1,0 +1,323 @@
+"""Bench runner for the amplifier decks"""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import crystal, spice
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCHES = ROOT / "benches"
+NETLISTS = ROOT / "build/netlist"
+RUNS = ROOT / "build/bench"
+
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
+
+
+@dataclass(frozen=True)
+class Corner:
+    """Models, temperature, supply and bench reference current of a corner"""
+    mos: str
+    cap: str
+    res: str
+    hbt: str
+    temp: float
+    vdd: float
+    iref: float
+
+
+# Corners of the specification. iref is the ideal reference current that a
+# bench sinks from the amplifier's ib, one eighth of its source current.
+CORNERS = {
+    "tt": Corner("mos_tt", "cap_typ", "res_typ", "hbt_typ", 27.0, 1.20, 10.0e-6),
+    "ss_cold": Corner("mos_ss", "cap_wcs", "res_wcs", "hbt_wcs", -40.0, 1.08, 7.0e-6),
+    "ff_hot": Corner("mos_ff", "cap_bcs", "res_bcs", "hbt_bcs", 85.0, 1.32, 13.1e-6),
+}
+
+
+@dataclass(frozen=True)
+class Bench:
+    """A deck body under benches/, the figures it must print and its default parameters"""
+    cell: str
+    figures: tuple
+    crystal: bool = False
+    params: tuple = ()
+
+
+OP_DEVICES = ("mn", "men", "mp", "mr", "moff", "mrb", "mrf1", "mrf2", "dn", "dp")
+
+BENCH_TABLE = {
+    "amp_op": Bench("xo_amp", (
+        "v_xi", "v_xo", "v_pg", "v_ib", "v_nf", "v_rf", "idd_ua",
+        *(f"i_{device}_ua" for device in OP_DEVICES),
+        "mp_vsd", "mp_vds_model", "mp_vdsat", "mr_vsd", "mr_vds_model", "mr_vdsat",
+        "mn_gm_ms", "mp_gm_ms", "mn_gds_us", "mp_gds_us", "mr_gm_ms",
+        "r_mrb_kohm", "r_mrf_kohm")),
+    "amp_negres": Bench("xo_amp", (
+        "rn_ohm", "safety", "c_xi_pf", "c_xo_pf", "c_xi_all_pf", "c_xo_all_pf", "c_mutual_pf",
+        "gm_ms", "g_xi_us", "g_xo_us", "c_zero_pf", "f_zero_mhz"), params=(("c_wire", 0.0),)),
+    "amp_swing": Bench("xo_amp", (
+        "idd_bias_ua", "idd_ua", "xi_pp", "xo_pp", "pg_pp", "ib_pp", "xi_mean", "pg_mean",
+        "im_pp_ma", "im_early_pp_ma", "im_drift"), crystal=True, params=(("vkick", 4.4),)),
+    "amp_settle": Bench("xo_amp", (
+        "idd_before_ua", "idd_final_ua", "idd_peak_ua", "settle_error_pct", "overshoot_pct")),
+}
+
+# Netlist edits for studies. Each replaces one device line of the cell.
+VARIANTS = {
+    "diode": ("XMR ib pg vdd vdd ", "XMR ib ib vdd vdd "),
+}
+
+# Limits of the amplifier at schematic level
+HEADROOM = 0.050
+SAFETY_LEAST = 4.0
+SETTLE_MOST = 10.0
+
+
+class MeasureError(ValueError):
+    """A figure is missing, garbled or out of its range"""
+
+
+def header(corner, netlists, hbt=False, crystal_model=None, params=None):
+    """Return the deck lines that set up a corner: models, temperature, parameters, includes"""
+    if corner not in CORNERS:
+        raise KeyError(f"unknown corner '{corner}', expected one of {', '.join(CORNERS)}")
+    values = CORNERS[corner]
+
+    # Models and temperature
+    lines = [
+        f"* corner {corner}",
+        f".lib cornerMOSlv.lib {values.mos}",
+        f".lib cornerCAP.lib {values.cap}",
+        f".lib cornerRES.lib {values.res}",
+    ]
+    if hbt:
+        lines.append(f".lib cornerHBT.lib {values.hbt}")
+    lines.append(f".temp {values.temp:g}")
+
+    # Parameters and includes
+    merged = {"vsupply": values.vdd, "iref": values.iref}
+    merged.update(params or {})
+    lines += [f".param {name}={value:.12g}" for name, value in merged.items()]
+    for netlist in netlists:
+        lines.append(f".include {Path(netlist).resolve()}")
+    if crystal_model is not None:
+        lines.append(f".include {Path(crystal_model).resolve()}")
+    return "\n".join(lines) + "\n"
+
+
+def crystal_params():
+    """Return the crystal's values that benches take as parameters"""
+    return {
+        "f_zero": crystal.series_resonance(),
+        "c_zero": crystal.SHUNT_CAPACITANCE,
+        "r_m": crystal.MOTIONAL_RESISTANCE,
+    }
+
+
+def deck(bench, corner, netlists, params=None):
+    """Return a runnable deck: the body's title line, the corner header, then the body"""
+    if bench not in BENCH_TABLE:
+        raise KeyError(f"unknown bench '{bench}', expected one of {', '.join(BENCH_TABLE)}")
+    spec = BENCH_TABLE[bench]
+
+    # Split the body after its title line
+    body = (BENCHES / f"{bench}.sp").read_text()
+    title, _, rest = body.partition("\n")
+    if not title.strip() or title.lstrip().startswith("."):
+        raise MeasureError(f"benches/{bench}.sp does not begin with a title line")
+
+    # Find the crystal model
+    model = None
+    if spec.crystal:
+        model = BENCHES / "crystal.sp"
+        if not model.is_file():
+            raise FileNotFoundError(f"{model} is missing; the {bench} bench needs the crystal model")
+
+    # Set parameters in the header only, since a later .param wins in ngspice
+    merged = crystal_params()
+    merged.update(spec.params)
+    unknown = sorted(set(params or {}) - set(merged) - {"vsupply", "iref"})
+    if unknown:
+        raise KeyError(f"bench {bench} has no parameter {', '.join(unknown)}")
+    merged.update(params or {})
+    return title + "\n" + header(corner, netlists, crystal_model=model, params=merged) + rest
+
+
+def netlist(cell="xo_amp"):
+    """Netlist a cell with scripts/netlist.sh and return the netlist path"""
+    result = subprocess.run([str(ROOT / "scripts/netlist.sh"), cell], cwd=ROOT,
+                            capture_output=True, text=True, timeout=300)
+    if result.returncode != 0:
+        raise spice.SimulationError(f"scripts/netlist.sh {cell} failed:\n{result.stdout}{result.stderr}")
+    return NETLISTS / f"{cell}.spice"
+
+
+def variant_netlist(path, variant, folder):
+    """Write a copy of a netlist with one device line edited for a study"""
+    old, new = VARIANTS[variant]
+    text = Path(path).read_text()
+    count = text.count(old)
+    if count != 1:
+        raise MeasureError(f"variant {variant}: expected one line with '{old.strip()}' in {path}, found {count}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    edited = folder / f"{Path(path).stem}_{variant}.spice"
+    edited.write_text(text.replace(old, new))
+    return edited
+
+
+def run(bench, corner, netlist_path=None, folder=None, variant=None, params=None):
+    """Run a bench at a corner and return its figures
+
+    Without a netlist path, the cell is netlisted afresh by scripts/netlist.sh.
+    """
+    spec = BENCH_TABLE[bench]
+    name = f"{bench}-{corner}" + (f"-{variant}" if variant else "")
+    folder = Path(folder) if folder else RUNS / name
+
+    # Netlist and edit for a study
+    if netlist_path is None:
+        netlist_path = netlist(spec.cell)
+    if variant:
+        netlist_path = variant_netlist(netlist_path, variant, folder)
+
+    # Build and run the deck
+    text = deck(bench, corner, [netlist_path], params)
+    return spice.run(text, folder, name=f"{bench}.sp", expect=spec.figures)
+
+
+def figure(figures, name):
+    """Return one figure as a finite float, or raise MeasureError"""
+    if name not in figures:
+        raise MeasureError(f"no figure '{name}'")
+    value = figures[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MeasureError(f"figure '{name}' is not a finite number: {value!r}")
+    return float(value)
+
+
+def headroom(figures, device):
+    """Return Vsd - Vdsat of a PMOS current source from the amp_op figures"""
+    return figure(figures, f"{device}_vsd") - figure(figures, f"{device}_vdsat")
+
+
+def least_headroom(figures, devices=("mp", "mr")):
+    """Return (device, headroom) of the current source with the least headroom"""
+    if not devices:
+        raise MeasureError("no current source named")
+    margins = [(device, headroom(figures, device)) for device in devices]
+    return min(margins, key=lambda item: item[1])
+
+
+def check_headroom(figures, devices=("mp", "mr"), least=HEADROOM):
+    """Raise MeasureError unless every source keeps Vsd at least `least` above Vdsat"""
+    device, margin = least_headroom(figures, devices)
+    if not margin >= least - 1e-12:
+        raise MeasureError(f"{device}: Vsd - Vdsat = {margin * 1e3:.1f} mV, under {least * 1e3:.0f} mV")
+    return device, margin
+
+
+def check_safety(figures, least=SAFETY_LEAST):
+    """Raise MeasureError unless the safety factor is at least `least`; return it"""
+    safety = figure(figures, "safety")
+    if not safety >= least:
+        raise MeasureError(f"safety factor {safety:.3f} under {least}")
+    return safety
+
+
+def check_settling(figures, most=SETTLE_MOST):
+    """Raise MeasureError unless the bias loop is within `most` percent of its step 1 us after it"""
+    error = figure(figures, "settle_error_pct")
+    if not 0 <= error <= most:
+        raise MeasureError(f"settling error {error:.2f}% of the step 1 us after it, over {most}%")
+    return error
+
+
+def pierce_resistance(gm, c1, c2, c0, frequency):
+    """Return -Re(Z) seen by the motional branch of a Pierce amplifier
+
+    The amplifier is a transconductance gm from xi to xo with C1 from xi and C2
+    from xo to ground, and C0 across xi and xo. Without C0 the result is
+    gm / (omega^2 C1 C2).
+    """
+    for name, value in (("gm", gm), ("c1", c1), ("c2", c2), ("c0", c0), ("frequency", frequency)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"{name} is not a finite number: {value!r}")
+        if value < 0 or (value == 0 and name != "c0"):
+            raise MeasureError(f"{name} must be positive, got {value}")
+    omega = 2 * math.pi * frequency
+    amplifier = (gm + 1j * omega * (c1 + c2)) / (-(omega ** 2) * c1 * c2)
+    total = amplifier / (1 + 1j * omega * c0 * amplifier)
+    return -total.real
+
+
+def hand_negres(figures):
+    """Return -Re(Z) by hand from the amp_negres figures of gm and node capacitance
+
+    The capacitance between xi and xo that the amplifier adds is counted with C_0.
+    """
+    return pierce_resistance(
+        figure(figures, "gm_ms") * 1e-3,
+        figure(figures, "c_xi_pf") * 1e-12,
+        figure(figures, "c_xo_pf") * 1e-12,
+        (figure(figures, "c_zero_pf") + figure(figures, "c_mutual_pf")) * 1e-12,
+        figure(figures, "f_zero_mhz") * 1e6,
+    )
+
+
+def vdsat_estimate(ids, gm, temperature, slope=1.3):
+    """Return a hand estimate of Vdsat from the drain current and gm
+
+    The inversion coefficient IC follows from gm / Id = 2 / (n Ut (1 + sqrt(1 + 4 IC))),
+    and Vdsat = 2 Ut sqrt(IC + 1/4) + 3 Ut (EKV), with the slope factor n
+    assumed rather than read from the model.
+    """
+    for name, value in (("ids", ids), ("gm", gm)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{name} must be a positive number, got {value!r}")
+    thermal = BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
+    ratio = gm * slope * thermal / ids
+    if not 0 < ratio < 1:
+        raise MeasureError(f"gm n Ut / Id = {ratio:.3f} lies outside (0, 1)")
+    root = 2 / ratio - 1
+    inversion = (root * root - 1) / 4
+    return 2 * thermal * math.sqrt(inversion + 0.25) + 3 * thermal
+
+
+def _parse_param(text):
+    match = re.fullmatch(r"([A-Za-z_]\w*)=(.+)", text)
+    if not match:
+        raise argparse.ArgumentTypeError(f"expected name=value, got '{text}'")
+    try:
+        return match.group(1), float(match.group(2))
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"'{match.group(2)}' is not a number") from error
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hadris.bench",
+                                     description="Run an amplifier bench at one or more corners")
+    parser.add_argument("bench", choices=sorted(BENCH_TABLE))
+    parser.add_argument("corners", nargs="+", choices=sorted(CORNERS))
+    parser.add_argument("--variant", choices=sorted(VARIANTS))
+    parser.add_argument("--param", action="append", type=_parse_param, default=[],
+                        help="deck parameter as name=value in SI units, repeatable")
+    arguments = parser.parse_args(argv)
+
+    # Netlist once, then run each corner
+    path = netlist(BENCH_TABLE[arguments.bench].cell)
+    for corner in arguments.corners:
+        print(f"{arguments.bench} at {corner}" + (f", variant {arguments.variant}" if arguments.variant else ""))
+        figures = run(arguments.bench, corner, path, variant=arguments.variant, params=dict(arguments.param))
+        for name in BENCH_TABLE[arguments.bench].figures:
+            print(f"  {name} = {figures[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

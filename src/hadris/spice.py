@@ -1,0 +1,73 @@
+"""ngspice runs with the kit's models"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .tech import kit_root
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run failed or printed no figure that was asked for"""
+
+
+def environment():
+    """Return the environment for an ngspice run: one thread, the IHP kit"""
+    kit_root()
+    env = dict(os.environ)
+    env["PDK"] = "ihp-sg13g2"
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def prepare(folder):
+    """Make a run folder with the kit's .spiceinit in it"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    return folder
+
+
+def figures(text):
+    """Return every 'name = value' line of ngspice output as a dict of floats"""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def run(deck, folder, name="deck.sp", expect=(), timeout=1800):
+    """Run a deck in batch mode and return its figures
+
+    A run that exits non-zero, prints an error, or lacks one of the expected
+    figures raises SimulationError with the tail of its log.
+    """
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    folder = prepare(folder)
+    path = folder / name
+    path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment(),
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{path}: ngspice ran past {timeout} s") from error
+    log = result.stdout + result.stderr
+    (folder / (path.stem + ".out")).write_text(log)
+    errors = [line for line in log.splitlines()
+              if re.search(r"\berror\b|failed", line, re.IGNORECASE)
+              and "gmin stepping" not in line.lower()]
+    if result.returncode != 0 or errors:
+        tail = "\n".join((errors or log.splitlines())[-15:])
+        raise SimulationError(f"{path}: ngspice failed (exit {result.returncode})\n{tail}")
+    values = figures(log)
+    missing = [key for key in expect if key.lower() not in values]
+    if missing:
+        raise SimulationError(f"{path}: no figure {', '.join(missing)} in the output")
+    return values

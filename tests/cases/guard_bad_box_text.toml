@@ -1,0 +1,8 @@
+# A box with a string in it
+
+[guard_intact]
+[[guard_intact.region]]
+name = "core"
+box = [1.0, "1.0", 9.0, 9.0]
+tap = "ptap"
+supply = "vss"

@@ -1,0 +1,8 @@
+# A tap that is neither ptap nor ntap
+
+[guard_intact]
+[[guard_intact.region]]
+name = "core"
+box = [1.0, 1.0, 9.0, 9.0]
+tap = "nwell"
+supply = "vss"

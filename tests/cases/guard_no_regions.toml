@@ -1,0 +1,3 @@
+# A cell with no region under it
+
+[guard_intact]

@@ -1,0 +1,136 @@
+"""Tests of the crystal model"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from hadris import crystal
+from hadris.spice import run
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Hand calculation from L_M = 2.865 mH, C_M = 6 fF, R_M = 60 ohm:
+# L_M C_M = 1.719e-17 s^2, sqrt = 4.14608e-9 s, f_0 = 1 / (2 pi 4.14608e-9 s) = 38.3868 MHz,
+# Q = 2 pi f_0 L_M / R_M = 2 pi 38.3868e6 2.865e-3 / 60 = 11517
+HAND_F0 = 38.3868e6
+HAND_Q = 11517
+
+
+def test_committed_model_is_generated():
+    print("comparing benches/crystal.sp with the generator")
+    committed = (ROOT / "benches/crystal.sp").read_text()
+    assert committed == crystal.model_file(), \
+        "benches/crystal.sp is stale: run 'python3 -m hadris.crystal benches/crystal.sp'"
+
+
+def test_command_writes_model(tmp_path):
+    print("running python3 -m hadris.crystal into a scratch folder")
+    path = tmp_path / "benches/crystal.sp"
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    result = subprocess.run([sys.executable, "-m", "hadris.crystal", str(path)],
+                            capture_output=True, text=True, env=environment, timeout=60)
+    assert result.returncode == 0, result.stderr
+    text = path.read_text()
+    assert text == crystal.model_file()
+    head = text.splitlines()[:3]
+    assert any("python3 -m hadris.crystal benches/crystal.sp" in line for line in head)
+    assert any("src/hadris/crystal.py" in line for line in head)
+    assert any("Do not edit" in line for line in head)
+
+
+def test_command_without_path_fails(tmp_path):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    result = subprocess.run([sys.executable, "-m", "hadris.crystal"], cwd=tmp_path,
+                            capture_output=True, text=True, env=environment, timeout=60)
+    assert result.returncode != 0
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_series_resonance_by_hand():
+    f0 = crystal.series_resonance()
+    print(f"f_0 = {f0:.1f} Hz against {HAND_F0:.1f} Hz by hand")
+    assert f0 == pytest.approx(HAND_F0, rel=2e-6)
+    assert crystal.series_resonance(4 * crystal.MOTIONAL_INDUCTANCE) == pytest.approx(f0 / 2)
+    assert crystal.series_resonance(capacitance=4 * crystal.MOTIONAL_CAPACITANCE) == pytest.approx(f0 / 2)
+
+
+def test_quality_factor_by_hand():
+    q = crystal.quality_factor()
+    print(f"Q = {q:.1f} against {HAND_Q} by hand")
+    assert q == pytest.approx(HAND_Q, abs=0.5)
+    other = 1 / (2 * math.pi * HAND_F0 * crystal.MOTIONAL_CAPACITANCE * crystal.MOTIONAL_RESISTANCE)
+    assert q == pytest.approx(other, rel=2e-6)
+    assert crystal.quality_factor(resistance=120.0) == pytest.approx(q / 2)
+
+
+def test_load_resonance_by_hand():
+    # C_0 + 8 pF in series with 8 pF is 6 pF, so f = f_0 sqrt(1 + 6 fF / 6 pF)
+    loaded = crystal.load_resonance(8e-12, 8e-12)
+    print(f"loaded resonance {loaded:.1f} Hz")
+    assert loaded == pytest.approx(HAND_F0 * math.sqrt(1.001), rel=2e-6)
+    assert (loaded / crystal.series_resonance() - 1) * 1e6 == pytest.approx(499.875, abs=0.001)
+
+
+def test_load_resonance_unequal_loads_in_both_orders():
+    # 4 pF in series with 12 pF is 3 pF, plus C_0 gives 5 pF
+    expected = crystal.series_resonance() * math.sqrt(1 + 6e-15 / 5e-12)
+    assert crystal.load_resonance(4e-12, 12e-12) == pytest.approx(expected, rel=1e-12)
+    assert crystal.load_resonance(12e-12, 4e-12) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("load", [(0.0, 8e-12), (8e-12, 0.0), (-8e-12, 8e-12)])
+def test_load_resonance_rejects_bad_load(load):
+    with pytest.raises(ValueError):
+        crystal.load_resonance(*load)
+
+
+@pytest.mark.parametrize("value, text", [
+    (2.865e-3, "2.865m"), (6e-15, "6f"), (60.0, "60"), (2e-12, "2p"),
+    (0.2e-9, "200p"), (1e-9, "1n"), (4e-6, "4u"), (0.0, "0"), (4.7e3, "4.7k"), (2e6, "2meg"),
+    (1e9, "1g"), (2.8654321e-3, "2.8654321m"),
+])
+def test_spice_number(value, text):
+    assert crystal.spice_number(value) == text
+
+
+def test_subcircuit_text():
+    lines = crystal.subcircuit().splitlines()
+    cards = [line for line in lines if not line.startswith("*")]
+    assert cards == [
+        ".subckt crystal a b",
+        "lm a m1 2.865m",
+        "rm m1 m2 60",
+        "cm m2 b 6f",
+        "c0 a b 2p",
+        ".ends crystal",
+    ]
+
+
+def test_subcircuit_series_resonance_in_ngspice(tmp_path):
+    # Sweep 4 Hz steps over +-104 ppm, so that a wrong element puts the peak on an edge
+    f0 = crystal.series_resonance()
+    low, high = f0 * (1 - 104e-6), f0 * (1 + 104e-6)
+    deck = "\n".join([
+        "Crystal alone, AC admittance",
+        crystal.subcircuit(),
+        "Vdrive a 0 dc 0 ac 1",
+        "Xcrystal a 0 crystal",
+        f".ac lin 2001 {low:.1f} {high:.1f}",
+        ".control",
+        "run",
+        "let admittance = mag(i(vdrive))",
+        "meas ac fseries max_at admittance",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    print("running the AC sweep of the crystal alone")
+    figures = run(deck, tmp_path, name="crystal_ac.sp", expect=["fseries"])
+    found = figures["fseries"]
+    error_ppm = (found / f0 - 1) * 1e6
+    print(f"series resonance {found:.0f} Hz in ngspice, {f0:.0f} Hz from L_M and C_M, {error_ppm:+.2f} ppm")
+    assert low + 100 < found < high - 100, "the peak lies on the edge of the sweep"
+    assert abs(error_ppm) < 20

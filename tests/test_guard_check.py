@@ -1,0 +1,188 @@
+"""Tests of the guard-ring check"""
+
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from hadris.checks import TABLE, check_guard, load_table
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+TABLE_CASES = CASES / "guard_cases.toml"
+OPEN = "no closed ptap ring around the region"
+
+
+def _maker():
+    spec = importlib.util.spec_from_file_location("make_guard_cases", CASES / "make_guard_cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("guard_gds")
+    for path in _maker().write_cases(folder):
+        print(f"wrote {path.name}")
+    return folder
+
+
+def _cli(*arguments):
+    environment = dict(os.environ)
+    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT / "src"), environment.get("PYTHONPATH")]))
+    result = subprocess.run(
+        [sys.executable, "-m", "hadris.checks", "guard", *arguments],
+        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120,
+    )
+    print(result.stdout)
+    return result
+
+
+# Sound rings
+@pytest.mark.parametrize("cell", [
+    "guard_intact",
+    "guard_ntap",
+    "guard_label_metal2",
+    "guard_label_topmetal",
+    "guard_hierarchy",
+])
+def test_sound_ring_passes(gds, cell):
+    assert check_guard(TABLE_CASES, gds, cell) == []
+
+
+def test_gds_file_path_passes(gds):
+    assert check_guard(TABLE_CASES, gds / "guard_intact.gds", "guard_intact") == []
+
+
+# Broken rings
+@pytest.mark.parametrize("cell, problem", [
+    ("guard_open", OPEN),
+    ("guard_metal_gap", OPEN),
+    ("guard_diffusion_gap", OPEN),
+    ("guard_corner", OPEN),
+    ("guard_partial", OPEN),
+    ("guard_nwell_over_ring", OPEN),
+    ("guard_no_implant", OPEN),
+    ("guard_psd_over_ntap", "no closed ntap ring around the region"),
+    ("guard_ntap_for_ptap", f"{OPEN} (an ntap ring encloses it)"),
+    ("guard_ptap_for_ntap", "no closed ntap ring around the region (a ptap ring encloses it)"),
+    ("guard_no_contacts", "the ptap ring has no contact from its diffusion to Metal1"),
+    ("guard_other_net", "the ptap ring's Metal1 is on net vdd, not on vss"),
+    ("guard_unlabelled", "the ptap ring's Metal1 is on no labelled net, not on vss"),
+    ("guard_label_unconnected", "the ptap ring's Metal1 is on no labelled net, not on vss"),
+])
+def test_broken_ring_fails(gds, cell, problem):
+    assert check_guard(TABLE_CASES, gds, cell) == [f"{cell}/core: {problem}"]
+
+
+def test_one_grid_step_decides(gds):
+    failures = check_guard(TABLE_CASES, gds, "guard_grid")
+    sides = ["left", "bottom", "right", "top"]
+    assert failures == [f"guard_grid/out_{side}: {OPEN}" for side in sides]
+
+
+@pytest.mark.parametrize("table", ["guard_pair_first.toml", "guard_pair_last.toml"])
+def test_failing_region_reported_in_either_order(gds, table):
+    assert check_guard(CASES / table, gds, "guard_pair") == [f"guard_pair/right: {OPEN}"]
+
+
+# Missing or unreadable layout
+@pytest.mark.parametrize("cell, problem", [
+    ("guard_absent", "no GDS file"),
+    ("guard_renamed", "has no cell guard_renamed"),
+    ("guard_corrupt", "cannot be read"),
+])
+def test_unusable_layout_fails(gds, cell, problem):
+    failures = check_guard(TABLE_CASES, gds, cell)
+    assert len(failures) == 1
+    assert failures[0].startswith(f"{cell}: ") and problem in failures[0]
+
+
+def test_missing_gds_folder_fails(tmp_path):
+    failures = check_guard(TABLE_CASES, tmp_path / "nothing", "guard_intact")
+    assert len(failures) == 1 and "no GDS file" in failures[0]
+
+
+# Missing or garbled table
+def test_missing_table_fails(gds):
+    failures = check_guard(CASES / "guard_nothing.toml", gds, "guard_intact")
+    assert failures == [f"guard_intact: guard table {CASES / 'guard_nothing.toml'} does not exist"]
+
+
+def test_missing_table_entry_fails(gds):
+    failures = check_guard(TABLE_CASES, gds, "guard_unlisted")
+    assert failures == [f"guard_unlisted: guard table {TABLE_CASES} has no entry for cell guard_unlisted"]
+
+
+@pytest.mark.parametrize("table, problem", [
+    ("guard_bad_toml.toml", "is not valid TOML"),
+    ("guard_bad_box_length.toml", "box must be four numbers"),
+    ("guard_bad_box_text.toml", "box must be four numbers"),
+    ("guard_bad_box_order.toml", "needs x2 > x1 and y2 > y1"),
+    ("guard_bad_box_flipped.toml", "needs x2 > x1 and y2 > y1"),
+    ("guard_bad_box_nan.toml", "not finite"),
+    ("guard_bad_tap.toml", "tap must be ptap or ntap, not 'nwell'"),
+    ("guard_no_supply.toml", "lacks supply"),
+    ("guard_unknown_key.toml", "unknown key(s) suply"),
+    ("guard_no_regions.toml", "lists no [[guard_intact.region]]"),
+    ("guard_repeated_name.toml", "repeats region name(s) core"),
+    ("guard_other_cell_garbled.toml", "guard_open.region[0] lacks supply"),
+])
+def test_garbled_table_fails(gds, table, problem):
+    failures = check_guard(CASES / table, gds, "guard_intact")
+    assert len(failures) == 1
+    assert failures[0].startswith("guard_intact: guard table ") and problem in failures[0]
+
+
+def test_box_off_database_grid_fails(gds):
+    failures = check_guard(CASES / "guard_off_grid.toml", gds, "guard_intact")
+    assert failures == ["guard_intact/core: box [1.0004, 1.0, 9.0, 9.0] is off the 0.001 um database grid"]
+
+
+def test_packaged_table_is_well_formed():
+    table = load_table(TABLE)
+    assert table["xo_amp"], "guards.toml lists no region for xo_amp"
+    print(f"guards.toml: {sum(len(regions) for regions in table.values())} regions in {', '.join(table)}")
+
+
+# Command line
+def test_command_passes(gds):
+    result = _cli("--table", str(TABLE_CASES), "--gds", str(gds), "--cells", "guard_intact", "guard_ntap")
+    assert result.returncode == 0
+    assert result.stdout.splitlines() == ["guard check PASS: 2 regions"]
+
+
+def test_command_reports_each_failure(gds):
+    result = _cli("--table", str(TABLE_CASES), "--gds", str(gds), "--cells", "guard_intact,guard_open,guard_grid")
+    assert result.returncode == 1
+    lines = result.stdout.splitlines()
+    assert lines[0] == f"guard_open/core: {OPEN}"
+    assert len(lines) == 6 and all(line.startswith("guard_grid/out_") for line in lines[1:5])
+    assert lines[-1] == "guard check FAIL"
+
+
+@pytest.mark.parametrize("table, cells", [
+    ("guard_nothing.toml", ["guard_intact"]),
+    ("guard_cases.toml", ["guard_unlisted"]),
+    ("guard_bad_toml.toml", ["guard_intact"]),
+    ("guard_bad_toml.toml", []),
+    ("guard_empty.toml", []),
+])
+def test_command_fails_on_bad_input(gds, table, cells):
+    arguments = ["--table", str(CASES / table), "--gds", str(gds)]
+    if cells:
+        arguments += ["--cells", *cells]
+    result = _cli(*arguments)
+    assert result.returncode == 1
+    assert len(result.stdout.splitlines()) == 2
+    assert result.stdout.splitlines()[-1] == "guard check FAIL"
+
+
+def test_command_without_gds_fails(tmp_path):
+    result = _cli("--table", str(TABLE_CASES), "--gds", str(tmp_path), "--cells", "guard_intact")
+    assert result.returncode == 1
+    assert "no GDS file" in result.stdout and result.stdout.splitlines()[-1] == "guard check FAIL"

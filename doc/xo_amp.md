@@ -1,0 +1,183 @@
+# Core amplifier xo_amp
+
+`xo_amp` is the amplifier that sustains the 38.4 MHz Pierce oscillation once start-up is over. An NMOS transconductor MN drives `xo` from `xi`, and its load is a PMOS current source MP whose gate `pg` is AC-coupled to `xi` by CC, so that both devices add transconductance. Two triode NMOS in series, MRF1 and MRF2, feed `xo` back to `xi` and set the DC point of both nodes. The load capacitors CL1 and CL2 are MIM arrays in the cell.
+
+MP mirrors a reference device MR whose gate is the same node `pg`. With a plain diode mirror, the swing on `pg` in oscillation raises the mean current of MP to more than three times its bias. Here MR sees the same AC swing as MP. Its drain `ib` is filtered by CF, and the triode PMOS MRB returns that drain to `pg`. The loop through MR, CF and MRB therefore holds the mean current of MR at the reference, and the mean current of MP stays near its bias (see the swing study below).
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| `xi` | analog | crystal terminal and amplifier input |
+| `xo` | analog | crystal terminal and amplifier output |
+| `en` | input | enable, high to run. Low turns off the footer MEN and the feedback pair, and MOFF pulls `pg` to `vdd` |
+| `ib` | analog | mirror reference. An NMOS mirror of the PTAT bias sinks the reference current from it, one eighth of the current of MP |
+| `vdd` | supply | 1.2 V, 1.08 V to 1.32 V |
+| `vss` | supply | ground |
+
+The subcircuit is `.subckt xo_amp xi xo en ib vdd vss`, in that order.
+
+## Devices
+
+| instance | device | d | g | s | b | size |
+|---|---|---|---|---|---|---|
+| MN | sg13_lv_nmos | xo | xi | nf | vss | w=120u l=0.5u ng=24 |
+| MEN | sg13_lv_nmos | nf | en | vss | vss | w=20u l=0.13u ng=4 |
+| MP | sg13_lv_pmos | xo | pg | vdd | vdd | w=225u l=0.5u ng=45 |
+| MR | sg13_lv_pmos | ib | pg | vdd | vdd | w=30u l=0.5u ng=6 |
+| MOFF | sg13_lv_pmos | pg | en | vdd | vdd | w=1u l=0.13u ng=1 |
+| MRB | sg13_lv_pmos | pg | vss | ib | vdd | w=0.5u l=2.5u ng=1 |
+| MRF1 | sg13_lv_nmos | xo | en | rf | vss | w=0.15u l=10u ng=1 |
+| MRF2 | sg13_lv_nmos | rf | en | xi | vss | w=0.15u l=10u ng=1 |
+
+| instance | cell | plus or top | minus or bottom | size |
+|---|---|---|---|---|
+| CC | cap_cmim | pg | xi | w=l=36.46u, 2.00 pF at cap_typ |
+| CF | cap_cmim | ib | vdd | w=l=25.765u, 1.00 pF at cap_typ |
+| CL1 | mim_array | xi | vss | 12 units of w=l=20u |
+| CL2 | mim_array | xo | vss | 13 units of w=l=20u |
+| DN | dummies_nmos | vss | | w=10u l=0.5u ng=2, two fingers of 5 um beside MN |
+| DP | dummies_pmos | vdd | | w=10u l=0.5u ng=2, two fingers of 5 um beside MP |
+| GN, GP | guard_ring | vss, vdd | | tap rings, no device |
+
+MP has 45 fingers against the 6 of MR, not 48. MP works at a Vsd of about 0.9 V and MR, a diode at DC, at about 0.4 V, and channel-length modulation raised MP to 85.1 uA at tt with 48 fingers. With 45 fingers MP carries 79.8 uA at tt, the 80 uA of the current budget.
+
+A cap_cmim unit of w by l um has 1.5 fF/um^2 of area and 40 aF/um of edge at cap_typ, so that a 20 um unit is 603.2 fF. The cap_wcs and cap_bcs corners scale both by 1.1 and 0.9.
+
+## Schematics and netlist
+
+The schematics live in `xschem/`, with the kit's device symbols and the project's primitives.
+
+| cell | pins | parameters | contents |
+|---|---|---|---|
+| `mim_array` | top, bottom | w, l, count | one cap_cmim of w by l with m=count |
+| `dummies_nmos`, `dummies_pmos` | t | w, l, ng | one sg13_lv_nmos or sg13_lv_pmos with every terminal on t |
+| `guard_ring` | supply | none | no device, since the kit's LVS reads ptap1 and ntap1 as wires |
+| `xo_amp` | xi xo en ib vdd vss | none | the devices above |
+
+The dummies come as two cells because a SPICE subcircuit cannot take its device model as a parameter. Netlist a cell from the repository root with
+
+```
+scripts/netlist.sh xo_amp
+```
+
+which writes `build/netlist/xo_amp.spice`, the subcircuit `xo_amp` followed by the primitive subcircuits that it uses. The script runs `xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o <folder> xschem/<cell>.sch` with HOME set to `build/xschem/home`, into a folder of its own run, and moves the netlist into `build/netlist/` only when it holds `.subckt <cell>` and names no missing symbol. It exits non-zero otherwise. `xschem/xschemrc` sets PDK to ihp-sg13g2 before it sources the kit's rc, since the shell may name another kit, and it netlists the top cell as a subcircuit in the pin order of its symbol.
+
+The primitives take their parameters from the instance line. When you netlist a primitive alone, its `.subckt` line carries no default values, so use such a netlist only with parameters on every instance.
+
+## Benches
+
+Each bench under `benches/` is the body of an ngspice deck. `hadris.bench` adds the corner after the title line (model libraries, temperature, `vsupply`, `iref` and the crystal's values as parameters), includes the netlist, runs the deck through `hadris.spice.run` and returns the printed figures. A figure that the bench does not print fails the run. Run a bench from the repository root with `PYTHONPATH=src` set, for example
+
+```
+python3 -m hadris.bench amp_negres tt ss_cold ff_hot
+```
+
+| corner | MOS | MIM and resistors | temperature | vdd | bench reference at `ib` |
+|---|---|---|---|---|---|
+| tt | mos_tt | typ | 27 C | 1.20 V | 10 uA |
+| ss_cold | mos_ss | wcs | -40 C | 1.08 V | 7 uA |
+| ff_hot | mos_ff | bcs | 85 C | 1.32 V | 13.1 uA |
+
+| bench | measures |
+|---|---|
+| `amp_op` | operating point, device currents, Vsd and Vdsat of MP and MR, gm and gds, the pseudo-resistors |
+| `amp_negres` | -Re(Z) seen by the motional branch at f_0 with C_0 across `xi` and `xo`, the safety factor -Re(Z)/R_M, node capacitances and the transconductance |
+| `amp_settle` | supply current after a 10% step of the reference at 1 us |
+| `amp_swing` | the amplifier with `benches/crystal.sp` in steady oscillation at tt |
+
+The tests `tests/test_amp_op.py` and `tests/test_amp_bench.py` run `amp_op`, `amp_negres` and `amp_settle` at the three corners and hold the cell to these limits.
+
+| check | limit |
+|---|---|
+| Vsd - Vdsat of MP and MR | at least 50 mV at every corner |
+| safety factor at schematic level | at least 4 at every corner |
+| MRB | 100 kohm to 300 kohm, read with 20% either side |
+| MRF1 and MRF2 in series | at least 500 kohm |
+| bias loop | within 10% of a reference step 1 us after it |
+| supply current at tt | 90 uA within 10% |
+| load on each node at tt, with 0.2 pF of wiring | within half a unit of 8 pF |
+
+## Operating point
+
+Figures from `python3 -m hadris.bench amp_op tt ss_cold ff_hot`.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| V(xi) | 0.275 V | 0.355 V | 0.203 V |
+| V(xo) | 0.275 V | 0.354 V | 0.200 V |
+| V(pg) = V(ib) | 0.808 V | 0.621 V | 1.001 V |
+| V(nf) | 2.5 mV | 2.0 mV | 3.4 mV |
+| supply current | 89.8 uA | 61.7 uA | 119.3 uA |
+| MN, MP | 79.8 uA | 54.7 uA | 106.2 uA |
+| MR | 10.0 uA | 7.0 uA | 13.1 uA |
+| gm of MN | 1.84 mS | 1.70 mS | 1.97 mS |
+| gm of MP | 1.65 mS | 1.51 mS | 1.79 mS |
+| gds of MN | 96 uS | 69 uS | 125 uS |
+| gds of MP | 6.6 uS | 7.0 uS | 6.4 uS |
+| MRB | 117 kohm | 295 kohm | 85 kohm |
+| MRF1 + MRF2 | 533 kohm | 684 kohm | 524 kohm |
+
+MOFF, MRB, MRF1 and MRF2 carry under 10 nA, and the dummies none.
+
+Vsd comes from the node voltages and equals the model's own Vds within 0.1 mV. Vdsat is the `vdss` output of the PSP model, read as `@n.xamp.xmp.nsg13_lv_pmos[vdss]`. As a hand check, the inversion coefficient follows from gm/Id with a slope factor of 1.3, and Vdsat = 2 Ut sqrt(IC + 1/4) + 3 Ut. That estimate lies 2% to 5% above the model's figure at every corner (`test_vdsat_against_hand_estimate`, whose output lists both).
+
+| source | corner | Vsd | Vdsat | margin |
+|---|---|---|---|---|
+| MP | ss_cold | 0.726 V | 0.094 V | 631 mV |
+| MR | ss_cold | 0.459 V | 0.094 V | 365 mV |
+| MP | tt | 0.925 V | 0.122 V | 803 mV |
+| MR | tt | 0.392 V | 0.122 V | 270 mV |
+| MP | ff_hot | 1.120 V | 0.147 V | 973 mV |
+| MR | ff_hot | 0.319 V | 0.147 V | 172 mV |
+
+## Negative resistance and load
+
+Figures from `python3 -m hadris.bench amp_negres tt ss_cold ff_hot`, at f_0 = 38.3868 MHz with C_0 = 2 pF and R_M = 60 ohm from `hadris.crystal`.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| -Re(Z) | 289.7 ohm | 251.0 ohm | 325.6 ohm |
+| safety factor | 4.83 | 4.18 | 5.43 |
+| C_xi to ground | 7.99 pF | 8.69 pF | 7.29 pF |
+| C_xo to ground | 7.94 pF | 8.71 pF | 7.16 pF |
+| C between xi and xo | 0.099 pF | 0.103 pF | 0.097 pF |
+| transconductance Re(Y21) | 2.90 mS | 2.70 mS | 3.07 mS |
+| conductance on xo, Re(Y22) | 145 uS | 114 uS | 175 uS |
+
+The bench drives one node of a copy of the amplifier through 1 F with the other node held at AC ground. A node's capacitance to ground is Im(Y11 + Y12)/omega for `xi` and Im(Y22 + Y12)/omega for `xo`, and the capacitance between the nodes, -Im(Y12)/omega, counts with C_0. At tt the transconductance is gm of MN plus 0.64 times gm of MP, since CC couples only part of the swing on `xi` to `pg`.
+
+The counts N1 = 12 and N2 = 13 are the whole numbers of units that bring each node nearest to 8 pF at tt with 0.2 pF left for wiring, 8.19 pF on `xi` and 8.14 pF on `xo`. One unit less would give 7.59 pF and 7.53 pF.
+
+With 0.2 pF of wiring on each node (`python3 -m hadris.bench amp_negres tt ss_cold ff_hot --param c_wire=0.2e-12`), the safety factor is 4.71 at tt, 4.07 at ss_cold and 5.30 at ff_hot. The margin at ss_cold over the limit of 3 on the extracted cell is thin, as expected, and the extracted cell decides.
+
+From the measured transconductance and node capacitances, the hand formula -Re(Z) = gm/(omega^2 C1 C2), in its exact form with C_0 plus the capacitance between the nodes across the pair, gives 315.9 ohm at tt against 289.7 ohm simulated, 9% high (`test_negres_against_hand_calculation`). The formula leaves out the conductances on the two nodes, mostly gds of MN on `xo`, which account for the difference.
+
+## Bias loop
+
+Figures from `python3 -m hadris.bench amp_settle tt ss_cold ff_hot`. The reference steps up by 10% at 1 us.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| supply current before the step | 89.8 uA | 61.7 uA | 119.3 uA |
+| supply current after the step | 98.7 uA | 67.8 uA | 131.2 uA |
+| overshoot, in % of the step | 22% | 33% | 18% |
+| error 1 us after the step, in % of the step | 0.7% | 2.3% | 0.6% |
+
+## Swing study
+
+This study records the mean current in oscillation. It is not a check. Figures from `python3 -m hadris.bench amp_swing tt` and, for the comparison with MR as a plain diode (its gate on `ib`), `python3 -m hadris.bench amp_swing tt --variant diode`. A sine source of 4.4 V in series with the crystal drives it at f_0 for the first 3 us, which starts the oscillation near its steady amplitude. The run lasts 40 us with trapezoidal integration and a maximum step of 1 ns, and the figures come from its last 3 us.
+
+| figure | filtered reference | plain diode |
+|---|---|---|
+| supply current at the operating point | 89.8 uA | 89.8 uA |
+| mean supply current in oscillation | 92.5 uA | 313.2 uA |
+| peak-to-peak on `xi` | 0.713 V | 0.961 V |
+| peak-to-peak on `xo` | 0.705 V | 1.262 V |
+| peak-to-peak on `pg` | 0.537 V | 0.619 V |
+| peak-to-peak on `ib` | 0.142 V | 0.013 V |
+| mean of `pg` | 0.966 V | 0.735 V |
+| motional current, peak-to-peak | 2.07 mA | 3.02 mA |
+| motional amplitude against 30 us to 33 us | 0.999 | 1.037 |
+
+With the filtered reference the mean supply current rises by 3% in oscillation, and the motional amplitude has settled. With a plain diode the mean current is 3.5 times the bias and the amplitude still grows at 40 us.
