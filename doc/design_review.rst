@@ -122,16 +122,19 @@ Findings
    * - S1
      - With the mirror's reference device on a fixed gate, the mean PMOS
        current in oscillation rises with the swing on its AC-coupled gate.
-       In the amplifier with the crystal at tt this gave 297 uA of supply
-       current in place of 95 uA, with 1.24 V peak to peak on ``xo``.
+       In the amplifier with the crystal at tt, with ``MR`` made a plain
+       diode, the mean supply current reached 313 uA against 90 uA at the
+       operating point, with 1.26 V peak to peak on ``xo``, and was still
+       growing.
      - high
      - The reference device ``MR`` shares the AC-coupled gate ``pg`` with the
        source ``MP``. Its drain ``ib`` is filtered by ``CF``, and ``MRB``
        closes the DC loop from ``ib`` to ``pg`` within about a microsecond,
-       so that the mean current stays at eight times the reference. The same
-       run then gave 96 uA.
-     - ``benches/amp_swing.sp`` on the ``xo_amp`` netlist, reported in
-       ``doc/xo_amp.md``, and later the ``steady`` bench.
+       so that the mean current stays at the reference times the mirror
+       ratio. The same run then gave 92.5 uA with a settled amplitude.
+     - ``python3 -m hadris.bench amp_swing tt`` and its ``--variant diode``
+       comparison, reported in ``doc/xo_amp.md``, and later the ``steady``
+       bench.
    * - S2
      - ``steady`` measures the supply current only with ``aid`` low, so start-up
        circuits left running after an aided start are never seen.

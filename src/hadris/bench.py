@@ -307,10 +307,14 @@ def main(argv=None):
     parser.add_argument("--variant", choices=sorted(VARIANTS))
     parser.add_argument("--param", action="append", type=_parse_param, default=[],
                         help="deck parameter as name=value in SI units, repeatable")
+    parser.add_argument("--netlist", type=Path,
+                        help="netlist to include, such as an extracted one, instead of netlisting the schematic")
     arguments = parser.parse_args(argv)
+    if arguments.netlist is not None and not arguments.netlist.is_file():
+        parser.error(f"no netlist {arguments.netlist}")
 
     # Netlist once, then run each corner
-    path = netlist(BENCH_TABLE[arguments.bench].cell)
+    path = arguments.netlist or netlist(BENCH_TABLE[arguments.bench].cell)
     for corner in arguments.corners:
         print(f"{arguments.bench} at {corner}" + (f", variant {arguments.variant}" if arguments.variant else ""))
         figures = run(arguments.bench, corner, path, variant=arguments.variant, params=dict(arguments.param))

@@ -14,10 +14,8 @@ RING_WIDTH = 0.62
 IMPLANT_ENCLOSURE = 0.18
 NWELL_ENCLOSURE = 0.31
 
-# MIM array geometry
+# MIM units stand 2 um apart, so that neighbouring top plates keep TM1.b
 MIM_SPACE = 2.0
-MIM_MINIMUM = 1.14
-MIM_MAXIMUM_AREA = 5625.0
 
 MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
@@ -63,9 +61,9 @@ def transistor(layout, name, kind, width, length, fingers, gate_side="top"):
     if kind not in MOS_MODELS:
         raise ValueError(f"kind must be nmos or pmos, not {kind!r}")
     _check_count("fingers", fingers)
-    _check_size("length", length, 0.13)
+    _check_size("length", length, tech.rules()["Gat.a"])
     finger_width = width / fingers
-    _check_size("finger width", round(finger_width, 6), 0.15)
+    _check_size("finger width", round(finger_width, 6), tech.rules()["Act.a"])
     if gate_side not in ("top", "bottom"):
         raise ValueError(f"gate_side must be top or bottom, not {gate_side!r}")
     if fingers > 1 and finger_width < 0.3 and abs(round(finger_width * 100) - finger_width * 100) > 1e-6:
@@ -168,10 +166,11 @@ def mim_array(layout, name, count, columns, width, length):
     """
     _check_count("count", count)
     _check_count("columns", columns)
-    _check_size("unit width", width, MIM_MINIMUM)
-    _check_size("unit length", length, MIM_MINIMUM)
-    if width * length > MIM_MAXIMUM_AREA:
-        raise ValueError(f"unit area {width * length:.0f} um2 is over the kit's {MIM_MAXIMUM_AREA:.0f} um2 (MIM.g)")
+    _check_size("unit width", width, tech.rules()["MIM.a"])
+    _check_size("unit length", length, tech.rules()["MIM.a"])
+    largest = tech.rules()["MIM.g"]
+    if width * length > largest:
+        raise ValueError(f"unit area {width * length:.0f} um2 is over the kit's {largest:.0f} um2 (MIM.g)")
     cell = _new_cell(layout, name)
     unit = tech.pcell(layout, "cmim", w=f"{snap(width)}u", l=f"{snap(length)}u")
     top_plate = _shapes(unit, "TopMetal1")[0]

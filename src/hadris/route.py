@@ -6,20 +6,33 @@ import klayout.db as db
 
 from . import tech
 
-# Cut sizes, spaces and enclosures in um; array spaces are used throughout
+# Cut size, space and enclosures below and above, by rule name. Array spaces
+# are used throughout, and every metal encloses a via on all sides by the
+# larger end-of-line value.
 CUT_RULES = {
-    "Cont": {"size": 0.16, "space": 0.20, "below": 0.07, "above": 0.05},
-    "Via1": {"size": 0.19, "space": 0.29, "below": 0.05, "above": 0.05},
-    "Via2": {"size": 0.19, "space": 0.29, "below": 0.05, "above": 0.05},
-    "Via3": {"size": 0.19, "space": 0.29, "below": 0.05, "above": 0.05},
-    "Via4": {"size": 0.19, "space": 0.29, "below": 0.05, "above": 0.05},
-    "TopVia1": {"size": 0.42, "space": 0.42, "below": 0.10, "above": 0.42},
+    "Cont": ("Cnt.a", "Cnt.b1", "Cnt.c", "M1.c1"),
+    "Via1": ("V1.a", "V1.b1", "V1.c1", "Vn.c1"),
+    "Via2": ("Vn.a", "Vn.b1", "Vn.c1", "Vn.c1"),
+    "Via3": ("Vn.a", "Vn.b1", "Vn.c1", "Vn.c1"),
+    "Via4": ("Vn.a", "Vn.b1", "Vn.c1", "Vn.c1"),
+    "TopVia1": ("TV1.a", "TV1.b", "TV1.c", "TV1.d"),
 }
 
 MIN_WIDTH = {
-    "Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20,
-    "TopMetal1": 1.64,
+    "Metal1": "M1.a", "Metal2": "Mn.a", "Metal3": "Mn.a", "Metal4": "Mn.a", "Metal5": "Mn.a",
+    "TopMetal1": "TM1.a",
 }
+
+
+def cut_rules(cut):
+    """Return the size, space and enclosures of a cut layer in um"""
+    values = [tech.rules()[name] for name in CUT_RULES[cut]]
+    return dict(zip(("size", "space", "below", "above"), values))
+
+
+def min_width(metal):
+    """Return the kit's minimum width of a metal in um"""
+    return tech.rules()[MIN_WIDTH[metal]]
 
 
 def snap(value):
@@ -45,14 +58,14 @@ def strap(cell, metal, x1, y1, x2, y2):
     """Draw a metal strap, refusing one under the metal's minimum width"""
     box = dbox(x1, y1, x2, y2)
     narrow = min(box.width(), box.height())
-    if narrow < MIN_WIDTH[metal] - 1e-6:
-        raise ValueError(f"width {narrow:.3f} um of a {metal} strap is under the minimum {MIN_WIDTH[metal]} um")
+    if narrow < min_width(metal) - 1e-6:
+        raise ValueError(f"width {narrow:.3f} um of a {metal} strap is under the minimum {min_width(metal)} um")
     return rect(cell, metal, box.left, box.bottom, box.right, box.top)
 
 
 def cut_array(cell, cut, box):
     """Fill a box with the most cuts that fit, centred, and return how many"""
-    rules = CUT_RULES[cut]
+    rules = cut_rules(cut)
     size, space = rules["size"], rules["space"]
     usable_x = box.width() - 2 * rules["below"]
     usable_y = box.height() - 2 * rules["below"]
@@ -91,7 +104,7 @@ def via_stack(cell, bottom, top, x1, y1, x2, y2):
     ports = {}
     for lower, upper in zip(path, path[1:]):
         cut = "Cont" if lower in ("Activ", "GatPoly") else tech.CUTS[lower]
-        rules = CUT_RULES[cut]
+        rules = cut_rules(cut)
         inner = box
         minimum = rules["size"] + 2 * max(rules["below"], rules["above"])
         if inner.width() < minimum or inner.height() < minimum:

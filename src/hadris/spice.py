@@ -16,7 +16,7 @@ class SimulationError(RuntimeError):
 
 
 def environment():
-    """Return the environment for an ngspice run: one thread, the IHP kit"""
+    """Return the environment for an ngspice run with the IHP kit"""
     kit_root()
     env = dict(os.environ)
     env["PDK"] = "ihp-sg13g2"
@@ -25,10 +25,15 @@ def environment():
 
 
 def prepare(folder):
-    """Make a run folder with the kit's .spiceinit in it"""
+    """Make a run folder with the kit's .spiceinit in it, set to one thread
+
+    ngspice built with OpenMP takes two threads of its own and ignores
+    OMP_NUM_THREADS, so the copy sets num_threads.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    init = (kit_root() / "libs.tech/ngspice/.spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     return folder
 
 

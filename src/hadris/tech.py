@@ -1,5 +1,6 @@
 """Technology access for IHP SG13G2"""
 
+import functools
 import json
 import os
 import sys
@@ -48,11 +49,11 @@ TEXT_DATATYPE = 25
 RULE_NAMES = [
     "Act.a", "Act.b", "Act.d",
     "Gat.a", "Gat.b", "Gat.c", "Gat.d",
-    "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d",
+    "Cnt.a", "Cnt.b", "Cnt.b1", "Cnt.c", "Cnt.d",
     "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d",
     "Mn.a", "Mn.b", "Mn.c",
-    "V1.a", "V1.b", "V1.c", "V1.c1",
-    "Vn.a", "Vn.b", "Vn.c", "Vn.c1",
+    "V1.a", "V1.b", "V1.b1", "V1.c", "V1.c1",
+    "Vn.a", "Vn.b", "Vn.b1", "Vn.c", "Vn.c1",
     "TV1.a", "TV1.b", "TV1.c", "TV1.d",
     "TM1.a", "TM1.b",
     "NW.a", "NW.b", "NW.c", "NW.c1", "NW.d", "NW.e", "NW.e1", "NW.f", "NW.f1",
@@ -96,6 +97,7 @@ def rule(name, kit=KIT):
     return float(table[key])
 
 
+@functools.cache
 def rules(kit=KIT):
     """Return every rule that the generators use, by name"""
     table = _rule_table(kit)

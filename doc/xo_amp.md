@@ -65,6 +65,23 @@ which writes `build/netlist/xo_amp.spice`, the subcircuit `xo_amp` followed by t
 
 The primitives take their parameters from the instance line. When you netlist a primitive alone, its `.subckt` line carries no default values, so use such a netlist only with parameters on every instance.
 
+## Layout
+
+`make layout` runs `src/hadris/cells/xo_amp.py`, which writes `build/gds/xo_amp.gds`. The NMOS devices sit in one row inside a ptap ring on `vss`, with one dummy finger at each end of MN, then MEN and the two feedback devices. The PMOS devices sit in a row above, inside an ntap ring on `vdd`, with one dummy finger at each end of MP, then MR, MOFF and MRB. Between the rows run seven Metal2 rails, from the bottom `vss`, `en`, `xi`, `xo`, `pg`, `ib` and `vdd`, and every device terminal rises to its rail on a Metal3 column. The ports are the labels at the left end of the rails. CL1 lies below the rails and CL2 above them, each an array of 20 um units with one Metal5 bottom plate on `vss` and TopMetal1 straps joining the top plates. CC and CF stand to the right. Each plate reaches its rail through a via stack beside the array.
+
+![xo_amp layout](xo_amp_layout.png)
+
+The picture is made by `python3 scripts/snapshot.py build/gds/xo_amp.gds doc/xo_amp_layout.png 1200`.
+
+The guard rings follow the fixed table `src/hadris/cells/guards.toml`, which the generator reads and never writes. `make check-guard` holds the layout to it.
+
+| region | box in um | ring | supply |
+|---|---|---|---|
+| nmos | 0, 0 to 60, 8 | ptap | `vss` |
+| pmos | 0, 18 to 66, 26 | ntap | `vdd` |
+
+`signoff run signoff/xo.toml` passes drc, lvs and pex on this layout. It reports 32 072 um^2 of area, the bounding box of 222 um by 144 um, and 367 fF of wiring capacitance.
+
 ## Benches
 
 Each bench under `benches/` is the body of an ngspice deck. `hadris.bench` adds the corner after the title line (model libraries, temperature, `vsupply`, `iref` and the crystal's values as parameters), includes the netlist, runs the deck through `hadris.spice.run` and returns the printed figures. A figure that the bench does not print fails the run. Run a bench from the repository root with `PYTHONPATH=src` set, for example
@@ -181,3 +198,42 @@ This study records the mean current in oscillation. It is not a check. Figures f
 | motional amplitude against 30 us to 33 us | 0.999 | 1.037 |
 
 With the filtered reference the mean supply current rises by 3% in oscillation, and the motional amplitude has settled. With a plain diode the mean current is 3.5 times the bias and the amplitude still grows at 40 us.
+
+## After extraction
+
+These figures come from the extracted netlist that the sign-off characterises. Build it from the repository root with
+
+```
+make layout netlist
+signoff extract signoff/xo.toml xo_amp
+```
+
+which writes `build/extracted/xo_amp.spice`, flat and with the ports of the schematic in the same order. Its nets keep their schematic names, such as `pg`, `nf` and `rf`, but its devices are named `X0` to `X113`, one for each finger, and the wiring adds capacitors between nets. A bench runs on this netlist when you give it with `--netlist`, which takes the place of a fresh netlist of the schematic. The table comes from
+
+```
+python3 -m hadris.bench amp_negres tt ss_cold ff_hot --netlist build/extracted/xo_amp.spice
+python3 -m hadris.bench amp_settle tt ss_cold ff_hot --netlist build/extracted/xo_amp.spice
+```
+
+and the schematic's safety factors from the table under Negative resistance and load.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| -Re(Z) | 278.8 ohm | 242.3 ohm | 312.2 ohm |
+| safety factor after extraction | 4.65 | 4.04 | 5.20 |
+| safety factor of the schematic | 4.83 | 4.18 | 5.43 |
+| change of the safety factor | -3.8% | -3.5% | -4.1% |
+| C_xi to ground | 8.09 pF | 8.79 pF | 7.38 pF |
+| C_xo to ground | 8.02 pF | 8.80 pF | 7.24 pF |
+| C between xi and xo | 0.141 pF | 0.144 pF | 0.138 pF |
+| transconductance Re(Y21) | 2.89 mS | 2.69 mS | 3.06 mS |
+| conductance on xo, Re(Y22) | 155 uS | 122 uS | 188 uS |
+| supply current, from `amp_settle` before the step | 89.8 uA | 61.7 uA | 119.3 uA |
+| bias loop overshoot, in % of the step | 21% | 30% | 17% |
+| bias loop error 1 us after the step, in % of the step | 0.7% | 1.9% | 0.6% |
+
+Extraction lowers the safety factor by 3.5% to 4.1%. The lowest figure, 4.04 at ss_cold, stays above the limit for the extracted cell. At tt each node carries 8.09 pF on `xi` and 8.02 pF on `xo`, within 0.1 pF of the 8 pF target. The wiring adds about 0.09 pF to each node, less than the allowance of 0.2 pF that the unit counts were chosen with. It also adds 0.04 pF between `xi` and `xo`, which counts with C_0, and 10 uS on `xo` at tt. The safety factors lie below those with 0.2 pF of wiring although the nodes carry less. The supply current is the schematic's to 0.1 uA.
+
+`amp_op` does not run on the extracted netlist. It reads MN, MP, MR and the other devices by their schematic names, which the flat netlist does not have. ngspice reports an error at each of them, and the run fails. The gm, gds, Vdsat and pseudo-resistor figures therefore exist for the schematic only. `amp_swing` was not run on the extracted netlist.
+
+The netlist holds 87 MOSFETs (45 fingers of MP, 24 of MN, 6 of MR, 4 of MEN, four dummy fingers, MOFF, MRB, MRF1 and MRF2), 27 MIMs (the 25 load units, CC and CF) and 27 wiring capacitors. Its cost in simulation is in `doc/ci.md`.
