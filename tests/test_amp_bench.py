@@ -65,6 +65,23 @@ def test_load_count_is_nearest_to_target(negres, node):
     assert abs(total - LOAD_TARGET) <= UNIT_CAPACITANCE / 2
 
 
+@pytest.mark.parametrize("node, units", [("xi", 12), ("xo", 13)])
+def test_node_capacitance_against_mim_units(negres, node, units):
+    measured = bench.figure(negres["tt"], f"c_{node}_pf") * 1e-12
+    mim = units * UNIT_CAPACITANCE
+    print(f"tt: C_{node} = {measured * 1e12:.2f} pF simulated, {mim * 1e12:.2f} pF from {units} MIM units by hand")
+    assert mim <= measured <= 1.15 * mim
+
+
+def test_transconductance_against_device_gm(negres, netlist_path):
+    op = bench.run("amp_op", "tt", netlist_path)
+    gm_input = bench.figure(op, "mn_gm_ms")
+    gm_source = bench.figure(op, "mp_gm_ms")
+    transfer = bench.figure(negres["tt"], "gm_ms")
+    print(f"tt: Re(Y21) {transfer:.2f} mS against gm of MN {gm_input:.2f} mS and of MP {gm_source:.2f} mS")
+    assert gm_input < transfer < gm_input + gm_source
+
+
 def test_supply_current_at_tt(netlist_path):
     print("running amp_op at tt")
     supply = bench.figure(bench.run("amp_op", "tt", netlist_path), "idd_ua") * 1e-6
@@ -235,3 +252,25 @@ def test_netlist_script_without_subcircuit_fails(tmp_path):
 def test_netlist_script_without_cells_fails(tmp_path):
     tree = netlist_tree(tmp_path)
     assert run_script(tree).returncode != 0
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_disabled_amplifier_draws_under_a_microamp(corner, netlist_path):
+    figures = bench.run("amp_off", corner, netlist_path)
+    print(f"amp_off at {corner}: {figures['idd_off_na']:.3g} nA, pg at {figures['v_pg_off']:.3f} V")
+    bench.check_off(figures)
+    assert figures["v_pg_off"] == pytest.approx(bench.CORNERS[corner].vdd, abs=0.01)
+
+
+@pytest.mark.parametrize("current, accepted", [(999.0, True), (1001.0, False), (-1001.0, False)])
+def test_disabled_current_limit(current, accepted):
+    if accepted:
+        assert bench.check_off({"idd_off_na": current}) == current
+    else:
+        with pytest.raises(bench.MeasureError, match="disabled supply current"):
+            bench.check_off({"idd_off_na": current})
+
+
+def test_disabled_current_missing():
+    with pytest.raises(bench.MeasureError, match="no figure 'idd_off_na'"):
+        bench.check_off({})

@@ -65,6 +65,7 @@ BENCH_TABLE = {
         "im_pp_ma", "im_early_pp_ma", "im_drift"), crystal=True, params=(("vkick", 4.4),)),
     "amp_settle": Bench("xo_amp", (
         "idd_before_ua", "idd_final_ua", "idd_peak_ua", "settle_error_pct", "overshoot_pct")),
+    "amp_off": Bench("xo_amp", ("idd_off_na", "v_pg_off", "v_xo_off", "v_xi_off")),
 }
 
 # Netlist edits for studies. Each replaces one device line of the cell.
@@ -76,6 +77,7 @@ VARIANTS = {
 HEADROOM = 0.050
 SAFETY_LEAST = 4.0
 SETTLE_MOST = 10.0
+OFF_MOST_NA = 1000.0
 
 
 class MeasureError(ValueError):
@@ -236,6 +238,14 @@ def check_settling(figures, most=SETTLE_MOST):
     if not 0 <= error <= most:
         raise MeasureError(f"settling error {error:.2f}% of the step 1 us after it, over {most}%")
     return error
+
+
+def check_off(figures, most=OFF_MOST_NA):
+    """Raise MeasureError unless the disabled amplifier draws at most `most` nA; return it"""
+    current = figure(figures, "idd_off_na")
+    if not -most <= current <= most:
+        raise MeasureError(f"disabled supply current {current:.1f} nA over {most:.0f} nA")
+    return current
 
 
 def pierce_resistance(gm, c1, c2, c0, frequency):

@@ -46,3 +46,7 @@ Three runs of the command on the extracted netlist gave 1.46 ms to 1.49 ms a ste
 The extracted `xo_amp` alone brings 141 devices, 56% of the 250 that `xo_top` may have, and 87 of them are MOSFETs. Its step costs 1.49 ms, 14% of the 11 ms. That is 10.6 us for each device, against 46 us in the plan's 380-device figure. Even 250 MOSFETs at 17 us each would take 4.3 ms a step, so on this machine the count of devices limits `xo_top` before the time per step does. The amplifier took 1043 steps per us between 1 us and 3 us, under the plan's average of 1500.
 
 CI runs on two cores, where a step may cost more. Measure there with the same commands before you change the budget.
+
+## Whole CI time
+
+`.ci/run` on a fresh clone of main, with `HOME` empty, took 17 s of wall time on this machine with 8 cores by `nproc`, and 22 s when `taskset -c 0,1` held it to two of them. Of that, pytest took about 9 s and `signoff run signoff/xo.toml` about 10 s, of which drc took 6 s to 9 s. The run builds the layout and netlist of `xo_amp`, runs every test and the amplifier's schematic benches at three corners, and signs off drc, lvs, pex and the guard-ring fault. It runs no extracted transient yet.

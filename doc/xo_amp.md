@@ -102,6 +102,7 @@ python3 -m hadris.bench amp_negres tt ss_cold ff_hot
 | `amp_negres` | -Re(Z) seen by the motional branch at f_0 with C_0 across `xi` and `xo`, the safety factor -Re(Z)/R_M, node capacitances and the transconductance |
 | `amp_settle` | supply current after a 10% step of the reference at 1 us |
 | `amp_swing` | the amplifier with `benches/crystal.sp` in steady oscillation at tt |
+| `amp_off` | supply current and node voltages with `en` low and no reference current |
 
 The tests `tests/test_amp_op.py` and `tests/test_amp_bench.py` run `amp_op`, `amp_negres` and `amp_settle` at the three corners and hold the cell to these limits.
 
@@ -114,6 +115,7 @@ The tests `tests/test_amp_op.py` and `tests/test_amp_bench.py` run `amp_op`, `am
 | bias loop | within 10% of a reference step 1 us after it |
 | supply current at tt | 90 uA within 10% |
 | load on each node at tt, with 0.2 pF of wiring | within half a unit of 8 pF |
+| supply current with `en` low and no reference | at most 1 uA at every corner |
 
 ## Operating point
 
@@ -180,6 +182,17 @@ Figures from `python3 -m hadris.bench amp_settle tt ss_cold ff_hot`. The referen
 | supply current after the step | 98.7 uA | 67.8 uA | 131.2 uA |
 | overshoot, in % of the step | 22% | 33% | 18% |
 | error 1 us after the step, in % of the step | 0.7% | 2.3% | 0.6% |
+
+## Disabled
+
+Figures from `python3 -m hadris.bench amp_off tt ss_cold ff_hot`. With `en` low the PTAT bias is off in use, so the bench sinks no reference current, and 1 Gohm from each of `xi` and `xo` to ground stands in for the board's leakage so that the operating point converges.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| supply current | 0.92 nA | 0.04 nA | 29.3 nA |
+| V(pg) | 1.20 V | 1.08 V | 1.32 V |
+
+MOFF holds `pg` at `vdd`, so MP and MR are off. The current is the leakage of the large devices, and it is highest at ff_hot.
 
 ## Swing study
 
