@@ -36,7 +36,6 @@ RAIL_PITCH = 1.2
 SD_HEIGHT = 0.5
 RISER = 0.5
 STACK = 1.7
-TAB = 1.2
 CAP_GAP = 3.0
 
 
@@ -69,9 +68,8 @@ def riser(top, x, metal, start, rail, size=RISER):
         route.via_stack(top, metal, "Metal3", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
     end = rail.center().y
     route.via_stack(top, "Metal2", "Metal3", x - RISER / 2, end - RISER / 2, x + RISER / 2, end + RISER / 2)
-    reach = {y: size / 2, end: RISER / 2}
-    low, high = min(y, end), max(y, end)
-    route.strap(top, "Metal3", x - RISER / 2, low - reach[low], x + RISER / 2, high + reach[high])
+    (low, low_reach), (high, high_reach) = sorted([(y, size / 2), (end, RISER / 2)])
+    route.strap(top, "Metal3", x - RISER / 2, low - low_reach, x + RISER / 2, high + high_reach)
 
 
 def stripes(ports, parity):
@@ -152,7 +150,7 @@ def build(layout):
     # Tie the rings to the supply rails
     ptap_top = nmos_region.top + primitives.RING_WIDTH / 2
     ntap_bottom = pmos_region.bottom - primitives.RING_WIDTH / 2
-    for x in (nmos_region.left + 0.5, cap_left - primitives.RING_WIDTH - CAP_GAP - 1.0):
+    for x in (nmos_region.left + 0.5, min(nmos_region.right, pmos_region.right) - 1.0):
         route.rect(top, "Metal1", x, ptap_top, x + RISER, rails["vss"].top)
         route.via_stack(top, "Metal1", "Metal2", x, rails["vss"].bottom, x + RISER, rails["vss"].top)
         route.rect(top, "Metal1", x, rails["vdd"].bottom, x + RISER, ntap_bottom)
@@ -178,7 +176,7 @@ def build(layout):
     first, second = ports["mrf1"], ports["mrf2"]
     riser(top, first["s0"][1].center().x, "Metal1", first["s0"][1], rails["xo"], 0.4)
     route.rect(top, "Metal1", first["s1"][1].left, first["s1"][1].bottom, second["s0"][1].right,
-                        second["s0"][1].top)
+               second["s0"][1].top)
     riser(top, second["s1"][1].center().x, "Metal1", second["s1"][1], rails["xi"], 0.4)
     for device in (first, second):
         riser(top, device["g"][1].center().x, "Metal1", device["g"][1], rails["en"])
@@ -253,22 +251,22 @@ def build(layout):
     for name, top_net, bottom_net in plates:
         plate = caps[name]["bottom"][1]
         upper = caps[name]["top"][1]
-        under = plate.bottom > rails["vdd"].top
-        y = (plate.bottom - CAP_GAP / 2) if under else (plate.top + CAP_GAP / 2)
-        shift = 2.0 if under else 6.0
+        above_rails = plate.bottom > rails["vdd"].top
+        y = (plate.bottom - CAP_GAP / 2) if above_rails else (plate.top + CAP_GAP / 2)
+        shift = 2.0 if above_rails else 6.0
         x_top = plate.left + shift + STACK / 2
         x_bottom = plate.right - shift - STACK / 2
 
         # Reach the top plate with TopMetal1
         landing = stack_up(top, x_top, y, "TopMetal1")
-        near = upper.bottom if under else upper.top
-        route.rect(top, "TopMetal1", landing.left, min(landing.center().y, near + (1 if under else -1) * 0),
+        near = upper.bottom if above_rails else upper.top
+        route.rect(top, "TopMetal1", landing.left, min(landing.center().y, near),
                    landing.right, max(landing.center().y, near))
         riser(top, x_top, "Metal3", landing, rails[top_net], STACK)
 
         # Reach the bottom plate with a Metal5 tab
         tab = stack_up(top, x_bottom, y, "Metal5")
-        edge = plate.bottom if under else plate.top
+        edge = plate.bottom if above_rails else plate.top
         route.rect(top, "Metal5", tab.left, min(tab.center().y, edge), tab.right, max(tab.center().y, edge))
         riser(top, x_bottom, "Metal3", tab, rails[bottom_net], STACK)
     return top
