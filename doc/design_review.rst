@@ -123,7 +123,7 @@ Findings
      - With the mirror's reference device on a fixed gate, the mean PMOS
        current in oscillation rises with the swing on its AC-coupled gate.
        In the amplifier with the crystal at tt, with ``MR`` made a plain
-       diode, the mean supply current reached 313 uA against 90 uA at the
+       diode, the mean supply current reached 319 uA against 92 uA at the
        operating point, with 1.26 V peak to peak on ``xo``, and was still
        growing.
      - high
@@ -131,7 +131,7 @@ Findings
        source ``MP``. Its drain ``ib`` is filtered by ``CF``, and ``MRB``
        closes the DC loop from ``ib`` to ``pg`` within about a microsecond,
        so that the mean current stays at the reference times the mirror
-       ratio. The same run then gave 92.5 uA with a settled amplitude.
+       ratio. The same run then gave 94.2 uA with a settled amplitude.
      - ``python3 -m hadris.bench amp_swing tt`` and its ``--variant diode``
        comparison, reported in ``doc/xo_amp.md``, and later the ``steady``
        bench.

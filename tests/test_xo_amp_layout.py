@@ -1,8 +1,9 @@
 """Core amplifier layout"""
 
 import klayout.db as db
+import pytest
 
-from hadris import checks, tech
+from hadris import cells, checks, tech
 from hadris.cells import GUARDS, xo_amp
 
 
@@ -32,3 +33,21 @@ def test_load_arrays_hold_their_units(tmp_path):
     units = sum(count for count, _ in xo_amp.LOAD_ARRAYS.values())
     print(f"xo_amp: {mim.count()} MIM devices, {units} in the load arrays")
     assert mim.count() == units + 2
+
+
+def test_generator_needs_its_table_entry(tmp_path, monkeypatch):
+    table = tmp_path / "guards.toml"
+    table.write_text('[other]\n[[other.region]]\nname = "n"\nbox = [0.0, 0.0, 1.0, 1.0]\ntap = "ptap"\nsupply = "vss"\n')
+    monkeypatch.setattr(cells, "GUARDS", table)
+    with pytest.raises(KeyError, match="no entry for cell xo_amp"):
+        xo_amp.build(tech.new_layout())
+
+
+def test_generator_refuses_a_region_too_small(tmp_path, monkeypatch):
+    text = cells.GUARDS.read_text().replace("box = [0.0, 0.0, 48.0, 13.0]", "box = [0.0, 0.0, 40.0, 13.0]")
+    assert "40.0, 13.0" in text
+    table = tmp_path / "guards.toml"
+    table.write_text(text)
+    monkeypatch.setattr(cells, "GUARDS", table)
+    with pytest.raises(ValueError, match="leaves its guarded region"):
+        xo_amp.build(tech.new_layout())

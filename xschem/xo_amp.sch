@@ -6,8 +6,8 @@ S {}
 E {}
 T {xo_amp: core amplifier of the Pierce oscillator} -460 -520 0 0 0.5 0.5 {}
 T {MN is the transconductor. MP is its current source, with its gate pg AC-coupled to xi by CC.} -460 -470 0 0 0.25 0.25 {}
-T {MR mirrors the ib reference with 6 fingers to the 45 of MP, 8:1 in current at the larger Vsd of MP, and sees the same swing on pg.} -460 -440 0 0 0.25 0.25 {}
-T {CF filters its drain and MRB returns the drain to pg, so that the mean current of MP stays at 8 times the reference in oscillation.} -460 -410 0 0 0.25 0.25 {}
+T {MR mirrors the ib reference with 3 fingers to the 23 of MP, about 8:1 in current at the larger Vsd of MP, and sees the same swing on pg.} -460 -440 0 0 0.25 0.25 {}
+T {CF filters its drain and MRB returns the drain to pg, so that the mean current of MP stays at its ratio to the reference in oscillation.} -460 -410 0 0 0.25 0.25 {}
 T {MRF1 and MRF2 in series set the DC point of xi and xo.} -460 -380 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=xi}
 C {iopin.sym} -400 -240 0 0 {name=p2 lab=xo}
@@ -18,7 +18,7 @@ C {iopin.sym} -400 0 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MR
 l=0.5u
 w=30u
-ng=6
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -32,8 +32,8 @@ N -20 -300 -60 -300 {lab=pg}
 C {lab_pin.sym} -60 -300 0 0 {name=l10 sig_type=std_logic lab=pg}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MP
 l=0.5u
-w=225u
-ng=45
+w=230u
+ng=23
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 960 -270 0 1 {name=l21 sig_type=std_logic lab=pg}
 N 880 -300 840 -300 {lab=vss}
 C {lab_pin.sym} 840 -300 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {dummies_pmos.sym} 1260 -300 0 0 {name=DP
-w=10u
+w=20u
 l=0.5u
 ng=2
 spiceprefix=X}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 940 30 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN
 l=0.5u
 w=120u
-ng=24
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -138,7 +138,7 @@ C {lab_pin.sym} -60 300 0 0 {name=l35 sig_type=std_logic lab=xi}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MEN
 l=0.13u
 w=20u
-ng=4
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 960 330 0 1 {name=l46 sig_type=std_logic lab=xi}
 N 880 300 840 300 {lab=en}
 C {lab_pin.sym} 840 300 0 0 {name=l47 sig_type=std_logic lab=en}
 C {dummies_nmos.sym} 1260 300 0 0 {name=DN
-w=10u
+w=20u
 l=0.5u
 ng=2
 spiceprefix=X}

@@ -31,7 +31,7 @@ class Corner:
 
 
 # Corners of the specification. iref is the ideal reference current that a
-# bench sinks from the amplifier's ib, one eighth of its source current.
+# bench sinks from the amplifier's ib, about one eighth of its source current.
 CORNERS = {
     "tt": Corner("mos_tt", "cap_typ", "res_typ", "hbt_typ", 27.0, 1.20, 10.0e-6),
     "ss_cold": Corner("mos_ss", "cap_wcs", "res_wcs", "hbt_wcs", -40.0, 1.08, 7.0e-6),

@@ -9,16 +9,16 @@ NAME = "xo_amp"
 
 # Devices as in xschem/xo_amp.sch: kind, total width, length, fingers
 DEVICES = {
-    "mn": ("nmos", 120.0, 0.5, 24),
-    "men": ("nmos", 20.0, 0.13, 4),
+    "mn": ("nmos", 120.0, 0.5, 12),
+    "men": ("nmos", 20.0, 0.13, 2),
     "mrf1": ("nmos", 0.15, 10.0, 1),
     "mrf2": ("nmos", 0.15, 10.0, 1),
-    "mp": ("pmos", 225.0, 0.5, 45),
-    "mr": ("pmos", 30.0, 0.5, 6),
+    "mp": ("pmos", 230.0, 0.5, 23),
+    "mr": ("pmos", 30.0, 0.5, 3),
     "moff": ("pmos", 1.0, 0.13, 1),
     "mrb": ("pmos", 0.5, 2.5, 1),
 }
-DUMMY = (5.0, 0.5)
+DUMMY = (10.0, 0.5)
 
 # MIM units: count, columns, side in um
 LOAD_UNIT = 20.0
@@ -160,9 +160,9 @@ def build(layout):
     mn = ports["mn"]
     gate = mn["g"][1]
     drain = sd_strap(top, stripes(mn, 1), mn["active"][1].top - 0.2 - SD_HEIGHT)
-    for index in (2, 22):
+    for index in (2, 10):
         riser(top, mn[f"s{index}"][1].center().x, "Metal1", gate, rails["xi"])
-    for index in (5, 19):
+    for index in (3, 9):
         riser(top, mn[f"s{index}"][1].center().x, "Metal2", drain, rails["xo"])
 
     # Wire the enable footer to the input transistor's source
@@ -170,7 +170,7 @@ def build(layout):
     sd_strap(top, stripes(mn, 0) + stripes(men, 1), mn["active"][1].bottom + 0.2)
     footer = sd_strap(top, stripes(men, 0), men["active"][1].top - 0.2 - SD_HEIGHT)
     riser(top, men["s0"][1].center().x, "Metal2", footer, rails["vss"])
-    riser(top, men["s3"][1].center().x, "Metal1", men["g"][1], rails["en"])
+    riser(top, men["s2"][1].center().x, "Metal1", men["g"][1], rails["en"])
 
     # Wire the feedback resistors in series
     first, second = ports["mrf1"], ports["mrf2"]
@@ -182,8 +182,8 @@ def build(layout):
         riser(top, device["g"][1].center().x, "Metal1", device["g"][1], rails["en"])
 
     # Wire the current source and its reference
-    for name, drain_net, sources, drains, gates in (("mp", "xo", (6, 42), (11, 37), (24, 30)),
-                                                    ("mr", "ib", (2,), (3,), (4,))):
+    for name, drain_net, sources, drains, gates in (("mp", "xo", (4, 18), (5, 17), (10, 12)),
+                                                    ("mr", "ib", (2,), (1,), (3,))):
         device = ports[name]
         drain = sd_strap(top, stripes(device, 1), device["active"][1].bottom + 0.2)
         source = sd_strap(top, stripes(device, 0), device["active"][1].top - 0.2 - SD_HEIGHT)

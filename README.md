@@ -28,4 +28,6 @@ Only a `signoff` run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOF
 | `tests/` | pytest, with `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere and `faults/` for planted faults |
 | `doc/` | user guide, datasheets and the design review |
 
+The documents in `doc/` are the amplifier's datasheet (`xo_amp.md`), the crystal model and its simulated resonance shift (`crystal.md`), the cost of CI and of a simulation step (`ci.md`), and the project's review table (`design_review.rst`).
+
 Other targets are `make layout` (GDS into `build/gds`), `make netlist` (SPICE into `build/netlist`), `make check-guard` and `make signoff`.

@@ -28,7 +28,7 @@ python3 -m hadris.cost build/netlist/xo_amp.spice
 | `mosfets`, `mims`, `capacitors`, `resistors` | devices that ngspice evaluates in one `xo_amp` |
 | `devices` | their sum |
 
-A device with several fingers or with m above 1 counts once, since ngspice evaluates it once. The schematic's MP is one MOSFET of 45 fingers, and the extracted netlist has one MOSFET for each finger.
+A device with several fingers or with m above 1 counts once, since ngspice evaluates it once. The schematic's MP is one MOSFET of 23 fingers, and the extracted netlist has one MOSFET for each finger.
 
 ngspice built with OpenMP sets two threads of its own and ignores `OMP_NUM_THREADS`. `hadris.spice` therefore writes `set num_threads=1` into the `.spiceinit` of every run folder, and `hadris.cost` fails a run whose processor time exceeds 1.1 times its wall time.
 
@@ -36,14 +36,14 @@ These figures come from the two commands above on this machine, which has 8 core
 
 | netlist | MOSFETs | MIMs | wiring capacitors | devices | points per us | cost per step | ngspice's figure |
 |---|---|---|---|---|---|---|---|
-| schematic, `build/netlist/xo_amp.spice` | 10 | 4 | 0 | 14 | 1048 | 0.173 ms | 0.173 ms |
-| extracted, `build/extracted/xo_amp.spice` | 87 | 27 | 27 | 141 | 1043 | 1.49 ms | 1.47 ms |
+| schematic, `build/netlist/xo_amp.spice` | 10 | 4 | 0 | 14 | 1041 | 0.169 ms | 0.173 ms |
+| extracted, `build/extracted/xo_amp.spice` | 48 | 27 | 27 | 102 | 1033 | 0.794 ms | 0.813 ms |
 
-Three runs of the command on the extracted netlist gave 1.46 ms to 1.49 ms a step. Both netlists come to 17 us a step for each MOSFET. The PSP transistors thus set the cost, and the MIMs and wiring capacitors add little that these runs can resolve.
+Three runs of the command on the extracted netlist gave 0.779 ms to 0.826 ms a step. Both netlists come to 17 us a step for each MOSFET. The PSP transistors thus set the cost, and the MIMs and wiring capacitors add little that these runs can resolve.
 
 ## Against the budget
 
-The extracted `xo_amp` alone brings 141 devices, 56% of the 250 that `xo_top` may have, and 87 of them are MOSFETs. Its step costs 1.49 ms, 14% of the 11 ms. That is 10.6 us for each device, against 46 us in the plan's 380-device figure. Even 250 MOSFETs at 17 us each would take 4.3 ms a step, so on this machine the count of devices limits `xo_top` before the time per step does. The amplifier took 1043 steps per us between 1 us and 3 us, under the plan's average of 1500.
+The extracted `xo_amp` alone brings 102 devices, 41% of the 250 that `xo_top` may have, and 48 of them are MOSFETs. Its step costs 0.794 ms, 7% of the 11 ms. That is 7.8 us for each device, against 46 us in the plan's 380-device figure. Even 250 MOSFETs at 17 us each would take 4.3 ms a step, so on this machine the count of devices limits `xo_top` before the time per step does. The amplifier took 1033 steps per us between 1 us and 3 us, under the plan's average of 1500.
 
 CI runs on two cores, where a step may cost more. Measure there with the same commands before you change the budget.
 

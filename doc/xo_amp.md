@@ -11,7 +11,7 @@ MP mirrors a reference device MR whose gate is the same node `pg`. With a plain 
 | `xi` | analog | crystal terminal and amplifier input |
 | `xo` | analog | crystal terminal and amplifier output |
 | `en` | input | enable, high to run. Low turns off the footer MEN and the feedback pair, and MOFF pulls `pg` to `vdd` |
-| `ib` | analog | mirror reference. An NMOS mirror of the PTAT bias sinks the reference current from it, one eighth of the current of MP |
+| `ib` | analog | mirror reference. An NMOS mirror of the PTAT bias sinks the reference current from it, about one eighth of the current of MP |
 | `vdd` | supply | 1.2 V, 1.08 V to 1.32 V |
 | `vss` | supply | ground |
 
@@ -21,10 +21,10 @@ The subcircuit is `.subckt xo_amp xi xo en ib vdd vss`, in that order.
 
 | instance | device | d | g | s | b | size |
 |---|---|---|---|---|---|---|
-| MN | sg13_lv_nmos | xo | xi | nf | vss | w=120u l=0.5u ng=24 |
-| MEN | sg13_lv_nmos | nf | en | vss | vss | w=20u l=0.13u ng=4 |
-| MP | sg13_lv_pmos | xo | pg | vdd | vdd | w=225u l=0.5u ng=45 |
-| MR | sg13_lv_pmos | ib | pg | vdd | vdd | w=30u l=0.5u ng=6 |
+| MN | sg13_lv_nmos | xo | xi | nf | vss | w=120u l=0.5u ng=12 |
+| MEN | sg13_lv_nmos | nf | en | vss | vss | w=20u l=0.13u ng=2 |
+| MP | sg13_lv_pmos | xo | pg | vdd | vdd | w=230u l=0.5u ng=23 |
+| MR | sg13_lv_pmos | ib | pg | vdd | vdd | w=30u l=0.5u ng=3 |
 | MOFF | sg13_lv_pmos | pg | en | vdd | vdd | w=1u l=0.13u ng=1 |
 | MRB | sg13_lv_pmos | pg | vss | ib | vdd | w=0.5u l=2.5u ng=1 |
 | MRF1 | sg13_lv_nmos | xo | en | rf | vss | w=0.15u l=10u ng=1 |
@@ -36,11 +36,11 @@ The subcircuit is `.subckt xo_amp xi xo en ib vdd vss`, in that order.
 | CF | cap_cmim | ib | vdd | w=l=25.765u, 1.00 pF at cap_typ |
 | CL1 | mim_array | xi | vss | 12 units of w=l=20u |
 | CL2 | mim_array | xo | vss | 13 units of w=l=20u |
-| DN | dummies_nmos | vss | | w=10u l=0.5u ng=2, two fingers of 5 um beside MN |
-| DP | dummies_pmos | vdd | | w=10u l=0.5u ng=2, two fingers of 5 um beside MP |
+| DN | dummies_nmos | vss | | w=20u l=0.5u ng=2, two fingers of 10 um beside MN |
+| DP | dummies_pmos | vdd | | w=20u l=0.5u ng=2, two fingers of 10 um beside MP |
 | GN, GP | guard_ring | vss, vdd | | tap rings, no device |
 
-MP has 45 fingers against the 6 of MR, not 48. MP works at a Vsd of about 0.9 V and MR, a diode at DC, at about 0.4 V, and channel-length modulation raised MP to 85.1 uA at tt with 48 fingers. With 45 fingers MP carries 79.8 uA at tt, the 80 uA of the current budget.
+MP has 23 fingers of 10 um against the 3 of MR, not 24. MP works at a Vsd of about 0.9 V and MR, a diode at DC, at about 0.4 V, and channel-length modulation raised MP to 85.2 uA at tt with 24 fingers. With 22 fingers MP carried 78.1 uA at tt, and the safety factor fell to 4.79 at tt and 4.15 at ss_cold. With 23 fingers MP carries 81.7 uA at tt, near the 80 uA of the current budget. The figures for 22 and 24 fingers come from `amp_op` and `amp_negres` with `--netlist` on a copy of `build/netlist/xo_amp.spice` whose MP line was edited to that count.
 
 A cap_cmim unit of w by l um has 1.5 fF/um^2 of area and 40 aF/um of edge at cap_typ, so that a 20 um unit is 603.2 fF. The cap_wcs and cap_bcs corners scale both by 1.1 and 0.9.
 
@@ -77,10 +77,10 @@ The guard rings follow the fixed table `src/hadris/cells/guards.toml`, which the
 
 | region | box in um | ring | supply |
 |---|---|---|---|
-| nmos | 0, 0 to 60, 8 | ptap | `vss` |
-| pmos | 0, 18 to 66, 26 | ntap | `vdd` |
+| nmos | 0, 0 to 48, 13 | ptap | `vss` |
+| pmos | 0, 23 to 42, 36 | ntap | `vdd` |
 
-`signoff run signoff/xo.toml` passes drc, lvs and pex on this layout. It reports 32 072 um^2 of area, the bounding box of 222 um by 144 um, and 367 fF of wiring capacitance.
+`signoff run signoff/xo.toml` passes drc, lvs and pex on this layout. It reports 29 476 um^2 of area, the bounding box of 204 um by 144 um, and 347 fF of wiring capacitance.
 
 ## Benches
 
@@ -123,19 +123,19 @@ Figures from `python3 -m hadris.bench amp_op tt ss_cold ff_hot`.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| V(xi) | 0.275 V | 0.355 V | 0.203 V |
-| V(xo) | 0.275 V | 0.354 V | 0.200 V |
-| V(pg) = V(ib) | 0.808 V | 0.621 V | 1.001 V |
-| V(nf) | 2.5 mV | 2.0 mV | 3.4 mV |
-| supply current | 89.8 uA | 61.7 uA | 119.3 uA |
-| MN, MP | 79.8 uA | 54.7 uA | 106.2 uA |
+| V(xi) | 0.261 V | 0.339 V | 0.190 V |
+| V(xo) | 0.261 V | 0.339 V | 0.187 V |
+| V(pg) = V(ib) | 0.806 V | 0.620 V | 0.999 V |
+| V(nf) | 2.4 mV | 1.9 mV | 3.4 mV |
+| supply current | 91.7 uA | 63.0 uA | 121.8 uA |
+| MN, MP | 81.7 uA | 56.0 uA | 108.7 uA |
 | MR | 10.0 uA | 7.0 uA | 13.1 uA |
-| gm of MN | 1.84 mS | 1.70 mS | 1.97 mS |
-| gm of MP | 1.65 mS | 1.51 mS | 1.79 mS |
-| gds of MN | 96 uS | 69 uS | 125 uS |
-| gds of MP | 6.6 uS | 7.0 uS | 6.4 uS |
-| MRB | 117 kohm | 295 kohm | 85 kohm |
-| MRF1 + MRF2 | 533 kohm | 684 kohm | 524 kohm |
+| gm of MN | 1.89 mS | 1.75 mS | 2.01 mS |
+| gm of MP | 1.68 mS | 1.54 mS | 1.82 mS |
+| gds of MN | 97 uS | 69 uS | 128 uS |
+| gds of MP | 6.7 uS | 7.1 uS | 6.5 uS |
+| MRB | 117 kohm | 297 kohm | 85 kohm |
+| MRF1 + MRF2 | 523 kohm | 653 kohm | 519 kohm |
 
 MOFF, MRB, MRF1 and MRF2 carry under 10 nA, and the dummies none.
 
@@ -143,12 +143,12 @@ Vsd comes from the node voltages and equals the model's own Vds within 0.1 mV. V
 
 | source | corner | Vsd | Vdsat | margin |
 |---|---|---|---|---|
-| MP | ss_cold | 0.726 V | 0.094 V | 631 mV |
-| MR | ss_cold | 0.459 V | 0.094 V | 365 mV |
-| MP | tt | 0.925 V | 0.122 V | 803 mV |
-| MR | tt | 0.392 V | 0.122 V | 270 mV |
-| MP | ff_hot | 1.120 V | 0.147 V | 973 mV |
-| MR | ff_hot | 0.319 V | 0.147 V | 172 mV |
+| MP | ss_cold | 0.741 V | 0.094 V | 647 mV |
+| MR | ss_cold | 0.460 V | 0.094 V | 366 mV |
+| MP | tt | 0.939 V | 0.123 V | 817 mV |
+| MR | tt | 0.394 V | 0.122 V | 271 mV |
+| MP | ff_hot | 1.133 V | 0.147 V | 986 mV |
+| MR | ff_hot | 0.321 V | 0.147 V | 174 mV |
 
 ## Negative resistance and load
 
@@ -156,21 +156,21 @@ Figures from `python3 -m hadris.bench amp_negres tt ss_cold ff_hot`, at f_0 = 38
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -Re(Z) | 289.7 ohm | 251.0 ohm | 325.6 ohm |
-| safety factor | 4.83 | 4.18 | 5.43 |
-| C_xi to ground | 7.99 pF | 8.69 pF | 7.29 pF |
-| C_xo to ground | 7.94 pF | 8.71 pF | 7.16 pF |
-| C between xi and xo | 0.099 pF | 0.103 pF | 0.097 pF |
-| transconductance Re(Y21) | 2.90 mS | 2.70 mS | 3.07 mS |
-| conductance on xo, Re(Y22) | 145 uS | 114 uS | 175 uS |
+| -Re(Z) | 294.2 ohm | 255.6 ohm | 328.8 ohm |
+| safety factor | 4.90 | 4.26 | 5.48 |
+| C_xi to ground | 8.00 pF | 8.71 pF | 7.30 pF |
+| C_xo to ground | 7.94 pF | 8.72 pF | 7.16 pF |
+| C between xi and xo | 0.101 pF | 0.105 pF | 0.099 pF |
+| transconductance Re(Y21) | 2.96 mS | 2.76 mS | 3.12 mS |
+| conductance on xo, Re(Y22) | 147 uS | 117 uS | 180 uS |
 
 The bench drives one node of a copy of the amplifier through 1 F with the other node held at AC ground. A node's capacitance to ground is Im(Y11 + Y12)/omega for `xi` and Im(Y22 + Y12)/omega for `xo`, and the capacitance between the nodes, -Im(Y12)/omega, counts with C_0. At tt the transconductance is gm of MN plus 0.64 times gm of MP, since CC couples only part of the swing on `xi` to `pg`.
 
-The counts N1 = 12 and N2 = 13 are the whole numbers of units that bring each node nearest to 8 pF at tt with 0.2 pF left for wiring, 8.19 pF on `xi` and 8.14 pF on `xo`. One unit less would give 7.59 pF and 7.53 pF.
+The counts N1 = 12 and N2 = 13 are the whole numbers of units that bring each node nearest to 8 pF at tt with 0.2 pF left for wiring, 8.20 pF on `xi` and 8.14 pF on `xo`. One unit less would give 7.60 pF and 7.53 pF.
 
-With 0.2 pF of wiring on each node (`python3 -m hadris.bench amp_negres tt ss_cold ff_hot --param c_wire=0.2e-12`), the safety factor is 4.71 at tt, 4.07 at ss_cold and 5.30 at ff_hot. The margin at ss_cold over the limit of 3 on the extracted cell is thin, as expected, and the extracted cell decides.
+With 0.2 pF of wiring on each node (`python3 -m hadris.bench amp_negres tt ss_cold ff_hot --param c_wire=0.2e-12`), the safety factor is 4.78 at tt, 4.15 at ss_cold and 5.35 at ff_hot. The margin at ss_cold over the limit of 3 on the extracted cell is thin, as expected, and the extracted cell decides.
 
-From the measured transconductance and node capacitances, the hand formula -Re(Z) = gm/(omega^2 C1 C2), in its exact form with C_0 plus the capacitance between the nodes across the pair, gives 315.9 ohm at tt against 289.7 ohm simulated, 9% high (`test_negres_against_hand_calculation`). The formula leaves out the conductances on the two nodes, mostly gds of MN on `xo`, which account for the difference.
+From the measured transconductance and node capacitances, the hand formula -Re(Z) = gm/(omega^2 C1 C2), in its exact form with C_0 plus the capacitance between the nodes across the pair, gives 321.0 ohm at tt against 294.2 ohm simulated, 9% high (`test_negres_against_hand_calculation`). The formula leaves out the conductances on the two nodes, mostly gds of MN on `xo`, which account for the difference.
 
 ## Bias loop
 
@@ -178,8 +178,8 @@ Figures from `python3 -m hadris.bench amp_settle tt ss_cold ff_hot`. The referen
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| supply current before the step | 89.8 uA | 61.7 uA | 119.3 uA |
-| supply current after the step | 98.7 uA | 67.8 uA | 131.2 uA |
+| supply current before the step | 91.7 uA | 63.0 uA | 121.8 uA |
+| supply current after the step | 100.8 uA | 69.3 uA | 133.9 uA |
 | overshoot, in % of the step | 22% | 33% | 18% |
 | error 1 us after the step, in % of the step | 0.7% | 2.3% | 0.6% |
 
@@ -189,7 +189,7 @@ Figures from `python3 -m hadris.bench amp_off tt ss_cold ff_hot`. With `en` low 
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| supply current | 0.92 nA | 0.04 nA | 29.3 nA |
+| supply current | 0.93 nA | 0.04 nA | 38.0 nA |
 | V(pg) | 1.20 V | 1.08 V | 1.32 V |
 
 MOFF holds `pg` at `vdd`, so MP and MR are off. The current is the leakage of the large devices, and it is highest at ff_hot.
@@ -200,15 +200,15 @@ This study records the mean current in oscillation. It is not a check. Figures f
 
 | figure | filtered reference | plain diode |
 |---|---|---|
-| supply current at the operating point | 89.8 uA | 89.8 uA |
-| mean supply current in oscillation | 92.5 uA | 313.2 uA |
-| peak-to-peak on `xi` | 0.713 V | 0.961 V |
-| peak-to-peak on `xo` | 0.705 V | 1.262 V |
-| peak-to-peak on `pg` | 0.537 V | 0.619 V |
-| peak-to-peak on `ib` | 0.142 V | 0.013 V |
-| mean of `pg` | 0.966 V | 0.735 V |
-| motional current, peak-to-peak | 2.07 mA | 3.02 mA |
-| motional amplitude against 30 us to 33 us | 0.999 | 1.037 |
+| supply current at the operating point | 91.7 uA | 91.7 uA |
+| mean supply current in oscillation | 94.2 uA | 319.0 uA |
+| peak-to-peak on `xi` | 0.713 V | 0.955 V |
+| peak-to-peak on `xo` | 0.698 V | 1.261 V |
+| peak-to-peak on `pg` | 0.533 V | 0.609 V |
+| peak-to-peak on `ib` | 0.141 V | 0.013 V |
+| mean of `pg` | 0.962 V | 0.735 V |
+| motional current, peak-to-peak | 2.07 mA | 3.01 mA |
+| motional amplitude against 30 us to 33 us | 0.999 | 1.036 |
 
 With the filtered reference the mean supply current rises by 3% in oscillation, and the motional amplitude has settled. With a plain diode the mean current is 3.5 times the bias and the amplitude still grows at 40 us.
 
@@ -221,7 +221,7 @@ make layout netlist
 signoff extract signoff/xo.toml xo_amp
 ```
 
-which writes `build/extracted/xo_amp.spice`, flat and with the ports of the schematic in the same order. Its nets keep their schematic names, such as `pg`, `nf` and `rf`, but its devices are named `X0` to `X113`, one for each finger, and the wiring adds capacitors between nets. A bench runs on this netlist when you give it with `--netlist`, which takes the place of a fresh netlist of the schematic. The table comes from
+which writes `build/extracted/xo_amp.spice`, flat and with the ports of the schematic in the same order. Its nets keep their schematic names, such as `pg`, `nf` and `rf`, but its devices are named `X0` to `X74`, one for each finger, and the wiring adds capacitors between nets. A bench runs on this netlist when you give it with `--netlist`, which takes the place of a fresh netlist of the schematic. The table comes from
 
 ```
 python3 -m hadris.bench amp_negres tt ss_cold ff_hot --netlist build/extracted/xo_amp.spice
@@ -232,23 +232,23 @@ and the schematic's safety factors from the table under Negative resistance and 
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -Re(Z) | 278.8 ohm | 242.3 ohm | 312.2 ohm |
-| safety factor after extraction | 4.65 | 4.04 | 5.20 |
-| safety factor of the schematic | 4.83 | 4.18 | 5.43 |
-| change of the safety factor | -3.8% | -3.5% | -4.1% |
+| -Re(Z) | 284.5 ohm | 247.9 ohm | 317.0 ohm |
+| safety factor after extraction | 4.74 | 4.13 | 5.28 |
+| safety factor of the schematic | 4.90 | 4.26 | 5.48 |
+| change of the safety factor | -3.3% | -3.0% | -3.6% |
 | C_xi to ground | 8.09 pF | 8.79 pF | 7.38 pF |
 | C_xo to ground | 8.02 pF | 8.80 pF | 7.24 pF |
-| C between xi and xo | 0.141 pF | 0.144 pF | 0.138 pF |
-| transconductance Re(Y21) | 2.89 mS | 2.69 mS | 3.06 mS |
-| conductance on xo, Re(Y22) | 155 uS | 122 uS | 188 uS |
-| supply current, from `amp_settle` before the step | 89.8 uA | 61.7 uA | 119.3 uA |
+| C between xi and xo | 0.139 pF | 0.142 pF | 0.137 pF |
+| transconductance Re(Y21) | 2.96 mS | 2.76 mS | 3.12 mS |
+| conductance on xo, Re(Y22) | 156 uS | 124 uS | 192 uS |
+| supply current, from `amp_settle` before the step | 91.7 uA | 63.0 uA | 121.8 uA |
 | bias loop overshoot, in % of the step | 21% | 30% | 17% |
 | bias loop error 1 us after the step, in % of the step | 0.7% | 1.9% | 0.6% |
 
-Extraction lowers the safety factor by 3.5% to 4.1%. The lowest figure, 4.04 at ss_cold, stays above the limit for the extracted cell. At tt each node carries 8.09 pF on `xi` and 8.02 pF on `xo`, within 0.1 pF of the 8 pF target. The wiring adds about 0.09 pF to each node, less than the allowance of 0.2 pF that the unit counts were chosen with. It also adds 0.04 pF between `xi` and `xo`, which counts with C_0, and 10 uS on `xo` at tt. The safety factors lie below those with 0.2 pF of wiring although the nodes carry less. The supply current is the schematic's to 0.1 uA.
+Extraction lowers the safety factor by 3.0% to 3.6%. The lowest figure, 4.13 at ss_cold, stays above the limit for the extracted cell. At tt each node carries 8.09 pF on `xi` and 8.02 pF on `xo`, within 0.1 pF of the 8 pF target. The wiring adds about 0.08 pF to each node, less than the allowance of 0.2 pF that the unit counts were chosen with. It also adds 0.04 pF between `xi` and `xo`, which counts with C_0, and 9 uS on `xo` at tt. The safety factors lie below those with 0.2 pF of wiring although the nodes carry less. The supply current is the schematic's to 0.1 uA.
 
 `amp_op` does not run on the extracted netlist. It reads MN, MP, MR and the other devices by their schematic names, which the flat netlist does not have. ngspice reports an error at each of them, and the run fails. The gm, gds, Vdsat and pseudo-resistor figures therefore exist for the schematic only.
 
-The swing study also holds after extraction. `python3 -m hadris.bench amp_swing tt --netlist build/extracted/xo_amp.spice` gave a mean supply current of 91.9 uA in steady oscillation against 89.8 uA at the operating point, 0.70 V peak to peak on both `xi` and `xo`, 0.51 V on `pg`, and 2.06 mA peak to peak of motional current, settled to 0.998 of its level 7 us earlier. The run took 58 s on one thread.
+The swing study also holds after extraction. `python3 -m hadris.bench amp_swing tt --netlist build/extracted/xo_amp.spice` gave a mean supply current of 93.7 uA in steady oscillation against 91.7 uA at the operating point, 0.70 V peak to peak on `xi` and 0.69 V on `xo`, 0.51 V on `pg`, and 2.06 mA peak to peak of motional current, settled to 0.998 of its level 7 us earlier. The run took 34 s on one thread.
 
-The netlist holds 87 MOSFETs (45 fingers of MP, 24 of MN, 6 of MR, 4 of MEN, four dummy fingers, MOFF, MRB, MRF1 and MRF2), 27 MIMs (the 25 load units, CC and CF) and 27 wiring capacitors. Its cost in simulation is in `doc/ci.md`.
+The netlist holds 48 MOSFETs (23 fingers of MP, 12 of MN, 3 of MR, 2 of MEN, four dummy fingers, MOFF, MRB, MRF1 and MRF2), 27 MIMs (the 25 load units, CC and CF) and 27 wiring capacitors. Its cost in simulation is in `doc/ci.md`.
