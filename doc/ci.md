@@ -49,4 +49,4 @@ CI runs on two cores, where a step may cost more. Measure there with the same co
 
 ## Whole CI time
 
-`.ci/run` on a fresh clone of main, with `HOME` empty, took 17 s of wall time on this machine with 8 cores by `nproc`, and 22 s when `taskset -c 0,1` held it to two of them. Of that, pytest took about 9 s and `signoff run signoff/xo.toml` about 10 s, of which drc took 6 s to 9 s. The run builds the layout and netlist of `xo_amp`, runs every test and the amplifier's schematic benches at three corners, and signs off drc, lvs, pex and the guard-ring fault. It runs no extracted transient yet.
+`.ci/run` on a fresh clone of main, with `HOME` empty, took 20 s of wall time on this machine with 8 cores by `nproc`, and 23 s when `taskset -c 0,1` held it to two of them. Of that, pytest took about 9 s and `signoff run signoff/xo.toml` about 11 s, of which drc took 7 s to 9 s. The run builds the layout and netlist of `xo_amp`, runs every test and the amplifier's schematic benches at three corners, and signs off drc, lvs, pex and the guard-ring fault. It runs no extracted transient yet.
