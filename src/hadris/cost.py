@@ -36,7 +36,7 @@ KIT_DEVICES = {
 }
 CATEGORIES = ("mosfets", "mims", "capacitors", "resistors")
 
-NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+NUMBER = spice.NUMBER
 TRANSIENT_TIME = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", re.MULTILINE)
 ACCEPTED = re.compile(r"^\s*Accepted timepoints\s*=\s*(\S+)\s*$", re.MULTILINE)
 

@@ -8,7 +8,8 @@ from pathlib import Path
 
 from .tech import kit_root
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*" + NUMBER + r"(?=\s|$)")
 
 
 class SimulationError(RuntimeError):
