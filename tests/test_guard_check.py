@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from hadris.checks import TABLE, check_guard, load_table
+from hadris.checks import check_guard
+from hadris.guards import TABLE, load_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

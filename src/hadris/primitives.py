@@ -3,28 +3,53 @@
 import klayout.db as db
 
 from . import route, tech
-from .route import snap
+from .route import Ports, snap
 
-# Gate strap geometry
+# Gate strap of one contact row
 STRAP_HEIGHT = 0.36
+
+# Gap from the diffusion to the gate strap. The PCell ends its Metal1
+# stripes at the diffusion edge, so this keeps M1.b between them and the
+# strap's Metal1 with room to spare.
 STRAP_GAP = 0.25
 
-# Tap ring geometry
-RING_WIDTH = 0.62
-IMPLANT_ENCLOSURE = 0.18
-NWELL_ENCLOSURE = 0.31
+# Overlap of a drawn gate extension on the PCell's own gate, so that the two merge
+GATE_OVERLAP = 0.01
 
-# MIM units stand 2 um apart, so that neighbouring top plates keep TM1.b
+# The PCell draws fingers under 0.3 um with another geometry, and only on a 10 nm step
+NARROW_FINGER = 0.3
+
+# Tap ring of one contact row
+RING_WIDTH = 0.62
+
+# MIM units stand 2 um apart, well over MIM.b, so that neighbouring top plates keep TM1.b
 MIM_SPACE = 2.0
+
+# TopMetal1 straps that join the top plates, over TM1.a
+TOP_STRAP_WIDTH = 2.0
 
 MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 
-class Ports(dict):
-    """Port map of a primitive: name to (layer name, box in um)"""
+def implant_enclosure():
+    """Return the pSD enclosure of a ptap ring's diffusion, pSD.c"""
+    return tech.rules()["pSD.c"]
 
-    def box(self, name):
-        return self[name][1]
+
+def well_enclosure():
+    """Return the NWell enclosure of an ntap ring
+
+    The well takes the larger of NW.e for the tie itself and NW.c for P+
+    diffusion, since it also covers the devices in the ring.
+    """
+    rules = tech.rules()
+    return max(rules["NW.e"], rules["NW.c"])
+
+
+def stripes(ports, parity):
+    """Return the stripe ports of a transistor of one parity, 0 for sources and 1 for drains"""
+    count = sum(1 for name in ports if name.startswith("s") and name[1:].isdigit())
+    return [ports[f"s{index}"] for index in range(parity, count, 2)]
 
 
 def _new_cell(layout, name):
@@ -44,7 +69,7 @@ def _check_size(name, value, least):
     if not isinstance(value, (int, float)) or isinstance(value, bool) or value != value:
         raise ValueError(f"{name} must be a number in um, not {value!r}")
     if value < least - 1e-9:
-        raise ValueError(f"{name} = {value} um is under the kit's minimum of {least} um")
+        raise ValueError(f"{name} = {value} um is under the kit's minimum of {least:g} um")
     if abs(snap(value) - value) > 1e-9:
         raise ValueError(f"{name} = {value} um is off the kit's 5 nm grid")
 
@@ -66,43 +91,53 @@ def transistor(layout, name, kind, width, length, fingers, gate_side="top"):
     _check_size("finger width", round(finger_width, 6), tech.rules()["Act.a"])
     if gate_side not in ("top", "bottom"):
         raise ValueError(f"gate_side must be top or bottom, not {gate_side!r}")
-    if fingers > 1 and finger_width < 0.3 and abs(round(finger_width * 100) - finger_width * 100) > 1e-6:
-        raise ValueError(f"a finger width of {finger_width} um under 0.3 um must be a multiple of 10 nm")
+    narrow = finger_width < NARROW_FINGER
+    if fingers > 1 and narrow and abs(round(finger_width * 100) - finger_width * 100) > 1e-6:
+        raise ValueError(f"a finger width of {finger_width} um under {NARROW_FINGER} um must be a multiple of 10 nm")
 
+    # Place the PCell
     cell = _new_cell(layout, name)
     device = tech.pcell(layout, kind, w=f"{snap(width)}u", l=f"{snap(length)}u", ng=str(fingers))
     cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
 
-    # Read stripes and gates from the PCell, whose geometry changes under 0.3 um
-    stripes = _shapes(device, "Metal1")
+    # Read stripes and gates from the PCell, whose geometry changes for narrow fingers
+    metal = _shapes(device, "Metal1")
     gates = _shapes(device, "GatPoly")
     active = db.Region(device.begin_shapes_rec(tech.layer(layout, "Activ"))).bbox().to_dtype(tech.DBU)
-    if len(stripes) != fingers + 1 or len(gates) != fingers:
-        raise ValueError(f"PCell {kind} w={width} l={length} ng={fingers} drew {len(stripes)} stripes "
+    if len(metal) != fingers + 1 or len(gates) != fingers:
+        raise ValueError(f"PCell {kind} w={width} l={length} ng={fingers} drew {len(metal)} stripes "
                          f"and {len(gates)} gates")
     ports = Ports()
-    for index, stripe in enumerate(stripes):
-        ports[f"s{index}"] = ("Metal1", stripe)
-    ports["active"] = ("Activ", active)
+    for index, stripe in enumerate(metal):
+        ports.add(f"s{index}", "Metal1", stripe)
+    ports.add("active", "Activ", active)
 
-    # Join the gate fingers with a contacted poly strap
+    ports.add("g", "Metal1", _gate_strap(cell, gates, active, gate_side))
+    return cell, ports
+
+
+def _gate_strap(cell, gates, active, gate_side):
+    """Join the gate fingers with a contacted poly strap beside the diffusion and return its box"""
     if gate_side == "top":
         strap_bottom = active.top + STRAP_GAP
-        reach = lambda gate: (gate.top - 0.01, strap_bottom + STRAP_HEIGHT)
+        reach = lambda gate: (gate.top - GATE_OVERLAP, strap_bottom + STRAP_HEIGHT)
     else:
         strap_bottom = active.bottom - STRAP_GAP - STRAP_HEIGHT
-        reach = lambda gate: (strap_bottom, gate.bottom + 0.01)
+        reach = lambda gate: (strap_bottom, gate.bottom + GATE_OVERLAP)
+
+    # Extend each finger to the strap
     for gate in gates:
         low, high = reach(gate)
-        route.rect(cell, "GatPoly", gate.left, low, gate.right, high)
+        route.draw_rect(cell, "GatPoly", gate.left, low, gate.right, high)
+
+    # Draw the strap with its contacts and Metal1
     left = min(gates[0].left, active.left)
     right = max(gates[-1].right, active.right)
     strap = route.dbox(left, strap_bottom, right, strap_bottom + STRAP_HEIGHT)
-    route.rect(cell, "GatPoly", strap.left, strap.bottom, strap.right, strap.top)
-    route.cut_array(cell, "Cont", strap)
-    route.rect(cell, "Metal1", strap.left, strap.bottom, strap.right, strap.top)
-    ports["g"] = ("Metal1", strap)
-    return cell, ports
+    route.draw_rect(cell, "GatPoly", strap.left, strap.bottom, strap.right, strap.top)
+    route.draw_cuts(cell, "Cont", strap)
+    route.draw_rect(cell, "Metal1", strap.left, strap.bottom, strap.right, strap.top)
+    return strap
 
 
 def _shapes(cell, layer_name):
@@ -123,7 +158,7 @@ def guard_ring(layout, name, region, tap, width=RING_WIDTH):
     """
     if tap not in ("ptap", "ntap"):
         raise ValueError(f"tap must be ptap or ntap, not {tap!r}")
-    _check_size("ring width", width, 0.16 + 2 * 0.07)
+    _check_size("ring width", width, tech.rules()["Cnt.a"] + 2 * tech.rules()["Cnt.c"])
     region = route.dbox(region.left, region.bottom, region.right, region.top)
     if region.width() <= 0 or region.height() <= 0:
         raise ValueError(f"guarded region {region} is empty")
@@ -136,18 +171,21 @@ def guard_ring(layout, name, region, tap, width=RING_WIDTH):
         route.dbox(region.right, region.bottom, outer.right, region.top),
     ]
     for side in sides:
-        route.rect(cell, "Activ", side.left, side.bottom, side.right, side.top)
-        route.rect(cell, "Metal1", side.left, side.bottom, side.right, side.top)
-        route.cut_array(cell, "Cont", side)
-    implant = outer.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE)
-    hole = region.enlarged(-IMPLANT_ENCLOSURE, -IMPLANT_ENCLOSURE)
+        route.draw_rect(cell, "Activ", side.left, side.bottom, side.right, side.top)
+        route.draw_rect(cell, "Metal1", side.left, side.bottom, side.right, side.top)
+        route.draw_cuts(cell, "Cont", side)
+    implant = outer.enlarged(implant_enclosure(), implant_enclosure())
+    hole = region.enlarged(-implant_enclosure(), -implant_enclosure())
     if tap == "ptap":
         ring = db.Region(_um_box(implant)) - db.Region(_um_box(hole))
         cell.shapes(tech.layer(layout, "pSD")).insert(ring)
     else:
-        well = outer.enlarged(NWELL_ENCLOSURE, NWELL_ENCLOSURE)
-        route.rect(cell, "NWell", well.left, well.bottom, well.right, well.top)
-    return cell, Ports(ring=("Metal1", outer), inner=("Metal1", region))
+        well = outer.enlarged(well_enclosure(), well_enclosure())
+        route.draw_rect(cell, "NWell", well.left, well.bottom, well.right, well.top)
+    ports = Ports()
+    ports.add("ring", "Metal1", outer)
+    ports.add("inner", "Metal1", region)
+    return cell, ports
 
 
 def _um_box(box):
@@ -187,21 +225,25 @@ def mim_array(layout, name, count, columns, width, length):
         cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(offset)))
 
     # Join the top plates along each row and column
+    half = TOP_STRAP_WIDTH / 2
     for row in range(rows):
         in_row = min(columns, count - row * columns)
         y = row * pitch_y + length / 2
-        route.rect(cell, "TopMetal1", inset, y - 1, (in_row - 1) * pitch_x + width - inset, y + 1)
+        route.draw_rect(cell, "TopMetal1", inset, y - half, (in_row - 1) * pitch_x + width - inset, y + half)
     for column in range(columns):
         in_column = len(range(column, count, columns))
         x = column * pitch_x + width / 2
-        route.rect(cell, "TopMetal1", x - 1, inset, x + 1, (in_column - 1) * pitch_y + length - inset)
+        route.draw_rect(cell, "TopMetal1", x - half, inset, x + half, (in_column - 1) * pitch_y + length - inset)
 
-    # Draw one bottom plate under the whole array
-    plate = 0.6
-    bottom = route.rect(cell, "Metal5", -plate, -plate, columns * pitch_x - MIM_SPACE + plate,
-                        rows * pitch_y - MIM_SPACE + plate)
+    # Draw one bottom plate under the whole array, enclosing each unit by MIM.c
+    plate = tech.rules()["MIM.c"]
+    bottom = route.draw_rect(cell, "Metal5", -plate, -plate, columns * pitch_x - MIM_SPACE + plate,
+                             rows * pitch_y - MIM_SPACE + plate)
     top = route.dbox(inset, inset, (columns - 1) * pitch_x + width - inset, (rows - 1) * pitch_y + length - inset)
-    return cell, Ports(top=("TopMetal1", top), bottom=("Metal5", bottom))
+    ports = Ports()
+    ports.add("top", "TopMetal1", top)
+    ports.add("bottom", "Metal5", bottom)
+    return cell, ports
 
 
 def dummies(layout, name, kind, count, width, length, gate_side="top"):

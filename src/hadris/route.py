@@ -1,6 +1,7 @@
-"""Vias, straps and pin labels"""
+"""Ports, vias, straps and labels"""
 
 import math
+from dataclasses import dataclass, replace
 
 import klayout.db as db
 
@@ -24,6 +25,33 @@ MIN_WIDTH = {
 }
 
 
+@dataclass(frozen=True)
+class Port:
+    """A place to connect to: a box in um on a named layer, and its net where it has one"""
+
+    name: str
+    layer: str
+    box: db.DBox
+    net: str | None = None
+
+    def moved(self, offset):
+        """Return the port moved by a vector in um"""
+        return replace(self, box=self.box.moved(offset))
+
+
+class Ports(dict):
+    """Ports of one drawn piece, by name"""
+
+    def add(self, name, layer, box, net=None):
+        """Add a port and return it"""
+        self[name] = Port(name, layer, box, net)
+        return self[name]
+
+    def moved(self, offset):
+        """Return every port moved by a vector in um"""
+        return Ports({name: port.moved(offset) for name, port in self.items()})
+
+
 def cut_rules(cut):
     """Return the size, space and enclosures of a cut layer in um"""
     values = [tech.rules()[name] for name in CUT_RULES[cut]]
@@ -45,26 +73,31 @@ def dbox(x1, y1, x2, y2):
     return db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
 
 
-def rect(cell, layer_name, x1, y1, x2, y2):
-    """Draw a rectangle in um on a named layer and return its box"""
+def draw_rect(into, layer_name, x1, y1, x2, y2):
+    """Draw a rectangle in um on a named layer of the cell `into` and return its box"""
     box = dbox(x1, y1, x2, y2)
     if box.width() <= 0 or box.height() <= 0:
         raise ValueError(f"empty {layer_name} rectangle {box}")
-    cell.shapes(tech.layer(cell.layout(), layer_name)).insert(box)
+    into.shapes(tech.layer(into.layout(), layer_name)).insert(box)
     return box
 
 
-def strap(cell, metal, x1, y1, x2, y2):
-    """Draw a metal strap, refusing one under the metal's minimum width"""
+def draw_strap(into, metal, x1, y1, x2, y2, name=None, net=None):
+    """Draw a metal strap into the cell `into` and return it as a port
+
+    A strap under the metal's minimum width is refused. The port takes the
+    given name, or the metal's name without one.
+    """
     box = dbox(x1, y1, x2, y2)
     narrow = min(box.width(), box.height())
     if narrow < min_width(metal) - 1e-6:
         raise ValueError(f"width {narrow:.3f} um of a {metal} strap is under the minimum {min_width(metal)} um")
-    return rect(cell, metal, box.left, box.bottom, box.right, box.top)
+    draw_rect(into, metal, box.left, box.bottom, box.right, box.top)
+    return Port(name or metal, metal, box, net)
 
 
-def cut_array(cell, cut, box):
-    """Fill a box with the most cuts that fit, centred, and return how many"""
+def draw_cuts(into, cut, box):
+    """Fill a box of the cell `into` with the most cuts that fit, centred, and return how many"""
     rules = cut_rules(cut)
     size, space = rules["size"], rules["space"]
     usable_x = box.width() - 2 * rules["below"]
@@ -81,15 +114,15 @@ def cut_array(cell, cut, box):
         for row in range(rows):
             x = x0 + column * (size + space)
             y = y0 + row * (size + space)
-            rect(cell, cut, x, y, x + size, y + size)
+            draw_rect(into, cut, x, y, x + size, y + size)
     return columns * rows
 
 
-def via_stack(cell, bottom, top, x1, y1, x2, y2):
-    """Join two metals over a box with every cut and metal between them
+def draw_via_stack(into, bottom, top, x1, y1, x2, y2, net=None):
+    """Join two levels over a box of the cell `into` with every cut and metal between them
 
-    bottom may be 'Activ' or 'GatPoly' for a contact. Returns a port map of
-    the box on each level.
+    bottom may be 'Activ' or 'GatPoly' for a contact. Returns a port for the
+    box on each level, named by the level.
     """
     levels = ["Activ", "GatPoly"] + tech.METALS
     if bottom not in levels or top not in tech.METALS:
@@ -101,33 +134,32 @@ def via_stack(cell, bottom, top, x1, y1, x2, y2):
     if len(path) < 2:
         raise ValueError(f"a via stack needs two levels, not {bottom} to {top}")
     box = dbox(x1, y1, x2, y2)
-    ports = {}
+    ports = Ports()
     for lower, upper in zip(path, path[1:]):
         cut = "Cont" if lower in ("Activ", "GatPoly") else tech.CUTS[lower]
         rules = cut_rules(cut)
-        inner = box
         minimum = rules["size"] + 2 * max(rules["below"], rules["above"])
-        if inner.width() < minimum or inner.height() < minimum:
-            raise ValueError(f"a via stack box of {inner.width():.3f} x {inner.height():.3f} um is under the "
+        if box.width() < minimum or box.height() < minimum:
+            raise ValueError(f"a via stack box of {box.width():.3f} x {box.height():.3f} um is under the "
                              f"{minimum:.2f} um that {cut} needs")
-        cut_array(cell, cut, inner.enlarged(-max(rules["below"], rules["above"]) + rules["below"],
-                                            -max(rules["below"], rules["above"]) + rules["below"]))
+
+        # Keep the cuts inside the larger of the two enclosures
+        margin = -max(rules["below"], rules["above"]) + rules["below"]
+        draw_cuts(into, cut, box.enlarged(margin, margin))
         for level in (lower, upper):
             if level not in ports:
-                rect(cell, level, box.left, box.bottom, box.right, box.top)
-                ports[level] = box
+                draw_rect(into, level, box.left, box.bottom, box.right, box.top)
+                ports.add(level, level, box, net)
     return ports
 
 
-def label(cell, metal, text, x, y):
-    """Place a port label, a text of the pin purpose on a metal"""
-    layer = tech.layer(cell.layout(), metal, tech.TEXT_DATATYPE)
-    cell.shapes(layer).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+def draw_label(into, metal, text, x, y):
+    """Place a port label into the cell `into`, a text of datatype 25 on a metal, and return its port
 
-
-def pin(cell, metal, text, x1, y1, x2, y2):
-    """Draw a labelled port: the metal, its pin shape and its label at the centre"""
-    box = strap(cell, metal, x1, y1, x2, y2)
-    cell.shapes(tech.layer(cell.layout(), metal, tech.PIN_DATATYPE)).insert(box)
-    label(cell, metal, text, box.center().x, box.center().y)
-    return box
+    The label names the net of the metal shape under it, so the port's box is
+    the point (x, y).
+    """
+    point = db.DPoint(snap(x), snap(y))
+    layer = tech.layer(into.layout(), metal, tech.TEXT_DATATYPE)
+    into.shapes(layer).insert(db.DText(text, db.DTrans(db.DVector(point))))
+    return Port(text, metal, db.DBox(point, point), text)

@@ -42,7 +42,6 @@ LAYERS = {
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 
-PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
 
 # Rules the generators use, by the kit deck's rule name

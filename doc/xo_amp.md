@@ -73,7 +73,9 @@ The primitives take their parameters from the instance line. When you netlist a 
 
 The picture is made by `python3 scripts/snapshot.py build/gds/xo_amp.gds doc/xo_amp_layout.png 1200`.
 
-The guard rings follow the fixed table `src/hadris/cells/guards.toml`, which the generator reads and never writes. `make check-guard` holds the layout to it.
+The generator works from two tables. `DEVICES` gives each transistor its size, whether it has dummies, and the rail that each terminal rises to, with the stripes above which its risers stand. `CAPACITORS` gives each MIM array its units, its place below or above the rails and the nets of its plates. The few joins that no table names, the footer's drains on the input transistor's sources, the feedback pair in series and the disable switch, are drawn in `route_joins`. Every port that a primitive or a route function returns is a `hadris.route.Port` with a name, a layer, a box and, where it has one, a net.
+
+The guard rings follow the fixed table `src/hadris/cells/guards.toml`, which `hadris.guards` reads and validates for both the generator and the guard check. The generator never writes it. `make check-guard` holds the layout to it.
 
 | region | box in um | ring | supply |
 |---|---|---|---|
