@@ -6,7 +6,9 @@ The library is proven on one block, a 38.4 MHz Pierce crystal oscillator at 1.2 
 
 ## Set-up
 
-You need the tools of the `chip` machine on PATH (klayout, xschem, ngspice, magic, netgen) with the kit in `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`, which the project needs and does not ship. Python needs numpy, the klayout module and pytest. `.ci/run` installs the Python and system packages and checks that the tools are there.
+The project runs on a machine that has klayout, xschem, ngspice, magic and netgen on PATH and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`. It also needs `signoff`, the sign-off command of this machine. The project does not ship it. Only a `signoff` run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which `make test` prints.
+
+The Makefile runs Python from `PYTHON_EXE` when it is set, and `python3` otherwise. That interpreter needs the klayout module, numpy and pytest. `.ci/run` installs them into it, installs make and patch where they are missing, and stops with a list of any tool that the machine lacks.
 
 Two commands do all the work:
 
@@ -15,19 +17,31 @@ Two commands do all the work:
 | `make demo` | builds the layout and the netlist of every cell and runs the core amplifier's benches at the typical corner, printing the figures |
 | `make test` | runs pytest, builds every layout and netlist from source, runs the guard-ring check and `signoff run signoff/xo.toml` whole, and prints `signoff/pending` |
 
-Only a `signoff` run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which `make test` prints.
+Other targets are `make layout` (GDS into `build/gds`), `make netlist` (SPICE into `build/netlist`), `make check-guard` and `make signoff`.
 
-## Layout
+## Repository
 
 | path | contents |
 |---|---|
-| `src/hadris/` | the library: `tech`, `route`, `primitives`, `crystal`, `checks`, and the cell generators under `cells/` |
+| `src/hadris/` | the library, with the cell generators under `cells/` |
 | `xschem/` | symbols and schematics of the primitives and cells |
 | `benches/` | ngspice decks and the crystal model |
+| `scripts/` | the netlist script and the layout snapshot |
 | `signoff/` | `xo.toml`, the locked `xo.limits.toml` and `pending` |
-| `tests/` | pytest, with `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere and `faults/` for planted faults |
-| `doc/` | user guide, datasheets and the design review |
+| `tests/` | pytest, with `cases/` for inputs the project writes and `faults/` for planted faults |
+| `doc/` | datasheets, the cost of CI and the design review |
+
+| module | contents |
+|---|---|
+| `hadris.tech` | layer table, the kit's design rules by name, PCell access |
+| `hadris.route` | the port type, via stacks, straps and labels, each drawn into the caller's cell |
+| `hadris.primitives` | transistors, dummies, guard rings and MIM arrays over the PCells |
+| `hadris.guards` | the fixed table of guarded regions, read and validated for generators and the check |
+| `hadris.checks` | the guard-ring check |
+| `hadris.cells` | one generator per oscillator cell |
+| `hadris.crystal` | the crystal model |
+| `hadris.bench`, `hadris.spice` | deck assembly and ngspice runs |
+| `hadris.measure`, `hadris.limits`, `hadris.hand` | figures read from a run, the amplifier's limits, and the hand calculations the tests compare with |
+| `hadris.ringdown`, `hadris.cost` | the trapezoidal shift of the crystal copy, and the cost of a simulation step |
 
 The documents in `doc/` are the amplifier's datasheet (`xo_amp.md`), the crystal model and its simulated resonance shift (`crystal.md`), the cost of CI and of a simulation step (`ci.md`), and the project's review table (`design_review.rst`).
-
-Other targets are `make layout` (GDS into `build/gds`), `make netlist` (SPICE into `build/netlist`), `make check-guard` and `make signoff`.

@@ -1,6 +1,29 @@
 # CI cost
 
-The architecture budgets CI in ngspice time steps rather than in simulated time, because the cost of a step grows with the netlist. In the plan, a step of a 380-device PSP netlist measured 17.4 ms. `xo_top` may therefore have at most 250 devices, about 11 ms a step, and the transients of one sign-off run may add up to at most 150 us of simulated time at an average of 1500 steps per us. This page gives the cost per step that you measure on the project's own netlists.
+CI must end within 60 minutes on a machine of two cores, and the project aims at 45. Most of that time goes into the transients that `signoff run` makes on the extracted `xo_top` at three corners. The project therefore budgets CI in ngspice time steps and in MOSFETs, since the cost of a step grows with the count of transistors that ngspice evaluates. This page gives the budget, the cost per step measured on the project's own netlists, and the measured time of a whole CI run.
+
+## Budget
+
+| item | budget |
+|---|---|
+| MOSFETs in the extracted `xo_top` | at most 400 |
+| MOSFETs in `xo_fsm` | at most 200 of those |
+| cost of a step, PSP MOSFET in a steady circuit | about 17 us for each MOSFET |
+| cost of a step, MOSFET in a switching ring | about 55 us for each MOSFET |
+| cost of a step of `xo_top` with its logic switching | about 16 ms |
+| accepted steps at a maximum step of 1 ns | about 1000 per simulated microsecond |
+| whole CI run under `taskset -c 0,1` | at most 60 minutes, aim 45 |
+
+| top-level run at one corner | simulated time | ring running |
+|---|---|---|
+| steady (I_ss search, current with `aid` low and in RUN) | 8 us | no |
+| startup (I_ss search, plain growth, injection to the 50-period hold) | 4 us + 5 us + at most 0.2 T_plain | to the hold |
+| lock_shift (trim search at forced `vctrl`, two locks) | 5 us + 2 x 20 us | 45 us |
+| amplifier fault (plain growth only) | 5 us | no |
+
+A design that starts in the stretch time of 30 us needs about 92 us of simulated time a corner, about 100 000 steps and 25 minutes of one core. signoff runs the runs of all benches and corners in parallel, one on each core, so three corners on two cores take about 40 minutes before DRC, LVS and pytest. When a measurement shows the budget broken, you cut steps with shorter runs, runs that stop once their figure is decided, or fewer MOSFETs. You never drop a corner, a row or a sample.
+
+Each cell's issue measures its MOSFET count, its cost per step and its steps per microsecond, and records them below with the core count of the machine.
 
 ## Cost per time step
 
@@ -32,21 +55,19 @@ A device with several fingers or with m above 1 counts once, since ngspice evalu
 
 ngspice built with OpenMP sets two threads of its own and ignores `OMP_NUM_THREADS`. `hadris.spice` therefore writes `set num_threads=1` into the `.spiceinit` of every run folder, and `hadris.cost` fails a run whose processor time exceeds 1.1 times its wall time.
 
-These figures come from the two commands above on this machine, which has 8 cores by `nproc`, with one thread for each ngspice run.
+These figures come from the two commands above on a machine with 8 cores by `nproc`, with one thread for each ngspice run.
 
 | netlist | MOSFETs | MIMs | wiring capacitors | devices | points per us | cost per step | ngspice's figure |
 |---|---|---|---|---|---|---|---|
 | schematic, `build/netlist/xo_amp.spice` | 10 | 4 | 0 | 14 | 1041 | 0.169 ms | 0.173 ms |
 | extracted, `build/extracted/xo_amp.spice` | 48 | 27 | 27 | 102 | 1033 | 0.794 ms | 0.813 ms |
 
-Three runs of the command on the extracted netlist gave 0.779 ms to 0.826 ms a step. Both netlists come to 17 us a step for each MOSFET. The PSP transistors thus set the cost, and the MIMs and wiring capacitors add little that these runs can resolve.
+Three runs of the command on the extracted netlist gave 0.779 ms to 0.826 ms a step. Both netlists come to 17 us a step for each MOSFET, the figure of the budget. The PSP transistors thus set the cost, and the MIMs and wiring capacitors add little that these runs can resolve. The amplifier took 1033 steps per us between 1 us and 3 us. No switching cell is built yet, so the 55 us figure for a ring is not yet measured here. The cost per step has not been measured on a machine of two cores either.
 
 ## Against the budget
 
-The extracted `xo_amp` alone brings 102 devices, 41% of the 250 that `xo_top` may have, and 48 of them are MOSFETs. Its step costs 0.794 ms, 7% of the 11 ms. That is 7.8 us for each device, against 46 us in the plan's 380-device figure. Even 250 MOSFETs at 17 us each would take 4.3 ms a step, so on this machine the count of devices limits `xo_top` before the time per step does. The amplifier took 1033 steps per us between 1 us and 3 us, under the plan's average of 1500.
-
-CI runs on two cores, where a step may cost more. Measure there with the same commands before you change the budget.
+The extracted `xo_amp` holds 48 of the 400 MOSFETs that `xo_top` may have, 12%. Its step costs 0.794 ms, 5% of the 16 ms of the whole block.
 
 ## Whole CI time
 
-`.ci/run` on a fresh clone of main, with `HOME` empty, took 20 s of wall time on this machine with 8 cores by `nproc`, and 23 s when `taskset -c 0,1` held it to two of them. Of that, pytest took about 9 s and `signoff run signoff/xo.toml` about 11 s, of which drc took 7 s to 9 s. The run builds the layout and netlist of `xo_amp`, runs every test and the amplifier's schematic benches at three corners, and signs off drc, lvs, pex and the guard-ring fault. It runs no extracted transient yet.
+CI_TIME_PARAGRAPH
