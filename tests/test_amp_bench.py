@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from hadris import bench
+from hadris import bench, hand, limits, measure
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -45,20 +45,20 @@ def test_safety_factor(negres, corner):
     figures = negres[corner]
     print(f"{corner}: -Re(Z) = {figures['rn_ohm']:.1f} ohm, safety {figures['safety']:.2f}, "
           f"C_xi {figures['c_xi_pf']:.2f} pF, C_xo {figures['c_xo_pf']:.2f} pF, gm {figures['gm_ms']:.2f} mS")
-    bench.check_safety(figures)
+    limits.check_safety(figures)
 
 
 def test_negres_against_hand_calculation(negres):
     figures = negres["tt"]
-    simulated = bench.figure(figures, "rn_ohm")
-    hand = bench.hand_negres(figures)
-    print(f"tt: -Re(Z) = {simulated:.1f} ohm simulated, {hand:.1f} ohm by hand from gm and node capacitance")
-    assert hand == pytest.approx(simulated, rel=HAND_TOLERANCE)
+    simulated = measure.figure(figures, "rn_ohm")
+    estimate = hand.negative_resistance(figures)
+    print(f"tt: -Re(Z) = {simulated:.1f} ohm simulated, {estimate:.1f} ohm by hand from gm and node capacitance")
+    assert estimate == pytest.approx(simulated, rel=HAND_TOLERANCE)
 
 
 @pytest.mark.parametrize("node", ["xi", "xo"])
 def test_load_count_is_nearest_to_target(negres, node):
-    measured = bench.figure(negres["tt"], f"c_{node}_pf") * 1e-12
+    measured = measure.figure(negres["tt"], f"c_{node}_pf") * 1e-12
     total = measured + WIRING_ALLOWANCE
     print(f"tt: C_{node} = {measured * 1e12:.2f} pF, with wiring {total * 1e12:.2f} pF "
           f"against {LOAD_TARGET * 1e12:.1f} pF, unit {UNIT_CAPACITANCE * 1e15:.1f} fF")
@@ -67,7 +67,7 @@ def test_load_count_is_nearest_to_target(negres, node):
 
 @pytest.mark.parametrize("node, units", [("xi", 12), ("xo", 13)])
 def test_node_capacitance_against_mim_units(negres, node, units):
-    measured = bench.figure(negres["tt"], f"c_{node}_pf") * 1e-12
+    measured = measure.figure(negres["tt"], f"c_{node}_pf") * 1e-12
     mim = units * UNIT_CAPACITANCE
     print(f"tt: C_{node} = {measured * 1e12:.2f} pF simulated, {mim * 1e12:.2f} pF from {units} MIM units by hand")
     assert mim <= measured <= 1.15 * mim
@@ -75,16 +75,16 @@ def test_node_capacitance_against_mim_units(negres, node, units):
 
 def test_transconductance_against_device_gm(negres, netlist_path):
     op = bench.run("amp_op", "tt", netlist_path)
-    gm_input = bench.figure(op, "mn_gm_ms")
-    gm_source = bench.figure(op, "mp_gm_ms")
-    transfer = bench.figure(negres["tt"], "gm_ms")
+    gm_input = measure.figure(op, "mn_gm_ms")
+    gm_source = measure.figure(op, "mp_gm_ms")
+    transfer = measure.figure(negres["tt"], "gm_ms")
     print(f"tt: Re(Y21) {transfer:.2f} mS against gm of MN {gm_input:.2f} mS and of MP {gm_source:.2f} mS")
     assert gm_input < transfer < gm_input + gm_source
 
 
 def test_supply_current_at_tt(netlist_path):
     print("running amp_op at tt")
-    supply = bench.figure(bench.run("amp_op", "tt", netlist_path), "idd_ua") * 1e-6
+    supply = measure.figure(bench.run("amp_op", "tt", netlist_path), "idd_ua") * 1e-6
     print(f"tt: supply current {supply * 1e6:.1f} uA against {SUPPLY_NEAR * 1e6:.0f} uA")
     assert supply == pytest.approx(SUPPLY_NEAR, rel=SUPPLY_TOLERANCE)
 
@@ -92,25 +92,25 @@ def test_supply_current_at_tt(netlist_path):
 # Measure helpers
 
 def test_safety_at_limit_passes():
-    assert bench.check_safety({"safety": 4.0}) == 4.0
+    assert limits.check_safety({"safety": 4.0}) == 4.0
 
 
 def test_safety_just_below_limit_fails():
-    with pytest.raises(bench.MeasureError, match="3.999"):
-        bench.check_safety({"safety": 3.999})
+    with pytest.raises(measure.MeasureError, match="3.999"):
+        limits.check_safety({"safety": 3.999})
 
 
 @pytest.mark.parametrize("figures", [{}, {"safety": math.nan}, {"safety": "4.5"}, {"rn_ohm": 300.0}])
 def test_safety_missing_or_garbled_fails(figures):
-    with pytest.raises(bench.MeasureError):
-        bench.check_safety(figures)
+    with pytest.raises(measure.MeasureError):
+        limits.check_safety(figures)
 
 
 def test_pierce_resistance_without_shunt():
     gm, c1, c2, frequency = 3e-3, 8e-12, 8e-12, 38.39e6
     omega = 2 * math.pi * frequency
     expected = gm / (omega ** 2 * c1 * c2)
-    assert bench.pierce_resistance(gm, c1, c2, 0.0, frequency) == pytest.approx(expected, rel=1e-12)
+    assert hand.pierce_resistance(gm, c1, c2, 0.0, frequency) == pytest.approx(expected, rel=1e-12)
 
 
 def test_pierce_resistance_with_shunt_by_hand():
@@ -118,13 +118,13 @@ def test_pierce_resistance_with_shunt_by_hand():
     # gm / (omega^2 C1 C2) = 805.6 ohm, and the small-gm form divides it by
     # (1 + C0 (C1 + C2) / (C1 C2))^2 = 2.25 to give 358.1 ohm. The exact form
     # lies a little under it, since gm C0 is not small against omega (C1 + C2).
-    result = bench.pierce_resistance(3e-3, 8e-12, 8e-12, 2e-12, 38.39e6)
+    result = hand.pierce_resistance(3e-3, 8e-12, 8e-12, 2e-12, 38.39e6)
     assert 0.9 * 358.1 < result < 358.1
 
 
 def test_pierce_resistance_is_symmetric_in_load():
-    one = bench.pierce_resistance(3e-3, 7e-12, 9e-12, 2e-12, 38.39e6)
-    other = bench.pierce_resistance(3e-3, 9e-12, 7e-12, 2e-12, 38.39e6)
+    one = hand.pierce_resistance(3e-3, 7e-12, 9e-12, 2e-12, 38.39e6)
+    other = hand.pierce_resistance(3e-3, 9e-12, 7e-12, 2e-12, 38.39e6)
     assert one == pytest.approx(other, rel=1e-12)
 
 
@@ -136,14 +136,14 @@ def test_pierce_resistance_is_symmetric_in_load():
     (3e-3, 8e-12, 8e-12, 2e-12, "38.39e6"),
 ])
 def test_pierce_resistance_rejects_bad_input(arguments):
-    with pytest.raises(bench.MeasureError):
-        bench.pierce_resistance(*arguments)
+    with pytest.raises(measure.MeasureError):
+        hand.pierce_resistance(*arguments)
 
 
 def test_hand_negres_missing_figure_fails():
     figures = {"gm_ms": 3.0, "c_xi_pf": 8.0, "c_xo_pf": 8.0, "c_zero_pf": 2.0, "f_zero_mhz": 38.39}
-    with pytest.raises(bench.MeasureError, match="c_mutual_pf"):
-        bench.hand_negres(figures)
+    with pytest.raises(measure.MeasureError, match="c_mutual_pf"):
+        hand.negative_resistance(figures)
 
 
 def test_diode_variant_edits_one_line(tmp_path, netlist_path):
@@ -158,7 +158,7 @@ def test_diode_variant_edits_one_line(tmp_path, netlist_path):
 def test_diode_variant_without_its_line_fails(tmp_path):
     source = tmp_path / "other.spice"
     source.write_text(".subckt other a b\nXMR a b a a sg13_lv_pmos w=1u l=1u ng=1 m=1\n.ends\n")
-    with pytest.raises(bench.MeasureError, match="found 0"):
+    with pytest.raises(measure.MeasureError, match="found 0"):
         bench.variant_netlist(source, "diode", tmp_path / "out")
 
 
@@ -258,19 +258,19 @@ def test_netlist_script_without_cells_fails(tmp_path):
 def test_disabled_amplifier_draws_under_a_microamp(corner, netlist_path):
     figures = bench.run("amp_off", corner, netlist_path)
     print(f"amp_off at {corner}: {figures['idd_off_na']:.3g} nA, pg at {figures['v_pg_off']:.3f} V")
-    bench.check_off(figures)
+    limits.check_off(figures)
     assert figures["v_pg_off"] == pytest.approx(bench.CORNERS[corner].vdd, abs=0.01)
 
 
 @pytest.mark.parametrize("current, accepted", [(999.0, True), (1001.0, False), (-1001.0, False)])
 def test_disabled_current_limit(current, accepted):
     if accepted:
-        assert bench.check_off({"idd_off_na": current}) == current
+        assert limits.check_off({"idd_off_na": current}) == current
     else:
-        with pytest.raises(bench.MeasureError, match="disabled supply current"):
-            bench.check_off({"idd_off_na": current})
+        with pytest.raises(measure.MeasureError, match="disabled supply current"):
+            limits.check_off({"idd_off_na": current})
 
 
 def test_disabled_current_missing():
-    with pytest.raises(bench.MeasureError, match="no figure 'idd_off_na'"):
-        bench.check_off({})
+    with pytest.raises(measure.MeasureError, match="no figure 'idd_off_na'"):
+        limits.check_off({})

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from hadris import bench
+from hadris import bench, hand, limits, measure
 from hadris.spice import SimulationError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -33,8 +33,8 @@ def test_headroom_at_ss_cold(op):
     figures = op["ss_cold"]
     for device in SOURCES:
         print(f"ss_cold {device}: Vsd {figures[device + '_vsd']:.3f} V, "
-              f"Vdsat {figures[device + '_vdsat']:.3f} V, margin {bench.headroom(figures, device) * 1e3:.0f} mV")
-    device, margin = bench.check_headroom(figures, SOURCES)
+              f"Vdsat {figures[device + '_vdsat']:.3f} V, margin {limits.headroom(figures, device) * 1e3:.0f} mV")
+    device, margin = limits.check_headroom(figures, SOURCES)
     print(f"least headroom at ss_cold: {device}, {margin * 1e3:.0f} mV")
 
 
@@ -43,8 +43,8 @@ def test_headroom_at_other_corners(op, corner):
     figures = op[corner]
     for device in SOURCES:
         print(f"{corner} {device}: Vsd {figures[device + '_vsd']:.3f} V, "
-              f"Vdsat {figures[device + '_vdsat']:.3f} V, margin {bench.headroom(figures, device) * 1e3:.0f} mV")
-    bench.check_headroom(figures, SOURCES)
+              f"Vdsat {figures[device + '_vdsat']:.3f} V, margin {limits.headroom(figures, device) * 1e3:.0f} mV")
+    limits.check_headroom(figures, SOURCES)
 
 
 @pytest.mark.parametrize("corner", list(bench.CORNERS))
@@ -52,9 +52,9 @@ def test_vdsat_against_hand_estimate(op, corner):
     figures = op[corner]
     temperature = bench.CORNERS[corner].temp
     for device in SOURCES:
-        model = bench.figure(figures, f"{device}_vdsat")
-        estimate = bench.vdsat_estimate(bench.figure(figures, f"i_{device}_ua") * 1e-6,
-                                        bench.figure(figures, f"{device}_gm_ms") * 1e-3, temperature)
+        model = measure.figure(figures, f"{device}_vdsat")
+        estimate = hand.vdsat(measure.figure(figures, f"i_{device}_ua") * 1e-6,
+                            measure.figure(figures, f"{device}_gm_ms") * 1e-3, temperature)
         print(f"{corner} {device}: Vdsat {model * 1e3:.1f} mV from the model, {estimate * 1e3:.1f} mV by hand")
         assert estimate == pytest.approx(model, rel=0.25)
 
@@ -63,15 +63,15 @@ def test_vdsat_against_hand_estimate(op, corner):
 def test_vsd_from_nodes_matches_model(op, corner):
     figures = op[corner]
     for device in SOURCES:
-        assert bench.figure(figures, f"{device}_vsd") == pytest.approx(
-            bench.figure(figures, f"{device}_vds_model"), abs=1e-4)
+        assert measure.figure(figures, f"{device}_vsd") == pytest.approx(
+            measure.figure(figures, f"{device}_vds_model"), abs=1e-4)
 
 
 @pytest.mark.parametrize("corner", list(bench.CORNERS))
 def test_pseudo_resistors(op, corner):
     figures = op[corner]
-    bias = bench.figure(figures, "r_mrb_kohm") * 1e3
-    feedback = bench.figure(figures, "r_mrf_kohm") * 1e3
+    bias = measure.figure(figures, "r_mrb_kohm") * 1e3
+    feedback = measure.figure(figures, "r_mrf_kohm") * 1e3
     print(f"{corner}: MRB {bias / 1e3:.0f} kohm, MRF1 + MRF2 {feedback / 1e3:.0f} kohm")
     assert MRB_RANGE[0] <= bias <= MRB_RANGE[1]
     assert feedback >= MRF_LEAST
@@ -83,7 +83,7 @@ def test_bias_loop_settles(corner):
     figures = bench.run("amp_settle", corner, bench.netlist("xo_amp"))
     print(f"{corner}: {figures['settle_error_pct']:.2f}% of the step left 1 us after it, "
           f"overshoot {figures['overshoot_pct']:.0f}%")
-    bench.check_settling(figures)
+    limits.check_settling(figures)
 
 
 # Measure helpers
@@ -93,74 +93,74 @@ def sources(mp_margin, mr_margin, vdsat=0.1):
 
 
 def test_headroom_just_above_limit_passes():
-    device, margin = bench.check_headroom(sources(0.0501, 0.2))
+    device, margin = limits.check_headroom(sources(0.0501, 0.2))
     assert device == "mp"
     assert margin == pytest.approx(0.0501)
 
 
 def test_headroom_at_limit_passes():
-    bench.check_headroom(sources(0.2, 0.050))
+    limits.check_headroom(sources(0.2, 0.050))
 
 
 def test_headroom_just_below_limit_fails():
-    with pytest.raises(bench.MeasureError, match="mp"):
-        bench.check_headroom(sources(0.0499, 0.2))
+    with pytest.raises(measure.MeasureError, match="mp"):
+        limits.check_headroom(sources(0.0499, 0.2))
 
 
 def test_headroom_picks_least_in_both_orders():
-    assert bench.least_headroom(sources(0.06, 0.30)) == ("mp", pytest.approx(0.06))
-    assert bench.least_headroom(sources(0.30, 0.06)) == ("mr", pytest.approx(0.06))
-    with pytest.raises(bench.MeasureError, match="mr"):
-        bench.check_headroom(sources(0.30, 0.0499))
+    assert limits.least_headroom(sources(0.06, 0.30)) == ("mp", pytest.approx(0.06))
+    assert limits.least_headroom(sources(0.30, 0.06)) == ("mr", pytest.approx(0.06))
+    with pytest.raises(measure.MeasureError, match="mr"):
+        limits.check_headroom(sources(0.30, 0.0499))
 
 
 def test_headroom_missing_figure_fails():
     figures = sources(0.2, 0.2)
     del figures["mr_vdsat"]
-    with pytest.raises(bench.MeasureError, match="mr_vdsat"):
-        bench.check_headroom(figures)
+    with pytest.raises(measure.MeasureError, match="mr_vdsat"):
+        limits.check_headroom(figures)
 
 
 @pytest.mark.parametrize("garbled", [math.nan, math.inf, "0.2", None, True])
 def test_headroom_garbled_figure_fails(garbled):
     figures = sources(0.2, 0.2)
     figures["mp_vsd"] = garbled
-    with pytest.raises(bench.MeasureError, match="mp_vsd"):
-        bench.check_headroom(figures)
+    with pytest.raises(measure.MeasureError, match="mp_vsd"):
+        limits.check_headroom(figures)
 
 
 def test_headroom_without_devices_fails():
-    with pytest.raises(bench.MeasureError):
-        bench.check_headroom(sources(0.2, 0.2), devices=())
+    with pytest.raises(measure.MeasureError):
+        limits.check_headroom(sources(0.2, 0.2), devices=())
 
 
 def test_settling_at_limit_passes():
-    assert bench.check_settling({"settle_error_pct": 10.0}) == 10.0
+    assert limits.check_settling({"settle_error_pct": 10.0}) == 10.0
 
 
 def test_settling_just_past_limit_fails():
-    with pytest.raises(bench.MeasureError, match="10.01"):
-        bench.check_settling({"settle_error_pct": 10.01})
+    with pytest.raises(measure.MeasureError, match="10.01"):
+        limits.check_settling({"settle_error_pct": 10.01})
 
 
 @pytest.mark.parametrize("figures", [{}, {"settle_error_pct": math.nan}, {"settle_error_pct": -1.0},
                                      {"settle_error_pct": "2"}])
 def test_settling_missing_or_garbled_fails(figures):
-    with pytest.raises(bench.MeasureError):
-        bench.check_settling(figures)
+    with pytest.raises(measure.MeasureError):
+        limits.check_settling(figures)
 
 
 def test_vdsat_estimate_by_hand():
     # gm/Id = 20 /V at 27 C (Ut = 25.865 mV) with n = 1.3: n Ut gm/Id = 0.67249,
     # sqrt(1 + 4 IC) = 1.97403, IC = 0.72420, Vdsat = 2 Ut sqrt(0.97420) + 3 Ut
     # = 0.05106 + 0.07759 = 0.12865 V
-    assert bench.vdsat_estimate(100e-6, 2e-3, 27.0) == pytest.approx(0.12865, rel=1e-3)
+    assert hand.vdsat(100e-6, 2e-3, 27.0) == pytest.approx(0.12865, rel=1e-3)
 
 
 @pytest.mark.parametrize("ids, gm", [(0.0, 1e-3), (-1e-6, 1e-3), (1e-6, math.nan), (1e-4, 1.0)])
 def test_vdsat_estimate_rejects_bad_input(ids, gm):
-    with pytest.raises(bench.MeasureError):
-        bench.vdsat_estimate(ids, gm, 27.0)
+    with pytest.raises(measure.MeasureError):
+        hand.vdsat(ids, gm, 27.0)
 
 
 @pytest.mark.parametrize("case, message", [

@@ -1,7 +1,6 @@
 """Bench runner for the amplifier decks"""
 
 import argparse
-import math
 import re
 import subprocess
 import sys
@@ -9,13 +8,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import crystal, spice
+from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "build/netlist"
 RUNS = ROOT / "build/bench"
-
-BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
 
 @dataclass(frozen=True)
@@ -72,16 +70,6 @@ BENCH_TABLE = {
 VARIANTS = {
     "diode": ("XMR ib pg vdd vdd ", "XMR ib ib vdd vdd "),
 }
-
-# Limits of the amplifier at schematic level
-HEADROOM = 0.050
-SAFETY_LEAST = 4.0
-SETTLE_MOST = 10.0
-OFF_MOST_NA = 1000.0
-
-
-class MeasureError(ValueError):
-    """A figure is missing, garbled or out of its range"""
 
 
 def header(corner, netlists, hbt=False, crystal_model=None, params=None):
@@ -191,112 +179,6 @@ def run(bench, corner, netlist_path=None, folder=None, variant=None, params=None
     # Build and run the deck
     text = deck(bench, corner, [netlist_path], params)
     return spice.run(text, folder, name=f"{bench}.sp", expect=spec.figures)
-
-
-def figure(figures, name):
-    """Return one figure as a finite float, or raise MeasureError"""
-    if name not in figures:
-        raise MeasureError(f"no figure '{name}'")
-    value = figures[name]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise MeasureError(f"figure '{name}' is not a finite number: {value!r}")
-    return float(value)
-
-
-def headroom(figures, device):
-    """Return Vsd - Vdsat of a PMOS current source from the amp_op figures"""
-    return figure(figures, f"{device}_vsd") - figure(figures, f"{device}_vdsat")
-
-
-def least_headroom(figures, devices=("mp", "mr")):
-    """Return (device, headroom) of the current source with the least headroom"""
-    if not devices:
-        raise MeasureError("no current source named")
-    margins = [(device, headroom(figures, device)) for device in devices]
-    return min(margins, key=lambda item: item[1])
-
-
-def check_headroom(figures, devices=("mp", "mr"), least=HEADROOM):
-    """Raise MeasureError unless every source keeps Vsd at least `least` above Vdsat"""
-    device, margin = least_headroom(figures, devices)
-    if not margin >= least - 1e-12:
-        raise MeasureError(f"{device}: Vsd - Vdsat = {margin * 1e3:.1f} mV, under {least * 1e3:.0f} mV")
-    return device, margin
-
-
-def check_safety(figures, least=SAFETY_LEAST):
-    """Raise MeasureError unless the safety factor is at least `least`; return it"""
-    safety = figure(figures, "safety")
-    if not safety >= least:
-        raise MeasureError(f"safety factor {safety:.3f} under {least}")
-    return safety
-
-
-def check_settling(figures, most=SETTLE_MOST):
-    """Raise MeasureError unless the bias loop is within `most` percent of its step 1 us after it"""
-    error = figure(figures, "settle_error_pct")
-    if not 0 <= error <= most:
-        raise MeasureError(f"settling error {error:.2f}% of the step 1 us after it, over {most}%")
-    return error
-
-
-def check_off(figures, most=OFF_MOST_NA):
-    """Raise MeasureError unless the disabled amplifier draws at most `most` nA; return it"""
-    current = figure(figures, "idd_off_na")
-    if not -most <= current <= most:
-        raise MeasureError(f"disabled supply current {current:.1f} nA over {most:.0f} nA")
-    return current
-
-
-def pierce_resistance(gm, c1, c2, c0, frequency):
-    """Return -Re(Z) seen by the motional branch of a Pierce amplifier
-
-    The amplifier is a transconductance gm from xi to xo with C1 from xi and C2
-    from xo to ground, and C0 across xi and xo. Without C0 the result is
-    gm / (omega^2 C1 C2).
-    """
-    for name, value in (("gm", gm), ("c1", c1), ("c2", c2), ("c0", c0), ("frequency", frequency)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise MeasureError(f"{name} is not a finite number: {value!r}")
-        if value < 0 or (value == 0 and name != "c0"):
-            raise MeasureError(f"{name} must be positive, got {value}")
-    omega = 2 * math.pi * frequency
-    amplifier = (gm + 1j * omega * (c1 + c2)) / (-(omega ** 2) * c1 * c2)
-    total = amplifier / (1 + 1j * omega * c0 * amplifier)
-    return -total.real
-
-
-def hand_negres(figures):
-    """Return -Re(Z) by hand from the amp_negres figures of gm and node capacitance
-
-    The capacitance between xi and xo that the amplifier adds is counted with C_0.
-    """
-    return pierce_resistance(
-        figure(figures, "gm_ms") * 1e-3,
-        figure(figures, "c_xi_pf") * 1e-12,
-        figure(figures, "c_xo_pf") * 1e-12,
-        (figure(figures, "c_zero_pf") + figure(figures, "c_mutual_pf")) * 1e-12,
-        figure(figures, "f_zero_mhz") * 1e6,
-    )
-
-
-def vdsat_estimate(ids, gm, temperature, slope=1.3):
-    """Return a hand estimate of Vdsat from the drain current and gm
-
-    The inversion coefficient IC follows from gm / Id = 2 / (n Ut (1 + sqrt(1 + 4 IC))),
-    and Vdsat = 2 Ut sqrt(IC + 1/4) + 3 Ut (EKV), with the slope factor n
-    assumed rather than read from the model.
-    """
-    for name, value in (("ids", ids), ("gm", gm)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise MeasureError(f"{name} must be a positive number, got {value!r}")
-    thermal = BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
-    ratio = gm * slope * thermal / ids
-    if not 0 < ratio < 1:
-        raise MeasureError(f"gm n Ut / Id = {ratio:.3f} lies outside (0, 1)")
-    root = 2 / ratio - 1
-    inversion = (root * root - 1) / 4
-    return 2 * thermal * math.sqrt(inversion + 0.25) + 3 * thermal
 
 
 def _parse_param(text):
