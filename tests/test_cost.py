@@ -2,7 +2,7 @@
 
 import pytest
 
-from hadris import bench, cost
+from hadris import cost
 
 LOG = """No. of Data Rows : 3159
 points = 3.159000e+03
@@ -157,12 +157,6 @@ def test_count_devices_refuses_a_garbled_netlist(tmp_path, old, new, message):
 def test_count_devices_refuses_a_missing_netlist(tmp_path):
     with pytest.raises(cost.CostError, match="no netlist"):
         cost.count_devices(tmp_path / "absent.spice")
-
-
-@pytest.fixture(scope="module")
-def netlist_path():
-    print("netlisting xo_amp")
-    return bench.netlist("xo_amp")
 
 
 def test_count_devices_of_the_schematic(netlist_path):

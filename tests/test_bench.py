@@ -1,0 +1,98 @@
+"""Bench runner and its decks"""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from hadris import bench
+from hadris.measure import MeasureError
+from hadris.spice import SimulationError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_bench_includes_the_given_netlist(netlist_path, tmp_path, monkeypatch, capsys):
+    given = tmp_path / "given.spice"
+    shutil.copy(netlist_path, given)
+
+    # Refuse to netlist afresh, and keep the run in tmp_path
+    def refuse(cell="xo_amp"):
+        raise AssertionError("netlisted the schematic although --netlist was given")
+    monkeypatch.setattr(bench, "netlist", refuse)
+    monkeypatch.setattr(bench, "RUNS", tmp_path / "runs")
+
+    print(f"running amp_negres at tt on {given}")
+    assert bench.main(["amp_negres", "tt", "--netlist", str(given)]) == 0
+    deck = (tmp_path / "runs/amp_negres-tt/amp_negres.sp").read_text()
+    assert f".include {given.resolve()}\n" in deck
+    assert "safety = " in capsys.readouterr().out
+
+
+def test_bench_refuses_a_missing_netlist(tmp_path, capsys):
+    with pytest.raises(SystemExit) as exit_info:
+        bench.main(["amp_negres", "tt", "--netlist", str(tmp_path / "absent.spice")])
+    assert exit_info.value.code == 2
+    assert "no netlist" in capsys.readouterr().err
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(KeyError, match="nokit"):
+        bench.header("nokit", [])
+
+
+def test_unknown_parameter_fails(netlist_path):
+    with pytest.raises(KeyError, match="vkik"):
+        bench.deck("amp_swing", "tt", [netlist_path], {"vkik": 5.0})
+
+
+def test_deck_sets_corner_after_title(netlist_path):
+    text = bench.deck("amp_negres", "ss_cold", [netlist_path], {"c_wire": 0.2e-12})
+    lines = text.splitlines()
+    assert lines[0] == "* xo_amp negative resistance at f_0"
+    for expected in (".lib cornerMOSlv.lib mos_ss", ".lib cornerCAP.lib cap_wcs", ".lib cornerRES.lib res_wcs",
+                     ".temp -40", ".param vsupply=1.08", ".param iref=7e-06", ".param c_wire=2e-13",
+                     ".param c_zero=2e-12", ".param r_m=60"):
+        assert expected in lines
+    assert ".param c_wire=0" not in lines
+
+
+def test_diode_variant_edits_one_line(tmp_path, netlist_path):
+    edited = bench.variant_netlist(netlist_path, "diode", tmp_path)
+    lines = [line for line in edited.read_text().splitlines() if line.startswith("XMR ")]
+    print(f"diode variant: {lines}")
+    assert lines == [line.replace(" pg ", " ib ", 1) for line in netlist_path.read_text().splitlines()
+                     if line.startswith("XMR ")]
+    assert lines[0].startswith("XMR ib ib vdd vdd ")
+
+
+def test_diode_variant_without_its_line_fails(tmp_path):
+    source = tmp_path / "other.spice"
+    source.write_text(".subckt other a b\nXMR a b a a sg13_lv_pmos w=1u l=1u ng=1 m=1\n.ends\n")
+    with pytest.raises(MeasureError, match="found 0"):
+        bench.variant_netlist(source, "diode", tmp_path / "out")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("amp_op_missing.sp", "no figure"),
+    ("amp_op_garbled.sp", "no figure v_xi, v_xo, v_pg"),
+    ("amp_op_no_device.sp", "ngspice failed"),
+])
+def test_bench_without_a_figure_fails(tmp_path, monkeypatch, netlist_path, case, message):
+    print(f"running the amp_op bench with the body {case}")
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    shutil.copy(CASES / case, benches / "amp_op.sp")
+    monkeypatch.setattr(bench, "BENCHES", benches)
+    with pytest.raises(SimulationError, match=message):
+        bench.run("amp_op", "tt", netlist_path, folder=tmp_path / "run")
+
+
+def test_bench_with_two_decimal_points_fails(tmp_path, monkeypatch, netlist_path):
+    print("running the amp_op bench with a figure of two decimal points")
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    shutil.copy(CASES / "amp_op_double_point.sp", benches / "amp_op.sp")
+    monkeypatch.setattr(bench, "BENCHES", benches)
+    with pytest.raises(SimulationError, match="no figure .*mp_vdsat"):
+        bench.run("amp_op", "tt", netlist_path, folder=tmp_path / "run")
