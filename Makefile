@@ -20,7 +20,7 @@ signoff: layout netlist
 	signoff run signoff/xo.toml
 
 pytest: layout netlist
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -v
 
 test: pytest check-guard
 	signoff run signoff/xo.toml
