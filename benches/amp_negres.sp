@@ -1,20 +1,12 @@
 * xo_amp negative resistance at f_0
-* Body of a deck: hadris.bench adds the corner (models, .temp, vsupply, iref),
-* the crystal's f_zero, c_zero and r_m, and the netlist include after this title line.
-*
-* Copy z: the amplifier with its load and the crystal's C_0 between xi and xo.
-* A 1 A AC current into xi and out of xo gives the impedance that the
-* motional branch sees in series, Z = v(xi) - v(xo). The parameter c_wire
-* adds a wiring allowance from each node of copy z to ground, 0 unless
-* hadris.bench is told otherwise. It does not enter the node capacitances.
-* Copies a and b: the amplifier alone with one node driven and the other held
-* at AC ground through 1 F, giving the admittances Y11, Y21 (copy a) and Y12,
-* Y22 (copy b) and from them each node's capacitance and the transconductance.
 
+* Supply and enable
 vdd vdd 0 {vsupply}
 ven en 0 {vsupply}
 
-* Copy z
+* Copy z, 1 A from xo into xi
+* Only copy z carries the wiring allowance c_wire. The node capacitances come
+* from copies a and b, so they leave the wiring out.
 iref_z ib_z 0 {iref}
 xz xi_z xo_z en ib_z vdd 0 xo_amp
 c_zero xi_z xo_z {c_zero}
@@ -23,6 +15,8 @@ c_wire_xi xi_z 0 {c_wire}
 c_wire_xo xo_z 0 {c_wire}
 
 * Copy a, xi driven, xo held
+* Copies a and b drive and hold their nodes through 1 F, a short at f_0 and
+* open at DC, so that each node keeps the amplifier's own operating point.
 iref_a ib_a 0 {iref}
 xa xi_a xo_a en ib_a vdd 0 xo_amp
 va_drive drive_a 0 dc 0 ac 1
@@ -44,10 +38,13 @@ cb_drive drive_b xo_b 1
 .csparam r_m={r_m}
 
 .control
+* Operating point and crystal values
 op
 let f_zero_mhz = f_zero / 1e6
 let c_zero_pf = c_zero * 1e12
 print f_zero_mhz c_zero_pf
+
+* Small signal at f_0
 ac lin 1 $&f_zero $&f_zero
 let omega = 2 * pi * real(frequency)
 
@@ -57,15 +54,15 @@ let rn_ohm = -real(z)
 let safety = rn_ohm / r_m
 print rn_ohm safety
 
-* Admittances, each the current into a node from its source through 1 F
+* Admittances from the 1 F sources
 let y11 = -i(va_drive)
 let y21 = -i(va_hold)
 let y12 = -i(vb_hold)
 let y22 = -i(vb_drive)
 
-* Node capacitances. The mutual part -Im(Y12)/omega lies between xi and xo
-* and is counted with C_0, so each node's own capacitance to ground is
-* Im(Y11 + Y12)/omega and Im(Y22 + Y12)/omega.
+* Node capacitances
+* The mutual part -Im(Y12)/omega lies between xi and xo and counts with C_0,
+* so take it off each node's whole capacitance to leave the part to ground.
 let c_mutual_pf = -imag(y12) / omega * 1e12
 let c_xi_all_pf = imag(y11) / omega * 1e12
 let c_xo_all_pf = imag(y22) / omega * 1e12
@@ -73,7 +70,7 @@ let c_xi_pf = c_xi_all_pf - c_mutual_pf
 let c_xo_pf = c_xo_all_pf - c_mutual_pf
 print c_xi_pf c_xo_pf c_xi_all_pf c_xo_all_pf c_mutual_pf
 
-* Transconductance from xi to the current drawn from xo, and node conductances
+* Transconductance and node conductances
 let gm_ms = real(y21) * 1e3
 let g_xi_us = real(y11) * 1e6
 let g_xo_us = real(y22) * 1e6

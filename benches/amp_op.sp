@@ -1,11 +1,11 @@
 * xo_amp operating point
-* Body of a deck: hadris.bench adds the corner (models, .temp, vsupply, iref)
-* and the netlist include after this title line.
 
-* Supply, enable and the ideal reference sink in place of the PTAT mirror
+* Supply, enable and ideal reference sink
 vdd vdd 0 {vsupply}
 ven en 0 {vsupply}
 iref ib 0 {iref}
+
+* Amplifier
 xamp xi xo en ib vdd 0 xo_amp
 
 .control
@@ -37,8 +37,7 @@ let i_dn_ua = @n.xamp.xdn.xm1.nsg13_lv_nmos[ids] * 1e6
 let i_dp_ua = @n.xamp.xdp.xm1.nsg13_lv_pmos[ids] * 1e6
 print i_mn_ua i_men_ua i_mp_ua i_mr_ua i_moff_ua i_mrb_ua i_mrf1_ua i_mrf2_ua i_dn_ua i_dp_ua
 
-* Source-drain voltage of the PMOS sources from the nodes, the model's own
-* figure beside it, and the model's drain saturation voltage
+* Vsd of MP and MR from nodes and model, and Vdsat
 let mp_vsd = v(vdd) - v(xo)
 let mp_vds_model = @n.xamp.xmp.nsg13_lv_pmos[vds]
 let mp_vdsat = @n.xamp.xmp.nsg13_lv_pmos[vdss]
@@ -55,7 +54,7 @@ let mn_gds_us = @n.xamp.xmn.nsg13_lv_nmos[gds] * 1e6
 let mp_gds_us = @n.xamp.xmp.nsg13_lv_pmos[gds] * 1e6
 print mn_gm_ms mp_gm_ms mr_gm_ms mn_gds_us mp_gds_us
 
-* Pseudo-resistors, from their channel conductance at the operating point
+* Pseudo-resistors from their gds
 let r_mrb_kohm = 1e-3 / @n.xamp.xmrb.nsg13_lv_pmos[gds]
 let r_mrf_kohm = 1e-3 / @n.xamp.xmrf1.nsg13_lv_nmos[gds] + 1e-3 / @n.xamp.xmrf2.nsg13_lv_nmos[gds]
 print r_mrb_kohm r_mrf_kohm

@@ -1,25 +1,27 @@
 * xo_amp in steady oscillation with the crystal
-* Body of a deck: hadris.bench adds the corner (models, .temp, vsupply, iref),
-* the crystal's f_zero, the netlist and benches/crystal.sp after this title line.
-*
-* A sine source in series with the crystal drives it at f_0 for the first 3 us
-* and then stays at 0 V, so that the oscillation starts near its steady
-* amplitude at tt. Its amplitude vkick is a parameter of the bench, 4.4 V
-* unless hadris.bench is told otherwise. The figures come from the last 3 us of a 40 us run.
 
+* Supply, enable and ideal reference sink
 vdd vdd 0 {vsupply}
 ven en 0 {vsupply}
 iref ib 0 {iref}
+
+* Amplifier
 xamp xi xo en ib vdd 0 xo_amp
+
+* Crystal and kick
+* The sine source in series with the crystal drives it at f_0 for the first
+* 3 us and then stays at 0 V, so that the oscillation starts near its steady amplitude.
 xcrystal xi kick crystal
 bkick kick xo v = time < 3u ? {vkick} * sin(2 * pi * {f_zero} * time) : 0
 
 .options method=trap
 .control
+* Supply current at the operating point
 op
 let idd_bias_ua = -i(vdd) * 1e6
 print idd_bias_ua
 
+* Run 40 us
 tran 0.5n 40u 0 1n
 
 * Mean supply current and swings over the last 3 us
