@@ -104,7 +104,7 @@ python3 -m hadris.bench amp_negres tt ss_cold ff_hot
 | `amp_swing` | the amplifier with `benches/crystal.sp` in steady oscillation at tt |
 | `amp_off` | supply current and node voltages with `en` low and no reference current |
 
-The tests `tests/test_amp_op.py` and `tests/test_amp_bench.py` run `amp_op`, `amp_negres` and `amp_settle` at the three corners and hold the cell to these limits.
+`tests/test_amp_op.py` checks the operating point and the bias loop, and `tests/test_amp_bench.py` the negative resistance, the load and the supply current. They hold the cell to these limits, which `hadris.limits` checks.
 
 | check | limit |
 |---|---|
