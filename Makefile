@@ -5,7 +5,11 @@ export PYTHONPATH := $(CURDIR)/src
 
 CELLS := xo_amp
 
-.PHONY: layout netlist signoff test check-guard demo pytest clean
+.PHONY: setup layout netlist signoff test check-guard demo pytest clean
+
+# Install the Python packages that the project imports
+setup:
+	$(PYTHON) -m pip install -q --no-cache-dir numpy klayout pytest
 
 layout:
 	$(PYTHON) -m hadris.cells build/gds $(CELLS)
@@ -19,7 +23,7 @@ check-guard:
 signoff: layout netlist
 	signoff run signoff/xo.toml
 
-pytest: layout netlist
+pytest: setup layout netlist
 	$(PYTHON) -m pytest -v
 
 test: pytest check-guard
@@ -27,7 +31,7 @@ test: pytest check-guard
 	@echo "open rows in signoff/pending:"
 	@cat signoff/pending
 
-demo: layout netlist
+demo: setup layout netlist
 	$(PYTHON) -m hadris.bench amp_op tt
 	$(PYTHON) -m hadris.bench amp_negres tt
 	$(PYTHON) -m hadris.bench amp_swing tt

@@ -166,7 +166,9 @@ def test_count_devices_of_the_schematic(netlist_path):
 
 
 def test_short_runs_of_the_schematic(netlist_path, tmp_path):
-    figures = cost.measure(netlist_path, stops=(0.1e-6, 0.3e-6), repeats=1, folder=tmp_path)
+    # Keep the runs about 0.5 s apart, since runs 0.2 us apart differ by less
+    # than the start-up noise of ngspice and the measure rightly refuses them.
+    figures = cost.measure(netlist_path, stops=(0.1e-6, 3e-6), repeats=2, folder=tmp_path)
     print(f"cost: {figures}")
     assert figures["points_long"] > figures["points_short"] > 0
     assert figures["cost_ms_per_step"] > 0

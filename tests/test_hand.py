@@ -59,3 +59,12 @@ def test_vdsat_by_hand():
 def test_vdsat_rejects_bad_input(ids, gm):
     with pytest.raises(MeasureError):
         hand.vdsat(ids, gm, 27.0)
+
+
+@pytest.mark.parametrize("c0, accepted", [(0.0, True), (-1e-15, False)])
+def test_pierce_resistance_takes_no_shunt_but_refuses_a_negative_one(c0, accepted):
+    if accepted:
+        assert hand.pierce_resistance(3e-3, 8e-12, 8e-12, c0, 38.39e6) > 0
+    else:
+        with pytest.raises(MeasureError, match="c0 must not be negative"):
+            hand.pierce_resistance(3e-3, 8e-12, 8e-12, c0, 38.39e6)

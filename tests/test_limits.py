@@ -97,3 +97,14 @@ def test_disabled_current_limit(current, accepted):
 def test_disabled_current_missing():
     with pytest.raises(MeasureError, match="no figure 'idd_off_na'"):
         limits.check_off({})
+
+
+def test_settling_below_zero_names_the_range():
+    with pytest.raises(MeasureError, match="-1.00% of the step 1 us after it lies outside 0% to 10.0%"):
+        limits.check_settling({"settle_error_pct": -1.0})
+
+
+@pytest.mark.parametrize("current", [1001.0, -1001.0])
+def test_disabled_current_names_the_range(current):
+    with pytest.raises(MeasureError, match=f"{current:.1f} nA lies outside -1000 nA to 1000 nA"):
+        limits.check_off({"idd_off_na": current})

@@ -2,14 +2,9 @@
 
 import math
 
-from .measure import MeasureError, figure
+from .measure import MeasureError, figure, is_number
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
-
-
-def _finite_number(value):
-    """Return whether a value is an int or float, not a bool, and finite"""
-    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
 
 
 def pierce_resistance(gm, c1, c2, c0, frequency):
@@ -20,9 +15,11 @@ def pierce_resistance(gm, c1, c2, c0, frequency):
     gm / (omega^2 C1 C2).
     """
     for name, value in (("gm", gm), ("c1", c1), ("c2", c2), ("c0", c0), ("frequency", frequency)):
-        if not _finite_number(value):
+        if not is_number(value):
             raise MeasureError(f"{name} is not a finite number: {value!r}")
-        if value < 0 or (value == 0 and name != "c0"):
+        if name == "c0" and value < 0:
+            raise MeasureError(f"c0 must not be negative, got {value}")
+        if name != "c0" and value <= 0:
             raise MeasureError(f"{name} must be positive, got {value}")
     omega = 2 * math.pi * frequency
     amplifier = (gm + 1j * omega * (c1 + c2)) / (-(omega ** 2) * c1 * c2)
@@ -52,7 +49,7 @@ def vdsat(ids, gm, temperature, slope=1.3):
     assumed rather than read from the model.
     """
     for name, value in (("ids", ids), ("gm", gm)):
-        if not _finite_number(value) or value <= 0:
+        if not is_number(value) or value <= 0:
             raise MeasureError(f"{name} must be a positive number, got {value!r}")
     thermal = BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
     ratio = gm * slope * thermal / ids

@@ -42,7 +42,7 @@ def check_settling(figures, most=SETTLE_MOST):
     """Raise MeasureError unless the bias loop is within `most` percent of its step 1 us after it"""
     error = figure(figures, "settle_error_pct")
     if not 0 <= error <= most:
-        raise MeasureError(f"settling error {error:.2f}% of the step 1 us after it, over {most}%")
+        raise MeasureError(f"settling error {error:.2f}% of the step 1 us after it lies outside 0% to {most}%")
     return error
 
 
@@ -50,5 +50,5 @@ def check_off(figures, most=OFF_MOST_NA):
     """Raise MeasureError unless the disabled amplifier draws at most `most` nA; return it"""
     current = figure(figures, "idd_off_na")
     if not -most <= current <= most:
-        raise MeasureError(f"disabled supply current {current:.1f} nA over {most:.0f} nA")
+        raise MeasureError(f"disabled supply current {current:.1f} nA lies outside -{most:.0f} nA to {most:.0f} nA")
     return current

@@ -7,11 +7,16 @@ class MeasureError(ValueError):
     """A figure is missing, garbled or out of its range"""
 
 
+def is_number(value):
+    """Return whether a value is a finite int or float, and not a bool"""
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
 def figure(figures, name):
     """Return one figure as a finite float, or raise MeasureError"""
     if name not in figures:
         raise MeasureError(f"no figure '{name}'")
     value = figures[name]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if not is_number(value):
         raise MeasureError(f"figure '{name}' is not a finite number: {value!r}")
     return float(value)
