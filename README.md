@@ -8,7 +8,7 @@ The library is proven on one block, a 38.4 MHz Pierce crystal oscillator at 1.2 
 
 The project runs on a machine that has klayout, xschem, ngspice, magic and netgen on PATH and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`. It also needs `signoff`, the sign-off command of this machine. The project does not ship it. Only a `signoff` run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which `make test` prints.
 
-The Makefile runs Python from `PYTHON_EXE` when it is set, and `python3` otherwise. That interpreter needs the klayout module, numpy and pytest. `.ci/run` installs them into it, installs make and patch where they are missing, and stops with a list of any tool that the machine lacks.
+The Makefile runs Python from `PYTHON_EXE` when it is set, and `python3` otherwise. That interpreter needs the klayout module, numpy and pytest, which `make setup` installs into it. `make demo` and `make test` run `make setup` first. `.ci/run` installs make and patch where they are missing, stops with a list of any tool that the machine lacks, and then calls `make test`.
 
 Two commands do all the work:
 

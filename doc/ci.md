@@ -70,4 +70,4 @@ The extracted `xo_amp` holds 48 of the 400 MOSFETs that `xo_top` may have, 12%. 
 
 ## Whole CI time
 
-CI_TIME_PARAGRAPH
+`.ci/run` on a fresh clone of main, with `HOME` empty, took 24 s of wall time on a machine with 8 cores by `nproc`, and 31 s when `taskset -c 0,1` held it to two of them. In the two-core run, pytest took 12.5 s for its 302 tests, and drc took 12 s of the sign-off. The run builds the layout and netlist of `xo_amp`, runs every test and the amplifier's schematic benches at three corners, and signs off drc, lvs, pex and the guard-ring fault. It runs no extracted transient yet, so these times say nothing yet of the budget above.
