@@ -39,8 +39,9 @@ def implant_enclosure():
 def well_enclosure():
     """Return the NWell enclosure of an ntap ring
 
-    The well takes the larger of NW.e for the tie itself and NW.c for P+
-    diffusion, since it also covers the devices in the ring.
+    The tie alone needs NW.e. The ring keeps the larger NW.c, the well's
+    enclosure of P+ diffusion, as it always has, so that its layout stays
+    the same.
     """
     rules = tech.rules()
     return max(rules["NW.e"], rules["NW.c"])

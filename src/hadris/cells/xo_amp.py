@@ -12,6 +12,9 @@ NAME = "xo_amp"
 SOURCE, DRAIN = 0, 1
 INNER, OUTER = "inner", "outer"
 
+# Gate straps face the rails, above the nmos row and below the pmos row
+GATE_SIDE = {"nmos": "top", "pmos": "bottom"}
+
 
 @dataclass(frozen=True)
 class Device:
@@ -172,14 +175,12 @@ def place_devices(layout, top, regions):
     """Draw every device and dummy, place them in rows inside their regions and return their ports"""
     cells = {}
     for name, device in DEVICES.items():
-        gate_side = "top" if device.kind == "nmos" else "bottom"
         cells[name] = primitives.transistor(layout, f"{NAME}_{name}", device.kind, device.width, device.length,
-                                            device.fingers, gate_side)
-    for kind in ("nmos", "pmos"):
+                                            device.fingers, GATE_SIDE[device.kind])
+    for kind, gate_side in GATE_SIDE.items():
         for side in ("left", "right"):
             cells[f"{kind}_dummy_{side}"] = primitives.dummies(
-                layout, f"{NAME}_{kind}_dummy_{side}", kind, 1, DUMMY[0], DUMMY[1],
-                "top" if kind == "nmos" else "bottom")
+                layout, f"{NAME}_{kind}_dummy_{side}", kind, 1, DUMMY[0], DUMMY[1], gate_side)
 
     # Fill each row from the left, nmos at the bottom of its region and pmos at the top
     ports = {}
