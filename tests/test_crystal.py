@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from hadris import crystal
+from hadris.measure import MeasureError
 from hadris.spice import run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -84,8 +85,96 @@ def test_load_resonance_unequal_loads_in_both_orders():
 
 @pytest.mark.parametrize("load", [(0.0, 8e-12), (8e-12, 0.0), (-8e-12, 8e-12)])
 def test_load_resonance_rejects_bad_load(load):
-    with pytest.raises(ValueError):
+    with pytest.raises(MeasureError):
         crystal.load_resonance(*load)
+
+
+def test_shifted_resonance_by_hand():
+    # C_0 + CL2 = 10 pF, so f_01 = f_0 sqrt(1 + 6 fF / 10 pF) = f_0 (1 + 299.955 ppm)
+    shifted = crystal.shifted_resonance(cl2=8e-12)
+    shift_ppm = (shifted / crystal.series_resonance() - 1) * 1e6
+    print(f"f_01 with CL2 = 8 pF is {shifted:.1f} Hz, f_0 + {shift_ppm:.3f} ppm")
+    assert shifted == pytest.approx(HAND_F0 * math.sqrt(1.0006), rel=2e-6)
+    assert shift_ppm == pytest.approx(299.955, abs=0.001)
+
+
+def test_shifted_and_load_resonance_differ():
+    # 8 pF on each node: about +300 ppm during injection and +500 ppm in steady oscillation
+    f0 = crystal.series_resonance()
+    injection = (crystal.shifted_resonance(cl2=8e-12) / f0 - 1) * 1e6
+    steady = (crystal.load_resonance(8e-12, 8e-12) / f0 - 1) * 1e6
+    print(f"shift {injection:.1f} ppm during injection, {steady:.1f} ppm in steady oscillation")
+    assert steady - injection == pytest.approx(199.92, abs=0.01)
+
+
+@pytest.mark.parametrize("arguments", [
+    {"cl2": 0.0}, {"cl2": -8e-12}, {"cl2": float("nan")}, {"cl2": "8p"}, {"cl2": 8e-12, "c0": 0.0},
+    {"cl2": 8e-12, "cm": -6e-15}, {"cl2": 8e-12, "f0": 0.0}, {"cl2": 8e-12, "f0": float("inf")},
+])
+def test_shifted_resonance_rejects_bad_values(arguments):
+    with pytest.raises(MeasureError):
+        crystal.shifted_resonance(**arguments)
+
+
+def test_shifted_resonance_takes_cl2_by_name_only():
+    with pytest.raises(TypeError):
+        crystal.shifted_resonance(8e-12)
+
+
+def ac_shifted_resonance(folder, cl1, cl2):
+    """Return the zero-phase frequency of the crystal and CL2 seen from xo in ngspice
+
+    The impedance is that of the branch into the crystal, so CL1, which the
+    source drives beside it, stays out as it does under the injection buffer.
+    """
+    # Sweep 0.05 ppm steps from +50 ppm to +1000 ppm, below the crystal's own
+    # anti-resonance at +1500 ppm, where the phase crosses zero again. The
+    # 1 Gohm bleed gives xi a DC path and moves the crossing by far under 1 ppm.
+    f0 = crystal.series_resonance()
+    low, high = f0 * (1 + 50e-6), f0 * (1 + 1000e-6)
+    deck = "\n".join([
+        "Crystal driven at xo, CL1 on xo and CL2 on xi",
+        crystal.subcircuit(),
+        "vdrive xo 0 dc 0 ac 1",
+        "vsense xo into 0",
+        "xcrystal into xi crystal",
+        f"cl1 xo 0 {crystal.spice_number(cl1)}",
+        f"cl2 xi 0 {crystal.spice_number(cl2)}",
+        "rbleed xi 0 1g",
+        f".ac lin 19001 {low:.3f} {high:.3f}",
+        ".control",
+        "run",
+        "let reactance = imag(v(xo) / i(vsense))",
+        "meas ac f_01 when reactance=0 rise=1",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    figures = run(deck, folder, name="shifted_ac.sp", expect=["f_01"])
+    return figures["f_01"]
+
+
+@pytest.mark.parametrize("cl2", [4e-12, 8e-12, 14e-12])
+def test_shifted_resonance_against_ac(tmp_path, cl2):
+    print(f"running the AC sweep with CL2 = {cl2 * 1e12:.0f} pF")
+    f0 = crystal.series_resonance()
+    found = ac_shifted_resonance(tmp_path, 8e-12, cl2)
+    expected = crystal.shifted_resonance(cl2=cl2)
+    error_ppm = (found / expected - 1) * 1e6
+    print(f"zero phase at f_0 + {(found / f0 - 1) * 1e6:.2f} ppm in ngspice, "
+          f"f_0 + {(expected / f0 - 1) * 1e6:.2f} ppm by equation (5), {error_ppm:+.2f} ppm apart")
+    assert abs(error_ppm) < 20
+
+
+@pytest.mark.parametrize("cl1, cl2", [(4e-12, 12e-12), (12e-12, 4e-12)])
+def test_shifted_resonance_uses_the_xi_side(tmp_path, cl1, cl2):
+    # The two loads give 500 ppm and 214 ppm, so the wrong side misses by 286 ppm
+    print(f"running the AC sweep with CL1 = {cl1 * 1e12:.0f} pF on xo and CL2 = {cl2 * 1e12:.0f} pF on xi")
+    found = ac_shifted_resonance(tmp_path, cl1, cl2)
+    right = (found / crystal.shifted_resonance(cl2=cl2) - 1) * 1e6
+    wrong = (found / crystal.shifted_resonance(cl2=cl1) - 1) * 1e6
+    print(f"ngspice lies {right:+.2f} ppm from equation (5) with CL2 and {wrong:+.2f} ppm with CL1")
+    assert abs(right) < 20
+    assert abs(wrong) > 200
 
 
 @pytest.mark.parametrize("value, text", [

@@ -102,7 +102,7 @@ N 300 -30 340 -30 {lab=ib}
 C {lab_pin.sym} 340 -30 0 1 {name=l26 sig_type=std_logic lab=ib}
 N 300 30 340 30 {lab=vdd}
 C {lab_pin.sym} 340 30 0 1 {name=l27 sig_type=std_logic lab=vdd}
-C {mim_array.sym} 600 0 0 0 {name=CL1
+C {mim_array.sym} 600 0 0 0 {name=CL2
 w=20u
 l=20u
 count=12
@@ -111,7 +111,7 @@ N 600 -30 640 -30 {lab=xi}
 C {lab_pin.sym} 640 -30 0 1 {name=l28 sig_type=std_logic lab=xi}
 N 600 30 640 30 {lab=vss}
 C {lab_pin.sym} 640 30 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {mim_array.sym} 900 0 0 0 {name=CL2
+C {mim_array.sym} 900 0 0 0 {name=CL1
 w=20u
 l=20u
 count=13

@@ -73,9 +73,10 @@ class Capacitor:
 LOAD_UNIT = 20.0
 COUPLING_SIDE = 36.46
 FILTER_SIDE = 25.765
+# Load capacitors named as in the paper, CL1 on xo and CL2 on xi
 CAPACITORS = {
-    "cl1": Capacitor(12, 4, LOAD_UNIT, 0, "below", "xi", "vss"),
-    "cl2": Capacitor(13, 5, LOAD_UNIT, 0, "above", "xo", "vss"),
+    "cl2": Capacitor(12, 4, LOAD_UNIT, 0, "below", "xi", "vss"),
+    "cl1": Capacitor(13, 5, LOAD_UNIT, 0, "above", "xo", "vss"),
     "cc": Capacitor(1, 1, COUPLING_SIDE, 1, "below", "pg", "xi"),
     "cf": Capacitor(1, 1, FILTER_SIDE, 1, "above", "ib", "vdd"),
 }

@@ -1,6 +1,6 @@
 # Core amplifier xo_amp
 
-`xo_amp` is the amplifier that sustains the 38.4 MHz Pierce oscillation once start-up is over. An NMOS transconductor MN drives `xo` from `xi`, and its load is a PMOS current source MP whose gate `pg` is AC-coupled to `xi` by CC, so that both devices add transconductance. Two triode NMOS in series, MRF1 and MRF2, feed `xo` back to `xi` and set the DC point of both nodes. The load capacitors CL1 and CL2 are MIM arrays in the cell.
+`xo_amp` is the amplifier that sustains the 38.4 MHz Pierce oscillation once start-up is over. An NMOS transconductor MN drives `xo` from `xi`, and its load is a PMOS current source MP whose gate `pg` is AC-coupled to `xi` by CC, so that both devices add transconductance. Two triode NMOS in series, MRF1 and MRF2, feed `xo` back to `xi` and set the DC point of both nodes. The load capacitors are MIM arrays in the cell and take the paper's names, CL1 on `xo` (V_XO+, the node that the injection buffer will drive) and CL2 on `xi` (V_XO-).
 
 MP mirrors a reference device MR whose gate is the same node `pg`. With a plain diode mirror, the swing on `pg` in oscillation raises the mean current of MP to more than three times its bias. Here MR sees the same AC swing as MP. Its drain `ib` is filtered by CF, and the triode PMOS MRB returns that drain to `pg`. The loop through MR, CF and MRB therefore holds the mean current of MR at the reference, and the mean current of MP stays near its bias (see the swing study below).
 
@@ -34,8 +34,8 @@ The subcircuit is `.subckt xo_amp xi xo en ib vdd vss`, in that order.
 |---|---|---|---|---|
 | CC | cap_cmim | pg | xi | w=l=36.46u, 2.00 pF at cap_typ |
 | CF | cap_cmim | ib | vdd | w=l=25.765u, 1.00 pF at cap_typ |
-| CL1 | mim_array | xi | vss | 12 units of w=l=20u |
-| CL2 | mim_array | xo | vss | 13 units of w=l=20u |
+| CL1 | mim_array | xo | vss | 13 units of w=l=20u |
+| CL2 | mim_array | xi | vss | 12 units of w=l=20u |
 | DN | dummies_nmos | vss | | w=20u l=0.5u ng=2, two fingers of 10 um beside MN |
 | DP | dummies_pmos | vdd | | w=20u l=0.5u ng=2, two fingers of 10 um beside MP |
 | GN, GP | guard_ring | vss, vdd | | tap rings, no device |
@@ -67,7 +67,7 @@ The primitives take their parameters from the instance line. When you netlist a 
 
 ## Layout
 
-`make layout` runs `src/hadris/cells/xo_amp.py`, which writes `build/gds/xo_amp.gds`. The NMOS devices sit in one row inside a ptap ring on `vss`, with one dummy finger at each end of MN, then MEN and the two feedback devices. The PMOS devices sit in a row above, inside an ntap ring on `vdd`, with one dummy finger at each end of MP, then MR, MOFF and MRB. Between the rows run seven Metal2 rails, from the bottom `vss`, `en`, `xi`, `xo`, `pg`, `ib` and `vdd`, and every device terminal rises to its rail on a Metal3 column. The ports are the labels at the left end of the rails. CL1 lies below the rails and CL2 above them, each an array of 20 um units with one Metal5 bottom plate on `vss` and TopMetal1 straps joining the top plates. CC and CF stand to the right. Each plate reaches its rail through a via stack beside the array.
+`make layout` runs `src/hadris/cells/xo_amp.py`, which writes `build/gds/xo_amp.gds`. The NMOS devices sit in one row inside a ptap ring on `vss`, with one dummy finger at each end of MN, then MEN and the two feedback devices. The PMOS devices sit in a row above, inside an ntap ring on `vdd`, with one dummy finger at each end of MP, then MR, MOFF and MRB. Between the rows run seven Metal2 rails, from the bottom `vss`, `en`, `xi`, `xo`, `pg`, `ib` and `vdd`, and every device terminal rises to its rail on a Metal3 column. The ports are the labels at the left end of the rails. CL2 lies below the rails and CL1 above them, each an array of 20 um units with one Metal5 bottom plate on `vss` and TopMetal1 straps joining the top plates. CC and CF stand to the right. Each plate reaches its rail through a via stack beside the array.
 
 ![xo_amp layout](xo_amp_layout.png)
 
