@@ -17,7 +17,7 @@ layout:
 netlist:
 	bash scripts/netlist.sh $(CELLS)
 
-check-guard:
+check-guard: layout
 	$(PYTHON) -m hadris.checks guard --table src/hadris/cells/guards.toml --gds build/gds --cells $(CELLS)
 
 signoff: layout netlist

@@ -1,11 +1,12 @@
 """Bench runner and its decks"""
 
 import shutil
+import threading
 from pathlib import Path
 
 import pytest
 
-from hadris import bench
+from hadris import bench, spice
 from hadris.measure import MeasureError
 from hadris.spice import SimulationError
 
@@ -24,9 +25,59 @@ def test_bench_includes_the_given_netlist(netlist_path, tmp_path, monkeypatch, c
 
     print(f"running amp_negres at tt on {given}")
     assert bench.main(["amp_negres", "tt", "--netlist", str(given)]) == 0
-    deck = (tmp_path / "runs/amp_negres-tt/amp_negres.sp").read_text()
+    folders = list((tmp_path / "runs").glob("amp_negres-tt-*"))
+    assert len(folders) == 1
+    deck = (folders[0] / "amp_negres.sp").read_text()
     assert f".include {given.resolve()}\n" in deck
-    assert "safety = " in capsys.readouterr().out
+    output = capsys.readouterr().out
+    assert "safety = " in output
+    assert f"run folder {folders[0]}\n" in output
+
+
+def test_two_runs_of_one_bench_at_one_corner_at_once(netlist_path, tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "RUNS", tmp_path / "runs")
+    results = {}
+
+    # Hold each run at ngspice until both have got there
+    barrier = threading.Barrier(2)
+    run_alone = spice.run
+
+    def run_together(*args, **keywords):
+        barrier.wait()
+        return run_alone(*args, **keywords)
+    monkeypatch.setattr(spice, "run", run_together)
+
+    # Run in two threads, and release the other thread when one fails
+    def start(index):
+        try:
+            results[index] = bench.run("amp_op", "tt", netlist_path)
+        except Exception as error:
+            barrier.abort()
+            results[index] = error
+    threads = [threading.Thread(target=start, args=(index,)) for index in range(2)]
+    print("running amp_op at tt twice at once")
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+
+    # Compare the two runs
+    first, second = results[0], results[1]
+    print(f"runs in {getattr(first, 'folder', first)} and {getattr(second, 'folder', second)}")
+    assert isinstance(first, dict) and isinstance(second, dict)
+    assert first.folder != second.folder
+    assert first.folder.parent == second.folder.parent == tmp_path / "runs"
+    assert first.folder.name.startswith("amp_op-tt-") and second.folder.name.startswith("amp_op-tt-")
+    for figures in (first, second):
+        assert (figures.folder / "amp_op.out").is_file()
+    assert first == second
+
+
+def test_an_explicit_folder_is_kept(netlist_path, tmp_path):
+    figures = bench.run("amp_op", "tt", netlist_path, folder=tmp_path / "run")
+    print(f"amp_op at tt in {figures.folder}")
+    assert figures.folder == tmp_path / "run"
+    assert (tmp_path / "run/amp_op.sp").is_file()
 
 
 def test_bench_refuses_a_missing_netlist(tmp_path, capsys):
@@ -96,3 +147,18 @@ def test_bench_with_two_decimal_points_fails(tmp_path, monkeypatch, netlist_path
     monkeypatch.setattr(bench, "BENCHES", benches)
     with pytest.raises(SimulationError, match="no figure .*mp_vdsat"):
         bench.run("amp_op", "tt", netlist_path, folder=tmp_path / "run")
+
+
+def test_a_failed_run_names_its_fresh_folder(tmp_path, monkeypatch, netlist_path):
+    print("running the amp_op bench with a body that names no device, in a fresh folder")
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    shutil.copy(CASES / "amp_op_no_device.sp", benches / "amp_op.sp")
+    monkeypatch.setattr(bench, "BENCHES", benches)
+    monkeypatch.setattr(bench, "RUNS", tmp_path / "runs")
+    with pytest.raises(SimulationError) as error_info:
+        bench.run("amp_op", "tt", netlist_path)
+    folders = list((tmp_path / "runs").glob("amp_op-tt-*"))
+    print(f"error: {error_info.value}")
+    assert len(folders) == 1
+    assert str(error_info.value).startswith(f"{folders[0] / 'amp_op.sp'}: ngspice failed")

@@ -1,8 +1,12 @@
 """Cost per time step of an ngspice transient"""
 
+import re
+import shutil
+
 import pytest
 
-from hadris import cost
+from hadris import bench, cost
+from hadris.measure import MeasureError
 
 LOG = """No. of Data Rows : 3159
 points = 3.159000e+03
@@ -56,20 +60,20 @@ def test_cost_takes_one_more_point_in_the_longer_run():
 def test_cost_refuses_points_that_do_not_increase(short_points, long_points):
     short, long = runs(short_points=short_points, long_points=long_points)
     for first, second in ((short, long), (long, short)):
-        with pytest.raises(cost.CostError, match="not more than"):
+        with pytest.raises(MeasureError, match="not more than"):
             cost.cost_per_step(first, second)
 
 
 def test_cost_refuses_equal_stop_times():
     short, _ = runs()
-    with pytest.raises(cost.CostError, match="both runs stop"):
+    with pytest.raises(MeasureError, match="both runs stop"):
         cost.cost_per_step(short, cost.Run(short.stop, 3000, 4.2, 4.0))
 
 
 @pytest.mark.parametrize("long_wall", [2.0, 1.5])
 def test_cost_refuses_a_longer_run_that_took_no_longer(long_wall):
     short, long = runs(long_wall=long_wall)
-    with pytest.raises(cost.CostError, match="not longer"):
+    with pytest.raises(MeasureError, match="not longer"):
         cost.cost_per_step(long, short)
 
 
@@ -82,7 +86,7 @@ def test_rusage_reads_transient_time_and_accepted_points():
 @pytest.mark.parametrize("dropped", ["Transient analysis time", "Accepted timepoints"])
 def test_rusage_refuses_a_missing_line(dropped):
     text = "\n".join(line for line in LOG.splitlines() if not line.startswith(dropped))
-    with pytest.raises(cost.CostError, match=f"one '{dropped}'"):
+    with pytest.raises(MeasureError, match=f"one '{dropped}'"):
         cost.rusage(text)
 
 
@@ -92,14 +96,15 @@ def test_rusage_refuses_a_missing_line(dropped):
     ("= 3159", "= 3159x"),
     ("= 4.70196", "= 0"),
     ("= 3159", "= 31.5"),
+    ("= 4.70196", "= 1e999"),
 ])
 def test_rusage_refuses_a_garbled_figure(old, new):
-    with pytest.raises(cost.CostError):
+    with pytest.raises(MeasureError):
         cost.rusage(LOG.replace(old, new))
 
 
 def test_rusage_refuses_a_repeated_line():
-    with pytest.raises(cost.CostError, match="found 2"):
+    with pytest.raises(MeasureError, match="found 2"):
         cost.rusage(LOG + "Accepted timepoints = 3159\n")
 
 
@@ -109,15 +114,15 @@ def test_agreement_within_thirty_percent_either_way(value, passes):
     if passes:
         assert cost.check_agreement(value, 1.0) == pytest.approx(value)
     else:
-        with pytest.raises(cost.CostError, match="differ by"):
+        with pytest.raises(MeasureError, match="differ by"):
             cost.check_agreement(value, 1.0)
 
 
 @pytest.mark.parametrize("value", [0.0, -1.0, float("nan"), None])
 def test_agreement_refuses_a_figure_that_is_no_positive_number(value):
-    with pytest.raises(cost.CostError):
+    with pytest.raises(MeasureError):
         cost.check_agreement(value, 1.0)
-    with pytest.raises(cost.CostError):
+    with pytest.raises(MeasureError):
         cost.check_agreement(1.0, value)
 
 
@@ -127,8 +132,20 @@ def test_one_thread_limit(cpu, passes):
     if passes:
         assert cost.check_one_thread(run) == pytest.approx(cpu)
     else:
-        with pytest.raises(cost.CostError, match="more than one thread"):
+        with pytest.raises(MeasureError, match="more than one thread"):
             cost.check_one_thread(run)
+
+
+@pytest.mark.parametrize("wall, cpu", [(float("nan"), 0.5), (float("inf"), 0.5), (1.0, float("nan")), (0.0, 0.0)])
+def test_one_thread_refuses_a_time_that_is_no_number(wall, cpu):
+    with pytest.raises(MeasureError, match="wall time"):
+        cost.check_one_thread(cost.Run(1e-6, 1000, wall, 0.9, cpu))
+
+
+@pytest.mark.parametrize("transient", [0.0, float("nan"), float("inf")])
+def test_rusage_per_step_refuses_a_transient_time_that_is_no_positive_number(transient):
+    with pytest.raises(MeasureError):
+        cost.rusage_per_step(cost.Run(3e-6, 3000, 4.2, transient))
 
 
 def test_count_devices_follows_subcircuits(tmp_path):
@@ -150,12 +167,12 @@ def test_count_devices_refuses_a_garbled_netlist(tmp_path, old, new, message):
     path = tmp_path / "cell.spice"
     assert old in NETLIST
     path.write_text(NETLIST.replace(old, new))
-    with pytest.raises(cost.CostError, match=message):
+    with pytest.raises(MeasureError, match=message):
         cost.count_devices(path)
 
 
 def test_count_devices_refuses_a_missing_netlist(tmp_path):
-    with pytest.raises(cost.CostError, match="no netlist"):
+    with pytest.raises(MeasureError, match="no netlist"):
         cost.count_devices(tmp_path / "absent.spice")
 
 
@@ -163,6 +180,48 @@ def test_count_devices_of_the_schematic(netlist_path):
     counts = cost.count_devices(netlist_path)
     print(f"devices in the schematic netlist: {counts}")
     assert counts == {"mosfets": 10, "mims": 4, "capacitors": 0, "resistors": 0, "devices": 14}
+
+
+def test_deck_keeps_the_circuit_of_amp_swing(netlist_path):
+    text = cost.deck(netlist_path, 2e-6)
+    swing = bench.deck("amp_swing", "tt", [netlist_path])
+    print(f"cost deck:\n{text}")
+    circuit = swing[:swing.index(".control\n")]
+    assert text.startswith(circuit)
+    assert "xamp xi xo en ib vdd 0 xo_amp\n" in circuit
+    assert text.endswith(".control\noption method=trap\ntran 0.5n 2e-06 0 1n\nlet points = length(time)\n"
+                         "print points\nrusage trantime accept\n.endc\n.end\n")
+    assert "40u" not in text
+
+
+@pytest.mark.parametrize("stop", [0.0, -1e-6, float("nan"), float("inf"), None, True])
+def test_deck_refuses_a_stop_time_that_is_no_positive_number(netlist_path, stop):
+    with pytest.raises(MeasureError, match="stop time must be a positive number"):
+        cost.deck(netlist_path, stop)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".control\n", "", "one .control line in the deck, found 0"),
+    (".endc\n", "", "one .endc line in the deck, found 0"),
+    (".control\n", ".control\n.control\n", "one .control line in the deck, found 2"),
+    (".endc\n", ".endc\n.endc\n", "one .endc line in the deck, found 2"),
+])
+def test_deck_refuses_a_body_without_one_control_section(tmp_path, monkeypatch, netlist_path, old, new, message):
+    body = (bench.BENCHES / "amp_swing.sp").read_text()
+    assert old in body
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "amp_swing.sp").write_text(body.replace(old, new, 1))
+    shutil.copy(bench.BENCHES / "crystal.sp", benches / "crystal.sp")
+    monkeypatch.setattr(bench, "BENCHES", benches)
+    print(f"cost deck from a body with '{old.strip()}' replaced by '{new.strip()}'")
+    with pytest.raises(MeasureError, match=message):
+        cost.deck(netlist_path, 1e-6)
+
+
+def test_deck_refuses_endc_before_control():
+    with pytest.raises(MeasureError, match=".endc comes before .control"):
+        cost.replace_control("* title\n.endc\nr1 a 0 1k\n.control\n.end\n", ".control\n.endc\n")
 
 
 def test_short_runs_of_the_schematic(netlist_path, tmp_path):
@@ -175,10 +234,24 @@ def test_short_runs_of_the_schematic(netlist_path, tmp_path):
     assert figures["rusage_ms_per_step"] > 0
 
 
+def test_each_measure_gets_a_fresh_folder(netlist_path, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(cost, "RUNS", tmp_path / "cost")
+    for _ in range(2):
+        cost.measure(netlist_path, stops=(0.1e-6, 3e-6), repeats=1)
+    output = capsys.readouterr().out
+    print(output)
+    folders = sorted((tmp_path / "cost").iterdir())
+    assert [folder.name.startswith("netlist-xo_amp-") for folder in folders] == [True, True]
+    for folder in folders:
+        assert f"cost: runs in {folder}\n" in output
+        assert sorted(run.name for run in folder.iterdir()) == ["0.1us-1", "3us-1"]
+        assert (folder / "3us-1/cost.out").is_file()
+
+
 def test_a_run_without_rusage_fails(netlist_path, tmp_path, monkeypatch):
     full = cost.deck
     monkeypatch.setattr(cost, "deck", lambda *args: full(*args).replace("rusage trantime accept\n", ""))
-    with pytest.raises(cost.CostError, match="Transient analysis time"):
+    with pytest.raises(MeasureError, match=re.escape(f"{tmp_path}: expected one 'Transient analysis time'")):
         cost.run_once(netlist_path, 0.1e-6, tmp_path)
 
 

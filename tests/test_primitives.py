@@ -50,6 +50,13 @@ def test_transistor_finger_count(layout, fingers, message):
         primitives.transistor(layout, "m", "nmos", 2.0, 0.5, fingers)
 
 
+@pytest.mark.parametrize("length", [float("nan"), float("inf"), None, True])
+def test_transistor_length_that_is_no_finite_number(layout, length):
+    print(f"primitives: transistor of length {length!r}")
+    with pytest.raises(ValueError, match="length must be a finite number in um"):
+        primitives.transistor(layout, "m", "nmos", 1.0, length, 1)
+
+
 def test_transistor_off_grid(layout):
     with pytest.raises(ValueError, match="off the kit's 5 nm grid"):
         primitives.transistor(layout, "m", "nmos", 1.0, 0.502, 1)

@@ -4,6 +4,7 @@ import argparse
 import re
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -162,13 +163,21 @@ def variant_netlist(path, variant, folder):
 
 
 def run(bench, corner, netlist_path=None, folder=None, variant=None, params=None):
-    """Run a bench at a corner and return its figures
+    """Run a bench at a corner and return its figures, whose `folder` names the run folder
 
     Without a netlist path, the cell is netlisted afresh by scripts/netlist.sh.
+    Without a folder, the run gets a fresh one under build/bench, so that two
+    runs of one bench at one corner can run at once.
     """
     spec = BENCH_TABLE[bench]
     name = f"{bench}-{corner}" + (f"-{variant}" if variant else "")
-    folder = Path(folder) if folder else RUNS / name
+
+    # Make the run folder
+    if folder:
+        folder = Path(folder)
+    else:
+        RUNS.mkdir(parents=True, exist_ok=True)
+        folder = Path(tempfile.mkdtemp(prefix=f"{name}-", dir=RUNS))
 
     # Netlist and edit for a study
     if netlist_path is None:
@@ -212,6 +221,7 @@ def main(argv=None):
         figures = run(arguments.bench, corner, path, variant=arguments.variant, params=dict(arguments.param))
         for name in BENCH_TABLE[arguments.bench].figures:
             print(f"  {name} = {figures[name]:.6g}")
+        print(f"  run folder {figures.folder}")
     return 0
 
 

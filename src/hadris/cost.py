@@ -1,15 +1,16 @@
 """ngspice cost per time step"""
 
 import argparse
-import math
 import re
 import resource
 import sys
+import tempfile
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import bench, spice
+from .measure import MeasureError, is_number
 
 ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build/cost"
@@ -41,10 +42,6 @@ TRANSIENT_TIME = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", re.M
 ACCEPTED = re.compile(r"^\s*Accepted timepoints\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
-class CostError(ValueError):
-    """A run, its log or a netlist does not give a cost"""
-
-
 @dataclass(frozen=True)
 class Run:
     """One transient: stop time, accepted points, wall and processor time, ngspice's own transient time"""
@@ -55,44 +52,54 @@ class Run:
     cpu: float = 0.0
 
 
-def deck(netlist, stop, corner="tt"):
-    """Return the deck of the amplifier with the crystal, oscillating up to `stop`
-
-    The circuit is that of the amp_swing bench: the bench reference at `ib`
-    and a sine source of vkick in series with the crystal for the first 3 us.
-    The run folder's .spiceinit holds ngspice to one thread.
-    """
-    if not (isinstance(stop, (int, float)) and math.isfinite(stop) and stop > 0):
-        raise CostError(f"stop time must be a positive number, got {stop!r}")
-    params = bench.crystal_params()
-    params["vkick"] = dict(bench.BENCH_TABLE["amp_swing"].params)["vkick"]
-    header = bench.header(corner, [netlist], crystal_model=bench.BENCHES / "crystal.sp", params=params)
+def control(stop):
+    """Return the cost run's control section: a trapezoidal transient to `stop` at a maximum step of 1 ns"""
+    if not (is_number(stop) and stop > 0):
+        raise MeasureError(f"stop time must be a positive number, got {stop!r}")
     return (
-        "* xo_amp with the crystal, cost per time step\n" + header + "\n"
-        "vdd vdd 0 {vsupply}\n"
-        "ven en 0 {vsupply}\n"
-        "iref ib 0 {iref}\n"
-        "xamp xi xo en ib vdd 0 xo_amp\n"
-        "xcrystal xi kick crystal\n"
-        "bkick kick xo v = time < 3u ? {vkick} * sin(2 * pi * {f_zero} * time) : 0\n"
-        "\n"
-        ".options method=trap\n"
         ".control\n"
+        "option method=trap\n"
         f"tran 0.5n {stop:.6g} 0 1n\n"
         "let points = length(time)\n"
         "print points\n"
         "rusage trantime accept\n"
         ".endc\n"
-        ".end\n"
     )
+
+
+def replace_control(text, section):
+    """Return a deck with its one .control ... .endc section replaced by `section`"""
+    lines = text.splitlines(keepends=True)
+    marks = {}
+    for card in (".control", ".endc"):
+        found = [index for index, line in enumerate(lines) if line.strip().lower() == card]
+        if len(found) != 1:
+            raise MeasureError(f"expected one {card} line in the deck, found {len(found)}")
+        marks[card] = found[0]
+    if marks[".endc"] < marks[".control"]:
+        raise MeasureError(".endc comes before .control in the deck")
+    return "".join(lines[:marks[".control"]]) + section + "".join(lines[marks[".endc"] + 1:])
+
+
+def deck(netlist, stop, corner="tt"):
+    """Return the amp_swing deck with its control replaced by a transient up to `stop`
+
+    The circuit lines come from benches/amp_swing.sp: the bench reference at
+    `ib` and a sine source of vkick in series with the crystal for the first
+    3 us. The control sets trapezoidal integration itself, so that the cost
+    does not rest on the body's options. The run folder's .spiceinit holds
+    ngspice to one thread.
+    """
+    section = control(stop)
+    return replace_control(bench.deck("amp_swing", corner, [netlist]), section)
 
 
 def _one(pattern, text, name):
     found = pattern.findall(text)
     if len(found) != 1:
-        raise CostError(f"expected one '{name}' line from rusage, found {len(found)}")
+        raise MeasureError(f"expected one '{name}' line from rusage, found {len(found)}")
     if not re.fullmatch(NUMBER, found[0]):
-        raise CostError(f"'{name}' is not a number: {found[0]!r}")
+        raise MeasureError(f"'{name}' is not a number: {found[0]!r}")
     return float(found[0])
 
 
@@ -100,8 +107,9 @@ def rusage(text):
     """Return (transient seconds, accepted points) from the log of `rusage trantime accept`"""
     seconds = _one(TRANSIENT_TIME, text, "Transient analysis time")
     accepted = _one(ACCEPTED, text, "Accepted timepoints")
-    if not (seconds > 0 and accepted >= 1 and accepted == int(accepted)):
-        raise CostError(f"rusage gives {seconds} s over {accepted} accepted points")
+    if not (is_number(seconds) and seconds > 0 and is_number(accepted) and accepted >= 1
+            and accepted == int(accepted)):
+        raise MeasureError(f"rusage gives {seconds} s over {accepted} accepted points")
     return seconds, int(accepted)
 
 
@@ -117,23 +125,26 @@ def run_once(netlist, stop, folder, corner="tt"):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
-    # Read the time vector's length and ngspice's own figures
-    points = figures["points"]
-    seconds, accepted = rusage((folder / "cost.out").read_text())
-    if points != accepted:
-        raise CostError(f"{folder}: the time vector has {points:g} points, rusage counts {accepted} accepted")
-    run = Run(stop, accepted, wall, seconds, cpu)
-    check_one_thread(run)
+    # Read the points and ngspice's own figures
+    try:
+        points = figures["points"]
+        seconds, accepted = rusage((folder / "cost.out").read_text())
+        if points != accepted:
+            raise MeasureError(f"the time vector has {points:g} points, rusage counts {accepted} accepted")
+        run = Run(stop, accepted, wall, seconds, cpu)
+        check_one_thread(run)
+    except MeasureError as error:
+        raise MeasureError(f"{folder}: {error}") from error
     return run
 
 
 def check_one_thread(run, most=ONE_THREAD_MOST):
-    """Raise CostError if a run took more processor time than `most` times its wall time"""
-    if not (run.wall > 0 and run.cpu >= 0):
-        raise CostError(f"run to {run.stop:g} s has wall time {run.wall} s and processor time {run.cpu} s")
+    """Raise MeasureError if a run took more processor time than `most` times its wall time"""
+    if not (is_number(run.wall) and run.wall > 0 and is_number(run.cpu) and run.cpu >= 0):
+        raise MeasureError(f"run to {run.stop:g} s has wall time {run.wall} s and processor time {run.cpu} s")
     if not run.cpu <= most * run.wall:
-        raise CostError(f"run to {run.stop:g} s took {run.cpu:.2f} s of processor time in {run.wall:.2f} s, "
-                        "so ngspice ran more than one thread")
+        raise MeasureError(f"run to {run.stop:g} s took {run.cpu:.2f} s of processor time in {run.wall:.2f} s, "
+                           "so ngspice ran more than one thread")
     return run.cpu / run.wall
 
 
@@ -143,33 +154,33 @@ def cost_per_step(first, second):
     Model loading and the operating point take the same time in both runs and cancel.
     """
     if first.stop == second.stop:
-        raise CostError(f"both runs stop at {first.stop:g} s")
+        raise MeasureError(f"both runs stop at {first.stop:g} s")
     short, long = sorted((first, second), key=lambda run: run.stop)
     if not long.points > short.points:
-        raise CostError(f"the run to {long.stop:g} s has {long.points} points, "
-                        f"not more than the {short.points} of the run to {short.stop:g} s")
+        raise MeasureError(f"the run to {long.stop:g} s has {long.points} points, "
+                           f"not more than the {short.points} of the run to {short.stop:g} s")
     if not long.wall > short.wall:
-        raise CostError(f"the run to {long.stop:g} s took {long.wall:.3f} s, "
-                        f"not longer than the {short.wall:.3f} s of the run to {short.stop:g} s")
+        raise MeasureError(f"the run to {long.stop:g} s took {long.wall:.3f} s, "
+                           f"not longer than the {short.wall:.3f} s of the run to {short.stop:g} s")
     return (long.wall - short.wall) / (long.points - short.points)
 
 
 def rusage_per_step(run):
     """Return ngspice's transient time per accepted point of one run"""
-    if not (run.transient > 0 and run.points >= 1):
-        raise CostError(f"run to {run.stop:g} s has {run.transient} s over {run.points} points")
+    if not (is_number(run.transient) and run.transient > 0 and run.points >= 1):
+        raise MeasureError(f"run to {run.stop:g} s has {run.transient} s over {run.points} points")
     return run.transient / run.points
 
 
 def check_agreement(cost, reference, tolerance=AGREEMENT):
-    """Raise CostError unless `cost` lies within `tolerance` of `reference`; return their ratio"""
+    """Raise MeasureError unless `cost` lies within `tolerance` of `reference`; return their ratio"""
     for name, value in (("cost", cost), ("reference", reference)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise CostError(f"{name} must be a positive number, got {value!r}")
+        if not (is_number(value) and value > 0):
+            raise MeasureError(f"{name} must be a positive number, got {value!r}")
     ratio = cost / reference
     if not abs(ratio - 1) <= tolerance:
-        raise CostError(f"cost per step {cost * 1e3:.3f} ms and ngspice's {reference * 1e3:.3f} ms "
-                        f"differ by {abs(ratio - 1) * 100:.0f}%, over {tolerance * 100:.0f}%")
+        raise MeasureError(f"cost per step {cost * 1e3:.3f} ms and ngspice's {reference * 1e3:.3f} ms "
+                           f"differ by {abs(ratio - 1) * 100:.0f}%, over {tolerance * 100:.0f}%")
     return ratio
 
 
@@ -182,7 +193,7 @@ def _cards(text):
             continue
         if stripped.startswith("+"):
             if not cards:
-                raise CostError(f"continuation with no line before it: {stripped}")
+                raise MeasureError(f"continuation with no line before it: {stripped}")
             cards[-1] += stripped[1:].lower().split()
             continue
         cards.append(stripped.lower().split())
@@ -196,17 +207,17 @@ def subcircuits(text):
     for card in _cards(text):
         if card[0] == ".subckt":
             if current is not None or len(card) < 2:
-                raise CostError(f"unexpected .subckt line: {' '.join(card)}")
+                raise MeasureError(f"unexpected .subckt line: {' '.join(card)}")
             current = card[1]
             found[current] = []
         elif card[0] == ".ends":
             if current is None:
-                raise CostError(".ends with no .subckt")
+                raise MeasureError(".ends with no .subckt")
             current = None
         elif current is not None and not card[0].startswith("."):
             found[current].append(card)
     if current is not None:
-        raise CostError(f"subcircuit {current} has no .ends")
+        raise MeasureError(f"subcircuit {current} has no .ends")
     return found
 
 
@@ -218,14 +229,14 @@ def count_devices(path, cell="xo_amp"):
     """
     path = Path(path)
     if not path.is_file():
-        raise CostError(f"no netlist {path}")
+        raise MeasureError(f"no netlist {path}")
     table = subcircuits(path.read_text())
     if cell not in table:
-        raise CostError(f"{path} has no subcircuit {cell}")
+        raise MeasureError(f"{path} has no subcircuit {cell}")
 
     def visit(name, stack):
         if name in stack:
-            raise CostError(f"subcircuit {name} instantiates itself")
+            raise MeasureError(f"subcircuit {name} instantiates itself")
         counts = dict.fromkeys(CATEGORIES, 0)
         for card in table[name]:
             kind = card[0][0]
@@ -234,14 +245,14 @@ def count_devices(path, cell="xo_amp"):
             if kind == "x":
                 model = [token for token in card[1:] if "=" not in token][-1:]
                 if not model:
-                    raise CostError(f"no subcircuit named on {' '.join(card)}")
+                    raise MeasureError(f"no subcircuit named on {' '.join(card)}")
                 if model[0] in KIT_DEVICES:
                     counts[KIT_DEVICES[model[0]]] += 1
                 elif model[0] in table:
                     for category, number in visit(model[0], stack + (name,)).items():
                         counts[category] += number
                 else:
-                    raise CostError(f"{' '.join(card)}: {model[0]} is neither a kit device nor in {path}")
+                    raise MeasureError(f"{' '.join(card)}: {model[0]} is neither a kit device nor in {path}")
 
             # Count plain elements
             elif kind == "c":
@@ -249,7 +260,7 @@ def count_devices(path, cell="xo_amp"):
             elif kind == "r":
                 counts["resistors"] += 1
             else:
-                raise CostError(f"no category for the element {' '.join(card)}")
+                raise MeasureError(f"no category for the element {' '.join(card)}")
         return counts
 
     counts = visit(cell, ())
@@ -265,32 +276,44 @@ def measure(netlist, stops=STOPS, repeats=REPEATS, folder=None, corner="tt"):
     """
     netlist = Path(netlist)
     if not netlist.is_file():
-        raise CostError(f"no netlist {netlist}")
+        raise MeasureError(f"no netlist {netlist}")
     if len(stops) != 2:
-        raise CostError(f"expected two stop times, got {len(stops)}")
+        raise MeasureError(f"expected two stop times, got {len(stops)}")
     if repeats < 1:
-        raise CostError(f"repeats must be at least 1, got {repeats}")
-    folder = Path(folder) if folder else RUNS / f"{netlist.parent.name}-{netlist.stem}"
+        raise MeasureError(f"repeats must be at least 1, got {repeats}")
 
-    # Run both stop times in turn
+    # Make a fresh run folder
+    if folder:
+        folder = Path(folder)
+    else:
+        RUNS.mkdir(parents=True, exist_ok=True)
+        folder = Path(tempfile.mkdtemp(prefix=f"{netlist.parent.name}-{netlist.stem}-", dir=RUNS))
+    print(f"cost: runs in {folder}", flush=True)
+
+    # Run both stop times in turn, each run in a folder of its own
     runs = {stop: [] for stop in stops}
     for repeat in range(repeats):
         for stop in stops:
             print(f"cost: {netlist} to {stop * 1e6:g} us, run {repeat + 1} of {repeats}", flush=True)
-            run = run_once(netlist, stop, folder / f"{stop * 1e6:g}us", corner)
+            run = run_once(netlist, stop, folder / f"{stop * 1e6:g}us-{repeat + 1}", corner)
             print(f"cost:   {run.points} points in {run.wall:.3f} s ({run.cpu:.3f} s processor), "
                   f"ngspice transient {run.transient:.3f} s", flush=True)
             runs[stop].append(run)
 
     # Keep the fastest run of each stop time
-    for stop, group in runs.items():
-        if len({run.points for run in group}) != 1:
-            raise CostError(f"runs to {stop:g} s differ in points: {[run.points for run in group]}")
-    short, long = (min(runs[stop], key=lambda run: run.wall) for stop in sorted(stops))
+    try:
+        for stop, group in runs.items():
+            if len({run.points for run in group}) != 1:
+                raise MeasureError(f"runs to {stop:g} s differ in points: {[run.points for run in group]}")
+        short, long = (min(runs[stop], key=lambda run: run.wall) for stop in sorted(stops))
 
-    # Cost per step, ngspice's own figure and the device counts
-    cost = cost_per_step(short, long)
-    reference = rusage_per_step(long)
+        # Cost per step and ngspice's own figure
+        cost = cost_per_step(short, long)
+        reference = rusage_per_step(long)
+    except MeasureError as error:
+        raise MeasureError(f"{folder}: {error}") from error
+
+    # Gather the figures and the device counts
     figures = {
         "cost_ms_per_step": cost * 1e3,
         "rusage_ms_per_step": reference * 1e3,
@@ -326,14 +349,14 @@ def main(argv=None):
     # Measure, print, then hold the two figures to each other
     try:
         figures = measure(arguments.netlist, tuple(arguments.stops), arguments.repeats, corner=arguments.corner)
-    except (CostError, spice.SimulationError) as error:
+    except (MeasureError, spice.SimulationError) as error:
         print(f"cost: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     try:
         check_agreement(figures["cost_ms_per_step"] / 1e3, figures["rusage_ms_per_step"] / 1e3)
-    except CostError as error:
+    except MeasureError as error:
         print(f"cost: {error}", file=sys.stderr)
         return 1
     return 0

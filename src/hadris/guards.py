@@ -1,9 +1,10 @@
 """Guarded regions of each cell"""
 
-import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from .measure import is_number
 
 TABLE = Path(__file__).parent / "cells" / "guards.toml"
 TAPS = ("ptap", "ntap")
@@ -48,7 +49,7 @@ def _region_entry(cell, index, entry):
     )
     if not numbers or len(box) != 4:
         raise GuardError(f"{where}: box must be four numbers [x1, y1, x2, y2] in um, not {box!r}")
-    if not all(math.isfinite(value) for value in box):
+    if not all(is_number(value) for value in box):
         raise GuardError(f"{where}: box {box} has a value that is not finite")
     x1, y1, x2, y2 = (float(value) for value in box)
     if x2 <= x1 or y2 <= y1:

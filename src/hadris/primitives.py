@@ -3,6 +3,7 @@
 import klayout.db as db
 
 from . import route, tech
+from .measure import is_number
 from .route import Ports, snap
 
 # Gate strap of one contact row
@@ -67,8 +68,8 @@ def _check_count(name, value, least=1):
 
 
 def _check_size(name, value, least):
-    if not isinstance(value, (int, float)) or isinstance(value, bool) or value != value:
-        raise ValueError(f"{name} must be a number in um, not {value!r}")
+    if not is_number(value):
+        raise ValueError(f"{name} must be a finite number in um, not {value!r}")
     if value < least - 1e-9:
         raise ValueError(f"{name} = {value} um is under the kit's minimum of {least:g} um")
     if abs(snap(value) - value) > 1e-9:

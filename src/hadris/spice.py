@@ -16,6 +16,14 @@ class SimulationError(RuntimeError):
     """An ngspice run failed or printed no figure that was asked for"""
 
 
+class Figures(dict):
+    """Figures of one run by name, with the folder that the run wrote as `folder`"""
+
+    def __init__(self, values, folder):
+        super().__init__(values)
+        self.folder = Path(folder)
+
+
 def environment():
     """Return the environment for an ngspice run with the IHP kit"""
     kit_root()
@@ -49,7 +57,7 @@ def figures(text):
 
 
 def run(deck, folder, name="deck.sp", expect=(), timeout=1800):
-    """Run a deck in batch mode and return its figures
+    """Run a deck in batch mode and return its Figures
 
     A run that exits non-zero, prints an error, or lacks one of the expected
     figures raises SimulationError with the tail of its log.
@@ -76,4 +84,4 @@ def run(deck, folder, name="deck.sp", expect=(), timeout=1800):
     missing = [key for key in expect if key.lower() not in values]
     if missing:
         raise SimulationError(f"{path}: no figure {', '.join(missing)} in the output")
-    return values
+    return Figures(values, folder)

@@ -17,7 +17,9 @@ Two commands do all the work:
 | `make demo` | builds the layout and the netlist of every cell and runs the core amplifier's benches at the typical corner, printing the figures |
 | `make test` | runs pytest, builds every layout and netlist from source, runs the guard-ring check and `signoff run signoff/xo.toml` whole, and prints `signoff/pending` |
 
-Other targets are `make layout` (GDS into `build/gds`), `make netlist` (SPICE into `build/netlist`), `make check-guard` and `make signoff`.
+Other targets are `make layout` (GDS into `build/gds`), `make netlist` (SPICE into `build/netlist`), `make check-guard`, which builds the layout first, and `make signoff`.
+
+Every bench run writes its deck, log and `.spiceinit` into a fresh folder under `build/bench`, named after the bench and corner with a random ending, for example `build/bench/amp_op-tt-k2x9f1ab`. `python3 -m hadris.bench` prints that folder after the figures, and a failed run names it in its error. Two runs of one bench at one corner can thus run at once. `hadris.cost` keeps its runs the same way under `build/cost`. The folders stay until `make clean`.
 
 ## Repository
 

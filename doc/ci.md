@@ -27,9 +27,9 @@ Each cell's issue measures its MOSFET count, its cost per step and its steps per
 
 ## Cost per time step
 
-`hadris.cost` runs `xo_amp` with the crystal model `benches/crystal.sp` in the circuit of the `amp_swing` bench at tt. The deck sinks the bench reference of 10 uA from `ib`, and the sine source in series with the crystal kicks the oscillation for the first 3 us. Integration is trapezoidal with a maximum step of 1 ns. The module runs the same deck to 1 us and to 3 us and takes the cost per step as the difference of the wall times over the difference of the accepted time points, so that loading the models and the operating point cancel. Each stop time runs three times, in turn with the other, and the fastest run of each counts.
+`hadris.cost` runs `xo_amp` with the crystal model `benches/crystal.sp` in the `amp_swing` bench at tt. It builds the bench's deck from `benches/amp_swing.sp` and replaces only the `.control` section with its own, so the circuit is always that of the bench. The deck sinks the bench reference of 10 uA from `ib`, and the sine source in series with the crystal kicks the oscillation for the first 3 us. The cost's own control sets trapezoidal integration and runs a transient at a maximum step of 1 ns. A body that does not hold exactly one `.control` line and one `.endc` line makes the command fail. The module runs the same deck to 1 us and to 3 us and takes the cost per step as the difference of the wall times over the difference of the accepted time points, so that loading the models and the operating point cancel. Each stop time runs three times, in turn with the other, and the fastest run of each counts.
 
-As a second measurement, `rusage` in the deck prints ngspice's own transient time and accepted time points. The transient time of the 3 us run over its points must agree with the cost per step within 30%, or the command fails. It also fails when the longer run has no more points than the shorter, when the time vector and `rusage` count different points, or when a `rusage` line is missing or garbled.
+As a second measurement, `rusage` in the deck prints ngspice's own transient time and accepted time points. The transient time of the 3 us run over its points must agree with the cost per step within 30%, or the command fails. It also fails when the longer run has no more points than the shorter, when the time vector and `rusage` count different points, or when a `rusage` line is missing or garbled. A caller of the module sees each of these failures as `hadris.measure.MeasureError`, and a failed ngspice run as `hadris.spice.SimulationError`.
 
 Run it from the repository root with `PYTHONPATH=src` set, after `make layout netlist` and `signoff extract signoff/xo.toml xo_amp`:
 
@@ -38,7 +38,7 @@ python3 -m hadris.cost build/extracted/xo_amp.spice
 python3 -m hadris.cost build/netlist/xo_amp.spice
 ```
 
-`--stops` sets the two stop times and `--repeats` the runs of each. The runs go to `build/cost/`.
+`--stops` sets the two stop times and `--repeats` the runs of each. Every command makes a fresh folder under `build/cost/`, named after the netlist's folder and file with a random ending, for example `build/cost/netlist-xo_amp-0gifl_yc`. Each run writes its deck and log into a folder of its own in there, named after its stop time and repeat, such as `3us-1`. The command prints its folder first, and an error names the folder of the run that failed. Two commands on one netlist therefore keep their runs apart. They still slow each other, so you run one at a time when the figures count.
 
 | figure | meaning |
 |---|---|
