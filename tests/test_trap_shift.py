@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from hadris import crystal, ringdown
-from hadris.ringdown import MeasureError
+from hadris.measure import MeasureError
 from hadris.spice import SimulationError
 
 FREQUENCY = 38.4e6

@@ -4,7 +4,7 @@ import math
 
 
 class MeasureError(ValueError):
-    """A figure is missing, garbled or out of its range"""
+    """A figure or record is missing, garbled or out of its range"""
 
 
 def is_number(value):

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import crystal
+from .measure import MeasureError
 from .spice import SimulationError, run
 
 LOAD = 8e-12
@@ -19,10 +20,6 @@ WINDOW = (0.5e-6, 4e-6)
 MINIMUM_CROSSINGS = 100
 RECORD = "ringdown.txt"
 SUFFIX = "copy"
-
-
-class MeasureError(ValueError):
-    """A record cannot give a frequency: too short, too few crossings or garbled"""
 
 
 @dataclass
@@ -53,6 +50,16 @@ def trapezoid_shift_discrete(frequency, step):
     """
     x = math.pi * frequency * step
     return math.atan(x) / x - 1.0
+
+
+def trapezoid_growth_factor(frequency, step):
+    """Return the factor 1 / (1 + (omega h / 2)^2) by which the trapezoidal rule lowers a growth rate
+
+    The rule maps an eigenvalue sigma + j omega to a growth of
+    sigma / (1 + (omega h / 2)^2) per unit time for small sigma.
+    """
+    x = math.pi * frequency * step
+    return 1.0 / (1.0 + x * x)
 
 
 def crossings(time, value, edge="rising"):
@@ -159,18 +166,18 @@ def deck(step, stop=STOP, load=LOAD):
     return "\n".join(lines) + "\n"
 
 
-def read_record(path):
-    """Read the time and motional current that wrdata wrote"""
+def read_record(path, name="ring-down"):
+    """Read the time and the one vector that wrdata wrote, naming the record `name` in errors"""
     path = Path(path)
     if not path.is_file():
-        raise SimulationError(f"{path}: ngspice wrote no ring-down record")
+        raise SimulationError(f"{path}: ngspice wrote no {name} record")
     try:
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
-        raise SimulationError(f"{path}: the ring-down record does not parse: {error}") from error
+        raise SimulationError(f"{path}: the {name} record does not parse: {error}") from error
     if table.shape[1] != 2 or table.shape[0] < 2:
-        raise SimulationError(f"{path}: expected two columns of time and current, "
-                              f"got a table of {table.shape}")
+        raise SimulationError(f"{path}: expected two columns of time and value and at least two rows "
+                              f"in the {name} record, got a table of {table.shape}")
     return table[:, 0], table[:, 1]
 
 

@@ -43,5 +43,6 @@ Other targets are `make layout` (GDS into `build/gds`), `make netlist` (SPICE in
 | `hadris.bench`, `hadris.spice` | deck assembly and ngspice runs |
 | `hadris.measure`, `hadris.limits`, `hadris.hand` | figures read from a run, the amplifier's limits, and the hand calculations the tests compare with |
 | `hadris.ringdown`, `hadris.cost` | the trapezoidal shift of the crystal copy, and the cost of a simulation step |
+| `hadris.envelope` | peaks, growth rate, steady amplitude and hold of a start-up record |
 
-The documents in `doc/` are the amplifier's datasheet (`xo_amp.md`), the crystal model and its simulated resonance shift (`crystal.md`), the cost of CI and of a simulation step (`ci.md`), and the project's review table (`design_review.rst`).
+The documents in `doc/` are the amplifier's datasheet (`xo_amp.md`), the crystal model, its simulated resonance shift and the start-up measures (`crystal.md`), the cost of CI and of a simulation step (`ci.md`), and the project's review table (`design_review.rst`).

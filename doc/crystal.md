@@ -56,6 +56,8 @@ The benches integrate with the trapezoidal rule at a maximum step h of 1 ns, bec
 | `crossing_frequency(time, value, start, stop, edge)` | frequency of a record from its rising or falling zero crossings |
 | `trapezoid_shift(frequency, step)` | the formula -(omega h)^2 / 12 |
 | `trapezoid_shift_discrete(frequency, step)` | the whole series, atan(x) / x - 1 with x = omega h / 2 |
+| `trapezoid_growth_factor(frequency, step)` | the factor 1 / (1 + x^2) on a growth rate, described under start-up measures below |
+| `read_record(path, name)` | time and value of a two-column `wrdata` record, with `name` in its errors |
 
 The copy puts the crystal between `xi_copy` and `xo_copy`, with 8 pF from each node to ground and 1 Gohm beside each capacitor so that the operating point has a DC path. A 1 V pulse of 13 ns in series with the crystal rings it, and after the pulse the network rings freely. The deck records the motional current with `wrdata` for 4 us. The frequency is the inverse slope of a straight-line fit of the rising zero crossings between 0.5 us and 4 us against their count. The measurement fails when the record does not cover that window, holds fewer than 100 crossings there, has a period more than 1% from the median, or holds a time that does not rise or a value that is not a number.
 
@@ -77,3 +79,41 @@ python3 -m hadris.ringdown build/ringdown
 ```
 
 which runs both steps, again with `PYTHONPATH=src` unless the package is installed, and prints one line for each.
+
+## Start-up measures
+
+A start-up run records the motional current from about 1 nA, through exponential growth, to the steady amplitude of about 1 mA that the amplifier holds. `hadris.envelope` turns that record into a growth rate, a steady amplitude and the instant at which the amplitude settles at a level. Every function raises `hadris.measure.MeasureError` when it cannot give its figure, and none returns a stand-in value.
+
+You read the record that `wrdata` wrote and reduce it to one peak for each half period, and the other measures work on those peaks.
+
+```
+from hadris import envelope
+
+time, current = envelope.read_record("startup.txt")
+times, amplitudes = envelope.peaks(time, current)
+rate = envelope.growth_rate(times, amplitudes, start, stop)
+steady = envelope.steady_amplitude(times, amplitudes, 500)
+instant = envelope.hold_start(times, amplitudes, 0.9 * steady)
+```
+
+A half period runs from one zero crossing to the next, taken from `ringdown.crossings`, which also rejects a garbled record. Its peak is the vertex of a parabola through the largest |i| in it and the sample on each side. At about 26 points a period the vertex lies within 0.01% of the true peak, where the largest sample alone can be 0.7% low. The partial half periods before the first crossing and after the last give no peak.
+
+| function | returns | fails when |
+|---|---|---|
+| `read_record(path)` | time and current of a two-column `wrdata` record | the file is missing or does not parse, or the table has other than two columns or fewer than two rows |
+| `peaks(time, current, spread=0.25)` | time and amplitude of the peak of each whole half period | the record is empty or garbled, holds fewer than two zero crossings, or has a half period more than `spread` from the median |
+| `growth_rate(times, amplitudes, start, stop, minimum=100)` | the least-squares slope of ln(amplitude) against time in the window, in 1/s | the window is empty, reaches before the first peak or after the last, holds fewer than `minimum` peaks, or holds an amplitude that is not positive |
+| `steady_amplitude(times, amplitudes, periods, spread=0.01)` | the mean of the last 2 `periods` peaks | the record holds fewer peaks, or the mean of the second half of them differs from that of the first half by more than `spread` of it |
+| `hold_start(times, amplitudes, level, periods=50)` | the first instant from which the amplitude stays at or above `level` for `periods` periods | no run of 2 `periods` peaks in a row reaches the level, or the first such run begins with the record's first peak |
+
+A record is garbled when it holds a value that is not a finite number, a time that does not rise, or time and value arrays of unequal length. The last three functions reject peak arrays with the same faults.
+
+The hold counts periods as peaks, two to a period, so it needs no estimate of the period's length. Its instant is where the straight line from the last peak below the level to the first peak of the run meets the level, up to a half period before that peak. A record that ends before the run reaches 2 `periods` peaks fails. A single peak below the level inside the run ends it, and the hold can then only begin after that dip. The instant is where the simulated amplitude reaches the level, so it includes the knee into saturation that equation (3) leaves out.
+
+Choose the growth window inside the exponential part of the record, after any start transient and well before saturation. The fit does not test that ln(amplitude) is straight in the window, so a window that reaches into the knee gives a lower rate without failing.
+
+### Growth under the trapezoidal rule
+
+The trapezoidal rule lowers a growth rate as it lowers the resonance. It maps an eigenvalue sigma + j omega to a growth of sigma / (1 + (omega h / 2)^2) per unit time for small sigma. `ringdown.trapezoid_growth_factor(frequency, step)` returns that factor, 0.98566 at 38.4 MHz and 1 ns, so a start-up run at the benches' step grows 1.4% slower than the circuit it simulates. Divide a measured rate by the factor before you compare it with (|R_n| - R_M) / (2 L_M).
+
+`tests/test_envelope.py` integrates dx/dt = (sigma + j omega) x with the trapezoidal rule at 1 ns and finds the growth of |x|, and of the peaks of its real part, within 0.1% of the factor. Its other tests build sampled records in numpy at about 26 points a period and check each measure and each way it fails.
