@@ -1,14 +1,42 @@
-"""Netlist and operating point shared by the tests"""
+"""Netlists and operating points shared by the tests"""
+
+import shutil
+import subprocess
 
 import pytest
 
-from hadris import bench
+from hadris import bench, fingers
+
+GDS = bench.ROOT / "build/gds/xo_amp.gds"
+EXTRACTED = bench.ROOT / "build/extracted/xo_amp.spice"
 
 
 @pytest.fixture(scope="session")
 def netlist_path():
     print("netlisting xo_amp")
     return bench.netlist("xo_amp")
+
+
+@pytest.fixture(scope="session")
+def extracted_path():
+    """Extract xo_amp afresh from the GDS that make layout built"""
+    if not GDS.is_file():
+        pytest.fail(f"no {GDS}, so xo_amp cannot be extracted; run make layout first")
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH, so xo_amp cannot be extracted")
+
+    # Remove the last extraction so that a failed run cannot leave it in use
+    EXTRACTED.unlink(missing_ok=True)
+    print("extracting xo_amp with signoff extract signoff/xo.toml xo_amp")
+    try:
+        result = subprocess.run(["signoff", "extract", "signoff/xo.toml", "xo_amp"], cwd=bench.ROOT,
+                                capture_output=True, text=True, timeout=600)
+    except subprocess.TimeoutExpired:
+        pytest.fail("signoff extract ran past 600 s")
+    if result.returncode != 0 or not EXTRACTED.is_file():
+        pytest.fail(f"signoff extract failed (exit {result.returncode}) or wrote no {EXTRACTED}:\n"
+                    f"{result.stdout}{result.stderr}")
+    return EXTRACTED
 
 
 @pytest.fixture(scope="session")
@@ -26,3 +54,13 @@ def run_corners(netlist_path):
 @pytest.fixture(scope="session")
 def amp_op(run_corners):
     return run_corners("amp_op")
+
+
+@pytest.fixture(scope="session")
+def amp_op_extracted(netlist_path, extracted_path):
+    """Return the figures and least fingers of the extracted cell's operating point at every corner"""
+    results = {}
+    for corner in bench.CORNERS:
+        print(f"running amp_op_fingers at {corner} on {extracted_path}")
+        results[corner] = fingers.run_headroom(corner, netlist_path, extracted_path)
+    return results

@@ -2,7 +2,7 @@
 
 import pytest
 
-from hadris import bench, hand, limits, measure
+from hadris import bench, fingers, hand, limits, measure
 
 SOURCES = ("mp", "mr")
 
@@ -66,3 +66,22 @@ def test_bias_loop_settles(corner, netlist_path):
     print(f"{corner}: {figures['settle_error_pct']:.2f}% of the step left 1 us after it, "
           f"overshoot {figures['overshoot_pct']:.0f}%")
     limits.check_settling(figures)
+
+
+def test_extracted_fingers_map_to_the_schematic(netlist_path, extracted_path):
+    finger_map = fingers.map_fingers(netlist_path, extracted_path)
+    counts = {device: len(found) for device, found in finger_map.fingers.items()}
+    print(f"fingers of each schematic device: {counts}")
+    assert counts == {"mr": 3, "mp": 23, "moff": 1, "mrb": 1, "dp": 2,
+                      "mn": 12, "men": 2, "mrf1": 1, "mrf2": 1, "dn": 2}
+
+
+@pytest.mark.parametrize("corner", list(bench.CORNERS))
+def test_headroom_after_extraction(amp_op_extracted, corner):
+    figures, least = amp_op_extracted[corner]
+    for device in SOURCES:
+        print(f"{corner} extracted {device}: least finger {least[device].name}, "
+              f"Vsd {figures[device + '_vsd']:.3f} V, Vdsat {figures[device + '_vdsat']:.3f} V, "
+              f"margin {limits.headroom(figures, device) * 1e3:.0f} mV")
+    device, margin = limits.check_headroom(figures, SOURCES)
+    print(f"least headroom after extraction at {corner}: {device}, {margin * 1e3:.0f} mV")

@@ -64,6 +64,7 @@ BENCH_TABLE = {
     "amp_settle": Bench("xo_amp", (
         "idd_before_ua", "idd_final_ua", "idd_peak_ua", "settle_error_pct", "overshoot_pct")),
     "amp_off": Bench("xo_amp", ("idd_off_na", "v_pg_off", "v_xo_off", "v_xi_off")),
+    "amp_op_fingers": Bench("xo_amp", ("v_xi", "v_xo", "v_pg", "v_ib", "idd_ua")),
 }
 
 # Netlist edits for studies. Each replaces one device line of the cell.
@@ -109,7 +110,22 @@ def crystal_params():
     }
 
 
-def deck(bench, corner, netlists, params=None):
+def add_probes(text, probes):
+    """Insert a let and a print line for each probe, given as name and expression, before .endc"""
+    lines = text.split("\n")
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(ends) != 1:
+        raise MeasureError(f"a deck with probes needs one .endc line, this one has {len(ends)}")
+    added = []
+    for name, expression in probes.items():
+        if not re.fullmatch(r"[a-z_]\w*", name) or not expression.strip() or "\n" in expression:
+            raise MeasureError(f"garbled probe '{name}' = '{expression}'")
+        added += [f"let {name} = {expression}", f"print {name}"]
+    lines[ends[0]:ends[0]] = added
+    return "\n".join(lines)
+
+
+def deck(bench, corner, netlists, params=None, probes=None):
     """Return a runnable deck: the body's title line, the corner header, then the body"""
     if bench not in BENCH_TABLE:
         raise KeyError(f"unknown bench '{bench}', expected one of {', '.join(BENCH_TABLE)}")
@@ -135,7 +151,8 @@ def deck(bench, corner, netlists, params=None):
     if unknown:
         raise KeyError(f"bench {bench} has no parameter {', '.join(unknown)}")
     merged.update(params or {})
-    return title + "\n" + header(corner, netlists, crystal_model=model, params=merged) + rest
+    text = title + "\n" + header(corner, netlists, crystal_model=model, params=merged) + rest
+    return add_probes(text, probes) if probes else text
 
 
 def netlist(cell="xo_amp"):
@@ -161,10 +178,11 @@ def variant_netlist(path, variant, folder):
     return edited
 
 
-def run(bench, corner, netlist_path=None, folder=None, variant=None, params=None):
+def run(bench, corner, netlist_path=None, folder=None, variant=None, params=None, probes=None):
     """Run a bench at a corner and return its figures
 
     Without a netlist path, the cell is netlisted afresh by scripts/netlist.sh.
+    Probes, as name and ngspice expression, are printed as further figures.
     """
     spec = BENCH_TABLE[bench]
     name = f"{bench}-{corner}" + (f"-{variant}" if variant else "")
@@ -177,8 +195,8 @@ def run(bench, corner, netlist_path=None, folder=None, variant=None, params=None
         netlist_path = variant_netlist(netlist_path, variant, folder)
 
     # Build and run the deck
-    text = deck(bench, corner, [netlist_path], params)
-    return spice.run(text, folder, name=f"{bench}.sp", expect=spec.figures)
+    text = deck(bench, corner, [netlist_path], params, probes)
+    return spice.run(text, folder, name=f"{bench}.sp", expect=spec.figures + tuple(probes or ()))
 
 
 def _parse_param(text):

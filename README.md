@@ -41,6 +41,7 @@ Other targets are `make layout` (GDS into `build/gds`), `make netlist` (SPICE in
 | `hadris.cells` | one generator per oscillator cell |
 | `hadris.crystal` | the crystal model |
 | `hadris.bench`, `hadris.spice` | deck assembly and ngspice runs |
+| `hadris.fingers` | the map of extracted fingers to schematic devices, and the headroom check on the extracted netlist |
 | `hadris.measure`, `hadris.limits`, `hadris.hand` | figures read from a run, the amplifier's limits, and the hand calculations the tests compare with |
 | `hadris.ringdown`, `hadris.cost` | the trapezoidal shift of the crystal copy, and the cost of a simulation step |
 

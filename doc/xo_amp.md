@@ -105,6 +105,7 @@ python3 -m hadris.bench amp_negres tt ss_cold ff_hot
 | `amp_settle` | supply current after a 10% step of the reference at 1 us |
 | `amp_swing` | the amplifier with `benches/crystal.sp` in steady oscillation at tt |
 | `amp_off` | supply current and node voltages with `en` low and no reference current |
+| `amp_op_fingers` | the operating point of the extracted netlist, with Vds and Vdsat of each finger of MP and MR (see After extraction) |
 
 `tests/test_amp_op.py` checks the operating point and the bias loop, and `tests/test_amp_bench.py` the negative resistance, the load and the supply current. They hold the cell to these limits, which `hadris.limits` checks.
 
@@ -249,7 +250,24 @@ and the schematic's safety factors from the table under Negative resistance and 
 
 Extraction lowers the safety factor by 3.0% to 3.6%. The lowest figure, 4.13 at ss_cold, stays above the limit for the extracted cell. At tt each node carries 8.09 pF on `xi` and 8.02 pF on `xo`, within 0.1 pF of the 8 pF target. The wiring adds about 0.08 pF to each node, less than the allowance of 0.2 pF that the unit counts were chosen with. It also adds 0.04 pF between `xi` and `xo`, which counts with C_0, and 9 uS on `xo` at tt. The safety factors lie below those with 0.2 pF of wiring although the nodes carry less. The supply current is the schematic's to 0.1 uA.
 
-`amp_op` does not run on the extracted netlist. It reads MN, MP, MR and the other devices by their schematic names, which the flat netlist does not have. ngspice reports an error at each of them, and the run fails. The gm, gds, Vdsat and pseudo-resistor figures therefore exist for the schematic only.
+`amp_op` does not run on the extracted netlist. It reads MN, MP, MR and the other devices by their schematic names, which the flat netlist does not have. ngspice reports an error at each of them, and the run fails. The gm, gds and pseudo-resistor figures therefore exist for the schematic only.
+
+The headroom of MP and MR is checked on the extracted netlist as well, against the same limit as the schematic. `hadris.fingers` maps each extracted MOSFET to the schematic device with the same device type, gate length, gate and bulk, and the same pair of drain and source nets in either order. The four dummy fingers map to DN and DP. The fingers of each device must add up to its width. A finger that matches no device, a device without fingers, two schematic devices with the same terminals, or a line that cannot be read stops the check. The module then runs `benches/amp_op_fingers.sp` with a Vds and a Vdsat probe for each finger of MP and MR, and a source's headroom is the least over its fingers. The PSP model gives a PMOS finger's Vds as its Vsd whichever way round the extractor wrote drain and source, and 11 of the 23 fingers of MP and one of the 3 of MR are written the other way round. Run it from the repository root, after the two build commands above, with
+
+```
+python3 -m hadris.fingers tt ss_cold ff_hot
+```
+
+| source | corner | Vsd | Vdsat | margin |
+|---|---|---|---|---|
+| MP | ss_cold | 0.741 V | 0.094 V | 647 mV |
+| MR | ss_cold | 0.460 V | 0.094 V | 366 mV |
+| MP | tt | 0.939 V | 0.123 V | 817 mV |
+| MR | tt | 0.394 V | 0.122 V | 271 mV |
+| MP | ff_hot | 1.133 V | 0.147 V | 986 mV |
+| MR | ff_hot | 0.321 V | 0.147 V | 174 mV |
+
+Every finger of a source gives the same figures, since the extraction adds capacitors between nets but no wire resistance, and the margins match the schematic's within 0.1 mV. The least margin is again that of MR at ff_hot. `tests/test_amp_op.py` runs this check at all three corners on a netlist that each pytest session extracts afresh from `build/gds/xo_amp.gds`, so `make layout` must come first.
 
 The swing study also holds after extraction. `python3 -m hadris.bench amp_swing tt --netlist build/extracted/xo_amp.spice` gave a mean supply current of 93.7 uA in steady oscillation against 91.7 uA at the operating point, 0.70 V peak to peak on `xi` and 0.69 V on `xo`, 0.51 V on `pg`, and 2.06 mA peak to peak of motional current, settled to 0.998 of its level 7 us earlier. The run took 34 s on one thread.
 
