@@ -43,6 +43,7 @@ Every bench run writes its deck, log and `.spiceinit` into a fresh folder under 
 | `hadris.cells` | one generator per oscillator cell |
 | `hadris.crystal` | the crystal model |
 | `hadris.bench`, `hadris.spice` | deck assembly and ngspice runs |
+| `hadris.fingers` | the map of extracted fingers to schematic devices, and the headroom check on the extracted netlist |
 | `hadris.measure`, `hadris.limits`, `hadris.hand` | figures read from a run, the amplifier's limits, and the hand calculations the tests compare with |
 | `hadris.ringdown`, `hadris.cost` | the trapezoidal shift of the crystal copy, and the cost of a simulation step |
 | `hadris.envelope` | peaks, growth rate, steady amplitude and hold of a start-up record |
