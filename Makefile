@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)/src
 
 CELLS := xo_amp
 
-.PHONY: setup layout netlist signoff test check-guard demo pytest clean
+.PHONY: setup layout netlist signoff test check-guard demo pytest plain-start clean
 
 # Install the Python packages that the project imports
 setup:
@@ -35,6 +35,11 @@ demo: setup layout netlist
 	$(PYTHON) -m hadris.bench amp_op tt
 	$(PYTHON) -m hadris.bench amp_negres tt
 	$(PYTHON) -m hadris.bench amp_swing tt
+
+# Run the full plain start of the extracted amplifier, outside CI
+plain-start: setup layout
+	signoff extract signoff/xo.toml xo_amp
+	$(PYTHON) -m hadris.plain_start build/extracted/xo_amp.spice tt ss_cold
 
 clean:
 	rm -rf build

@@ -5,7 +5,8 @@ This table keeps every finding against the oscillator plan, with the case that
 fails, its severity, the fix and what covers it. Findings R1 to R12 come from
 the first review of the plan, which is kept beside the locked specification.
 Findings S1 to S4 come from a second review of the plan and the specification.
-Where the covering test or run belongs to a cell that is not built yet, the
+Findings T1 to T5 come from the review of the revised top level, read after
+the core amplifier landed. Where the covering test or run belongs to a cell that is not built yet, the
 row names that cell, and the cell's row in ``signoff/pending`` stays open until
 it is built.
 
@@ -165,6 +166,66 @@ Findings
      - ``lock_shift`` bench and the unit test of the lock measure, with
        ``xo_top``. The rows lock_fast and lock_slow in ``signoff/pending``
        carry the rule.
+
+   * - T1
+     - A timeout on counter bit 10 needs 11 ripple stages of about 22
+       MOSFETs, 242 against the state machine's 200. A switching ring costs
+       about 55 us per MOSFET a step, so the top level would cost about
+       13 ms a step, not 8 ms.
+     - high
+     - The timeout follows the clamp flag of the sweep, so one 128-period
+       counter serves adapt and timeout. The counter may use dynamic
+       flip-flops, while the state and ``ready`` stay static. ``xo_top`` has
+       at most 400 MOSFETs, budgeted at 16 ms a step.
+     - ``xo_fsm``, counted before it is drawn, and the cost per step with
+       switching logic and the CI time under ``taskset -c 0,1`` in
+       ``doc/ci.md``. Today ``doc/ci.md`` holds only the cost of the
+       amplifier's step, 17 us per MOSFET. The rows ``hadris:cell:xo_fsm``
+       and ``hadris:cell:xo_top`` in ``signoff/pending`` stay open.
+   * - T2
+     - The injection run stopped at 60 us while the row allows about 70 us
+       at tt and 84 us at ss_cold, so a design with a ratio of 0.16 at
+       ss_cold would fail its measure.
+     - high
+     - The injection run stops at the 50-period hold or at 0.2 T_plain plus
+       50 periods, with T_plain from the plain run of the same deck.
+     - ``startup`` bench on ``xo_top`` and a unit test of its stop rule. The
+       row ``xo:spec:startup_ratio`` stays open. The plain start of the
+       extracted ``xo_amp`` (``make plain-start``, reported in
+       ``doc/xo_amp.md``) measures how far the 5 us extrapolation of T_plain
+       falls short of the true plain time.
+   * - T3
+     - With the precharge bounded only from below, a 70 MHz precharge at
+       2 MHz/us with the ring 20% fast needs 1140 periods of coarse sweep,
+       so a 1024-period timeout sets ``ready`` at 44 MHz with no detection.
+     - high
+     - The timeout follows the clamp flag. The coarse sweep takes at most
+       10 us with the nominal ring and 15 us with the ring 20% fast, at every
+       corner.
+     - The ring's corner table with ``xo_vco``, the timeout case of
+       ``xo_fsm``, and the no-crystal run of row ``hadris:crossings``.
+   * - T4
+     - The detector reports phase polarity and the crystal keeps its phase
+       for about 95 us, so the loop is a delayed relay on a double
+       integrator. A rough envelope model put the reversals 19 000 ppm to
+       23 000 ppm out and left 17 uA to 102 uA at ``ready``.
+     - high
+     - A start-up loop study, checked against a transistor-level run,
+       chooses the rates, confirmation, adapt length and any hold before
+       ``xo_fsm`` is drawn. Lock is judged on weighted cycle centres within
+       1000 ppm for two successive cycles, and the motional current at
+       ``ready`` is printed.
+     - The loop study, a unit test of the lock measure with reversals placed
+       by hand, and the ``lock_shift`` bench with ``xo_top``. The rows
+       lock_fast and lock_slow stay open.
+   * - T5
+     - A first detection at a count whose bit 7 is high could set ``ready``
+       at once, before the clear has rippled through.
+     - medium
+     - The counter is held clear until the first detection or the clamp
+       flag, and ``ready`` is set by the rising edge of its overflow.
+     - The bench of ``xo_fsm`` with first detections at several counts. The
+       row ``hadris:cell:xo_fsm`` stays open.
 
 Second review, case by case
 ---------------------------

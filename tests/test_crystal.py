@@ -223,3 +223,55 @@ def test_subcircuit_series_resonance_in_ngspice(tmp_path):
     print(f"series resonance {found:.0f} Hz in ngspice, {f0:.0f} Hz from L_M and C_M, {error_ppm:+.2f} ppm")
     assert low + 100 < found < high - 100, "the peak lies on the edge of the sweep"
     assert abs(error_ppm) < 20
+
+
+def test_growth_rate_by_hand():
+    # (290 ohm - 60 ohm) / (2 x 2.865 mH) = 40 139.6 per s
+    alpha = crystal.growth_rate(290.0)
+    print(f"alpha = {alpha:.1f} per s for R_n = 290 ohm")
+    assert alpha == pytest.approx(40139.6, rel=1e-5)
+    assert crystal.growth_rate(60.0) == 0.0
+    assert crystal.growth_rate(30.0) < 0
+
+
+def test_startup_time_by_hand():
+    # ln(0.9 x 1 mA / 1 nA) = ln(900 000) = 13.7102, over 40 139.6 per s is 341.56 us
+    time = crystal.startup_time(290.0, 1e-3)
+    print(f"T = {time * 1e6:.2f} us for R_n = 290 ohm and I_ss = 1 mA")
+    assert time == pytest.approx(341.56e-6, rel=1e-4)
+
+
+def test_startup_time_equals_printed_form_with_normalised_margin():
+    # The printed form Q / (pi f_0) / alpha' ln(...) with alpha' = (|R_n| - R_M) / R_M
+    negative_resistance, steady = 284.5, 1.02e-3
+    margin = (negative_resistance - crystal.MOTIONAL_RESISTANCE) / crystal.MOTIONAL_RESISTANCE
+    printed = (crystal.quality_factor() / (math.pi * crystal.series_resonance()) / margin
+               * math.log(0.9 * steady / crystal.INITIAL_CURRENT))
+    coded = crystal.startup_time(negative_resistance, steady)
+    print(f"printed form {printed * 1e6:.3f} us, code {coded * 1e6:.3f} us")
+    assert coded == pytest.approx(printed, rel=1e-9)
+
+
+def test_startup_time_grows_as_the_margin_shrinks():
+    # Unequal R_n in both orders: the smaller margin takes longer
+    strong, weak = crystal.startup_time(300.0, 1e-3), crystal.startup_time(200.0, 1e-3)
+    assert weak / strong == pytest.approx(240.0 / 140.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("negative_resistance, steady, initial", [
+    (60.0, 1e-3, 1e-9), (59.9, 1e-3, 1e-9), (-290.0, 1e-3, 1e-9), (float("nan"), 1e-3, 1e-9),
+    (290.0, 0.0, 1e-9), (290.0, -1e-3, 1e-9), (290.0, 1e-3, 0.0), (290.0, 1e-9, 1e-9),
+    (290.0, float("inf"), 1e-9), (290.0, "1m", 1e-9), (None, 1e-3, 1e-9),
+])
+def test_startup_time_rejects_what_does_not_start(negative_resistance, steady, initial):
+    with pytest.raises(MeasureError):
+        crystal.startup_time(negative_resistance, steady, initial)
+
+
+def test_kicked_subcircuit_sets_one_nanoampere():
+    # A pulse of L_M I_0 / 1 ns = 2.865 mV with 0.1 ns edges and a 0.9 ns top
+    lines = [line for line in crystal.kicked_subcircuit().splitlines() if not line.startswith("*")]
+    assert lines[0] == ".subckt crystal_kicked a b"
+    assert "vkick m1 m2 pulse(0 2.865m 10n 100p 100p 900p)" in lines
+    with pytest.raises(MeasureError):
+        crystal.kicked_subcircuit(0.0)

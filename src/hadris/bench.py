@@ -31,6 +31,8 @@ class Corner:
 
 # Corners of the specification. iref is the ideal reference current that a
 # bench sinks from the amplifier's ib, about one eighth of its source current.
+# The sign-off deck benches/amp.sp takes its reference from a kit rppd
+# instead, and tests/test_reference.py holds the two within 2.5%.
 CORNERS = {
     "tt": Corner("mos_tt", "cap_typ", "res_typ", "hbt_typ", 27.0, 1.20, 10.0e-6),
     "ss_cold": Corner("mos_ss", "cap_wcs", "res_wcs", "hbt_wcs", -40.0, 1.08, 7.0e-6),
@@ -65,6 +67,7 @@ BENCH_TABLE = {
     "amp_settle": Bench("xo_amp", (
         "idd_before_ua", "idd_final_ua", "idd_peak_ua", "settle_error_pct", "overshoot_pct")),
     "amp_off": Bench("xo_amp", ("idd_off_na", "v_pg_off", "v_xo_off", "v_xi_off")),
+    "plain_start": Bench("xo_amp", ("points",), crystal=True, params=(("tstop", 700e-6),)),
     "amp_op_fingers": Bench("xo_amp", ("v_xi", "v_xo", "v_pg", "v_ib", "idd_ua")),
 }
 

@@ -329,18 +329,11 @@ def measure(netlist, stops=STOPS, repeats=REPEATS, folder=None, corner="tt"):
     return figures
 
 
-def _seconds(text):
-    match = re.fullmatch(NUMBER + r"(u|n)?", text.strip().lower())
-    if not match:
-        raise argparse.ArgumentTypeError(f"expected a time such as 3u or 3e-6, got '{text}'")
-    return float(match.group(1)) * {"u": 1e-6, "n": 1e-9, None: 1.0}[match.group(2)]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hadris.cost",
                                      description="Measure the ngspice cost per time step of xo_amp with the crystal")
     parser.add_argument("netlist", type=Path, help="netlist holding the subcircuit xo_amp")
-    parser.add_argument("--stops", nargs=2, type=_seconds, default=list(STOPS), metavar=("SHORT", "LONG"),
+    parser.add_argument("--stops", nargs=2, type=spice.time_argument, default=list(STOPS), metavar=("SHORT", "LONG"),
                         help="stop times of the two runs, default 1u 3u")
     parser.add_argument("--repeats", type=int, default=REPEATS, help="runs of each stop time, the fastest counts")
     parser.add_argument("--corner", default="tt", choices=sorted(bench.CORNERS))

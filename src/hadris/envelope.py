@@ -1,11 +1,9 @@
 """Envelope of an oscillator's start-up"""
 
-import math
-
 import numpy as np
 
 from . import ringdown
-from .measure import MeasureError
+from .measure import MeasureError, finite
 from .spice import SimulationError
 
 MINIMUM_PEAKS = 100
@@ -85,17 +83,6 @@ def _array(values, name):
         raise MeasureError(f"the {name} values are not numbers: {error}") from error
 
 
-def _number(value, name):
-    """Return a value as a float, or raise MeasureError unless it is a finite number"""
-    try:
-        number = float(value)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{name} is not a number: {value!r}") from error
-    if not math.isfinite(number):
-        raise MeasureError(f"{name} is not a finite number: {value!r}")
-    return number
-
-
 def _checked(times, amplitudes):
     """Return peak times and amplitudes as float arrays, or raise MeasureError when they are garbled"""
     times, amplitudes = _array(times, "peak time"), _array(amplitudes, "amplitude")
@@ -129,7 +116,7 @@ def growth_rate(times, amplitudes, start, stop, minimum=MINIMUM_PEAKS):
         raise MeasureError(f"a slope needs at least 2 peaks, got minimum {minimum}")
 
     # Check the window against the peaks
-    start, stop = _number(start, "the window's start"), _number(stop, "the window's stop")
+    start, stop = finite(start, "the window's start"), finite(stop, "the window's stop")
     if not start < stop:
         raise MeasureError(f"the window from {start:g} s to {stop:g} s is empty")
     if start < times[0] or stop > times[-1]:
@@ -188,7 +175,7 @@ def hold_start(times, amplitudes, level, periods=HOLD_PERIODS):
     """
     times, amplitudes = _checked(times, amplitudes)
     periods = _whole(periods, "periods")
-    level = _number(level, "the level")
+    level = finite(level, "the level")
     if level <= 0:
         raise MeasureError(f"the level must be positive, got {level:g}")
     count = 2 * periods

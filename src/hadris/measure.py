@@ -12,11 +12,15 @@ def is_number(value):
     return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
 
 
+def finite(value, name):
+    """Return a value as a float, or raise MeasureError unless it is a finite number"""
+    if not is_number(value):
+        raise MeasureError(f"{name} is not a finite number: {value!r}")
+    return float(value)
+
+
 def figure(figures, name):
     """Return one figure as a finite float, or raise MeasureError"""
     if name not in figures:
         raise MeasureError(f"no figure '{name}'")
-    value = figures[name]
-    if not is_number(value):
-        raise MeasureError(f"figure '{name}' is not a finite number: {value!r}")
-    return float(value)
+    return finite(figures[name], f"figure '{name}'")

@@ -138,8 +138,8 @@ def passive_copy(xi="xi_copy", xo="xo_copy", load=LOAD, suffix=SUFFIX):
     return [
         f"X{suffix} {xi} {kick} crystal",
         f"Vkick_{suffix} {kick} {xo} pwl(0 0 0.1n 1 13n 1 13.1n 0)",
-        f"Cl1_{suffix} {xi} 0 {crystal.spice_number(load)}",
-        f"Cl2_{suffix} {xo} 0 {crystal.spice_number(load)}",
+        f"Cl2_{suffix} {xi} 0 {crystal.spice_number(load)}",
+        f"Cl1_{suffix} {xo} 0 {crystal.spice_number(load)}",
         f"Rbleed1_{suffix} {xi} 0 {crystal.spice_number(BLEED)}",
         f"Rbleed2_{suffix} {xo} 0 {crystal.spice_number(BLEED)}",
     ]

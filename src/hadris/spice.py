@@ -1,5 +1,6 @@
 """ngspice runs with the kit's models"""
 
+import argparse
 import os
 import re
 import shutil
@@ -85,3 +86,14 @@ def run(deck, folder, name="deck.sp", expect=(), timeout=1800):
     if missing:
         raise SimulationError(f"{path}: no figure {', '.join(missing)} in the output")
     return Figures(values, folder)
+
+
+def time_argument(text):
+    """Read a positive time such as 3u, 700n or 3e-6 from the command line, in s"""
+    match = re.fullmatch(NUMBER + r"(u|n)?", text.strip().lower())
+    if not match:
+        raise argparse.ArgumentTypeError(f"expected a time such as 3u or 3e-6, got '{text}'")
+    value = float(match.group(1)) * {"u": 1e-6, "n": 1e-9, None: 1.0}[match.group(2)]
+    if value <= 0:
+        raise argparse.ArgumentTypeError(f"a time must be positive, got '{text}'")
+    return value

@@ -1,0 +1,144 @@
+"""Plain start of xo_amp against equations (2) and (3)"""
+
+import argparse
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, crystal, envelope, ringdown, spice
+from .measure import MeasureError, figure, is_number
+
+# Windows of the growth fits, in s from the start of the run. The long one
+# ends while the amplitude is still under a thousandth of I_ss. The short one
+# is the 5 us of growth from which the startup bench will extrapolate.
+GROWTH_WINDOW = (20e-6, 200e-6)
+SHORT_WINDOW = (0.5e-6, 5.5e-6)
+STEADY_PERIODS = 100
+HOLD_LEVEL = 0.9
+STOP = 1e-3
+
+
+@dataclass(frozen=True)
+class PlainStart:
+    """Figures of one plain start, measured and from equations (2) and (3)"""
+    negative_resistance: float
+    steady: float
+    plain_time: float
+    step: float
+    growth_fitted: float
+    growth_corrected: float
+    growth_equation: float
+    growth_short: float
+    equation_time: float
+    short_time: float
+
+    def figures(self):
+        """Return the figures by the names that reports print"""
+        return {
+            "rn_ohm": self.negative_resistance,
+            "iss_ma": self.steady * 1e3,
+            "t_plain_us": self.plain_time * 1e6,
+            "t_eq3_us": self.equation_time * 1e6,
+            "t_short_us": self.short_time * 1e6,
+            "plain_over_eq3": self.plain_time / self.equation_time,
+            "plain_over_short": self.plain_time / self.short_time,
+            "alpha_fit_per_ms": self.growth_fitted * 1e-3,
+            "alpha_corrected_per_ms": self.growth_corrected * 1e-3,
+            "alpha_eq2_per_ms": self.growth_equation * 1e-3,
+            "alpha_short_per_ms": self.growth_short * 1e-3,
+            "alpha_error_pct": (self.growth_corrected / self.growth_equation - 1.0) * 100.0,
+            "mean_step_ns": self.step * 1e9,
+        }
+
+
+def mean_step(time, start, stop):
+    """Return the mean time step of a record between start and stop"""
+    time = np.asarray(time, dtype=float)
+    inside = time[(time >= start) & (time <= stop)]
+    if inside.size < 2:
+        raise MeasureError(f"the record has {inside.size} points from {start:g} s to {stop:g} s")
+    return float(np.mean(np.diff(inside)))
+
+
+def corrected_growth(time, times, amplitudes, window):
+    """Return the growth rate fitted over a window, raw and corrected for the trapezoidal rule"""
+    fitted = envelope.growth_rate(times, amplitudes, *window)
+    step = mean_step(time, *window)
+    return fitted, fitted / ringdown.trapezoid_growth_factor(crystal.series_resonance(), step), step
+
+
+def analyse(time, current, negative_resistance, growth_window=GROWTH_WINDOW, short_window=SHORT_WINDOW):
+    """Return the PlainStart of a record of the motional current from I_0
+
+    The plain time runs from the kick to the first instant from which the
+    amplitude holds 0.9 I_ss for 50 periods, with I_ss the mean amplitude
+    over the last 100 periods of the same record.
+    """
+    if not is_number(negative_resistance):
+        raise MeasureError(f"R_n is not a finite number: {negative_resistance!r}")
+
+    # Take the envelope and the steady amplitude
+    times, amplitudes = envelope.peaks(time, current)
+    steady = envelope.steady_amplitude(times, amplitudes, STEADY_PERIODS)
+
+    # Find the hold of 0.9 I_ss
+    hold = envelope.hold_start(times, amplitudes, HOLD_LEVEL * steady)
+    plain_time = hold - crystal.KICK_DELAY
+
+    # Fit the small-signal growth and the short growth
+    fitted, corrected, step = corrected_growth(time, times, amplitudes, growth_window)
+    _, short, _ = corrected_growth(time, times, amplitudes, short_window)
+    if short <= 0:
+        raise MeasureError(f"the growth over the short window is not positive: {short:g} 1/s")
+
+    # Compare with equations (2) and (3)
+    equation_time = crystal.startup_time(negative_resistance, steady)
+    short_time = math.log(HOLD_LEVEL * steady / crystal.INITIAL_CURRENT) / short
+    return PlainStart(negative_resistance, steady, plain_time, step, fitted, corrected,
+                      crystal.growth_rate(negative_resistance), short, equation_time, short_time)
+
+
+def run(corner, netlist_path, stop=STOP):
+    """Run amp_negres and the plain start of one netlist at a corner, and return the PlainStart"""
+    negres = bench.run("amp_negres", corner, netlist_path)
+    record = bench.run("plain_start", corner, netlist_path, params={"tstop": stop})
+    time, current = envelope.read_record(record.folder / "motional.txt")
+    print(f"plain start at {corner}: {time.size} points in {record.folder}")
+    return analyse(time, current, figure(negres, "rn_ohm"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hadris.plain_start",
+                                     description="Run the plain start of xo_amp and compare it with equation (3)")
+    parser.add_argument("netlist", type=Path, help="netlist of xo_amp, such as build/extracted/xo_amp.spice")
+    parser.add_argument("corners", nargs="+", choices=sorted(bench.CORNERS))
+    parser.add_argument("--stop", type=spice.time_argument, default=STOP, help="stop time of the transient, default 1000u")
+    arguments = parser.parse_args(argv)
+    if not arguments.netlist.is_file():
+        parser.error(f"no netlist {arguments.netlist}")
+
+    # Run the corners at once, one ngspice thread each
+    print(f"plain start of {arguments.netlist} to {arguments.stop * 1e6:g} us at {', '.join(arguments.corners)}")
+    with ThreadPoolExecutor(max_workers=len(arguments.corners)) as pool:
+        futures = {corner: pool.submit(run, corner, arguments.netlist, arguments.stop)
+                   for corner in arguments.corners}
+        failed = False
+        for corner, future in futures.items():
+            try:
+                result = future.result()
+            except (MeasureError, spice.SimulationError) as error:
+                print(f"{corner}: {error}", file=sys.stderr)
+                failed = True
+                continue
+            print(corner)
+            for name, value in result.figures().items():
+                print(f"  {name} = {value:.6g}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

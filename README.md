@@ -17,7 +17,7 @@ Two commands do all the work:
 | `make demo` | builds the layout and the netlist of every cell and runs the core amplifier's benches at the typical corner, printing the figures |
 | `make test` | runs pytest, builds every layout and netlist from source, runs the guard-ring check and `signoff run signoff/xo.toml` whole, and prints `signoff/pending` |
 
-Other targets are `make layout` (GDS into `build/gds`), `make netlist` (SPICE into `build/netlist`), `make check-guard`, which builds the layout first, and `make signoff`.
+Other targets are `make layout` (GDS into `build/gds`), `make netlist` (SPICE into `build/netlist`), `make check-guard`, which builds the layout first, and `make signoff`. `make plain-start` extracts `xo_amp` and runs its full plain start at tt and ss_cold, which takes about a quarter of an hour and is not part of CI. `doc/xo_amp.md` gives its figures.
 
 Every bench run writes its deck, log and `.spiceinit` into a fresh folder under `build/bench`, named after the bench and corner with a random ending, for example `build/bench/amp_op-tt-k2x9f1ab`. `python3 -m hadris.bench` prints that folder after the figures, and a failed run names it in its error. Two runs of one bench at one corner can thus run at once. `hadris.cost` keeps its runs the same way under `build/cost`. The folders stay until `make clean`.
 
@@ -28,7 +28,7 @@ Every bench run writes its deck, log and `.spiceinit` into a fresh folder under 
 | `src/hadris/` | the library, with the cell generators under `cells/` |
 | `xschem/` | symbols and schematics of the primitives and cells |
 | `benches/` | ngspice decks and the crystal model |
-| `scripts/` | the netlist script and the layout snapshot |
+| `scripts/` | the netlist script, the layout snapshot and the shifted resonance that sign-off prints after the `amp` bench |
 | `signoff/` | `xo.toml`, the locked `xo.limits.toml` and `pending` |
 | `tests/` | pytest, with `cases/` for inputs the project writes and `faults/` for planted faults |
 | `doc/` | datasheets, the cost of CI and the design review |
@@ -41,11 +41,12 @@ Every bench run writes its deck, log and `.spiceinit` into a fresh folder under 
 | `hadris.guards` | the fixed table of guarded regions, read and validated for generators and the check |
 | `hadris.checks` | the guard-ring check |
 | `hadris.cells` | one generator per oscillator cell |
-| `hadris.crystal` | the crystal model |
+| `hadris.crystal` | the crystal model, the shifted resonance of equation (5) and the start-up time of equation (3) |
 | `hadris.bench`, `hadris.spice` | deck assembly and ngspice runs |
 | `hadris.fingers` | the map of extracted fingers to schematic devices, and the headroom check on the extracted netlist |
 | `hadris.measure`, `hadris.limits`, `hadris.hand` | figures read from a run, the amplifier's limits, and the hand calculations the tests compare with |
 | `hadris.ringdown`, `hadris.cost` | the trapezoidal shift of the crystal copy, and the cost of a simulation step |
 | `hadris.envelope` | peaks, growth rate, steady amplitude and hold of a start-up record |
+| `hadris.plain_start` | the plain start of `xo_amp` from 1 nA, against equations (2) and (3) |
 
 The documents in `doc/` are the amplifier's datasheet (`xo_amp.md`), the crystal model, its simulated resonance shift and the start-up measures (`crystal.md`), the cost of CI and of a simulation step (`ci.md`), and the project's review table (`design_review.rst`).

@@ -15,9 +15,38 @@ The oscillator is judged against one model of its 38.4 MHz crystal, the Butterwo
 |---|---|---|
 | series resonance f_0 | `series_resonance()` | 38.3868 MHz |
 | quality factor Q | `quality_factor()` | 11 517 |
-| resonance with 8 pF from each terminal to ground | `load_resonance(8e-12, 8e-12)` | 38.4060 MHz, f_0 + 499.9 ppm |
+| steady oscillation with 8 pF from each terminal to ground | `load_resonance(8e-12, 8e-12)` | 38.4060 MHz, f_0 + 499.9 ppm |
+| injection with 8 pF from `xi` to ground | `shifted_resonance(cl2=8e-12)` | 38.3983 MHz, f_0 + 300.0 ppm |
 
-The load resonance is the zero-reactance frequency of the lossless motional branch when it sees C_0 in parallel with the two load capacitors in series. The module does not yet implement equations (3) and (5) of the paper.
+## Two resonances
+
+The crystal runs at two different frequencies in the oscillator, and the module keeps them apart. The load capacitors carry the paper's names. CL1 is on `xo` (V_XO+), the node that the injection buffer drives, and CL2 is on `xi` (V_XO-).
+
+In steady oscillation the amplifier closes the loop, and the motional branch sees C_0 in parallel with CL1 and CL2 in series through ground. `load_resonance(cl1, cl2)` gives that frequency, f_0 sqrt(1 + C_M / (C_0 + CL1 CL2 / (CL1 + CL2))). It answers where the finished oscillator runs.
+
+During injection the buffer forces `xo`, so CL1 drops out, and the crystal in series with CL2 has zero reactance at f_01 of equation (5) of the paper (section III, derived in its appendix), f_01 = f_0 sqrt(1 + C_M / (C_0 + CL2)). `shifted_resonance(cl2=...)` gives it. It answers where the chirp must find the crystal, and every lock and detection figure is judged against it. Pass the whole capacitance of `xi` to ground as `cl2`: the MIM array, the amplifier's input and the wiring. A capacitance between `xi` and `xo` counts too, since `xo` is held by the buffer. The argument is by name only, so that a load on the wrong node cannot slip in by position.
+
+The `amp` bench of sign-off prints that whole capacitance of the extracted `xo_amp` as `c_xi_all_pf`, and `scripts/shifted_resonance.py` turns it into `f01_mhz` and `f01_shift_ppm` after each run. These figures come from `signoff sim signoff/xo.toml amp`, which runs the bench on the extracted netlist at the three corners as `signoff run` does.
+
+| corner | whole capacitance of `xi` | f_01 | shift from f_0 |
+|---|---|---|---|
+| tt | 8.227 pF | 38.398 MHz | +293.3 ppm |
+| ss_cold | 8.937 pF | 38.397 MHz | +274.3 ppm |
+| ff_hot | 7.521 pF | 38.399 MHz | +315.1 ppm |
+
+### Equation (5) against ngspice
+
+`tests/test_crystal.py` drives the crystal at `xo` from an AC source, puts CL1 from `xo` and CL2 from `xi` to ground, and finds the frequency at which the impedance of the branch into the crystal has zero phase. A sweep of 0.05 ppm steps from f_0 + 50 ppm to f_0 + 1000 ppm stays below the crystal's own anti-resonance at f_0 + 1500 ppm, where the phase crosses zero again. The test allows 20 ppm.
+
+| CL1 on `xo` | CL2 on `xi` | ngspice | equation (5) with CL2 | equation (5) with CL1 |
+|---|---|---|---|---|
+| 8 pF | 4 pF | +501.86 ppm | +499.88 ppm | |
+| 8 pF | 8 pF | +301.53 ppm | +299.96 ppm | |
+| 8 pF | 14 pF | +189.00 ppm | +187.48 ppm | |
+| 4 pF | 12 pF | | 1.57 ppm below ngspice | 283.90 ppm above ngspice |
+| 12 pF | 4 pF | | 1.99 ppm below ngspice | 287.54 ppm below ngspice |
+
+The simulated frequency lies 1.5 ppm to 2 ppm above the equation because the equation takes R_M as zero. The last two rows show that the code reads the `xi` side, since the same loads in the other order would miss by almost 300 ppm.
 
 ## Using the model in a deck
 
@@ -30,7 +59,32 @@ Xcrystal xi xo crystal
 
 The crystal has no polarity, so either terminal may go to `xi`. The motional current is the branch current of the inductor, which ngspice names `l.xcrystal.lm#branch` for the instance above. From Python, `crystal.subcircuit()` gives the same `.subckt` text for decks that you build in code.
 
+A start-up run uses `crystal_kicked` in place of `crystal`. It is the same crystal with a voltage pulse in series with the motional branch, 10 ns after the operating point. The pulse's area over L_M sets the motional current to I_0 = 1 nA, the initial current of every start-up run. The file also sets `.param` lines of the crystal's values (`crystal_f0`, `crystal_lm`, `crystal_cm`, `crystal_rm`, `crystal_c0`), so that a deck can use the numbers without writing them again. Sign-off includes the file in every simulation.
+
 The AC test `tests/test_crystal.py::test_subcircuit_series_resonance_in_ngspice` drives the crystal alone from a 1 V AC source and finds the peak of its admittance at 38.38678 MHz, 1.2 ppm below f_0 from L_M and C_M. The test allows 20 ppm.
+
+## Start-up time, equation (3)
+
+Equation (3) of the paper (section I) gives the plain start-up time of a Pierce oscillator, from a motional current I_0 to 0.9 of its steady amplitude I_ss, with the growth rate alpha of equation (2). As printed it reads
+
+T_start = Q / (pi f_0) x 1 / alpha x ln(0.9 I_ss / I_0), with alpha = (|R_n| - R_M) / (2 L_M).
+
+That product has the unit s^2, so the printed form cannot be taken literally. It is consistent when the alpha of equation (3) is read as the normalised margin (|R_n| - R_M) / R_M. Since Q / (pi f_0) = 2 L_M / R_M, the equation then reads
+
+T_start = ln(0.9 I_ss / I_0) / alpha, with alpha = (|R_n| - R_M) / (2 L_M),
+
+which is the plain exponential growth of equation (1) solved for the time. `startup_time(negative_resistance, steady, initial=1e-9)` implements this reading, and `growth_rate(negative_resistance)` implements equation (2). `tests/test_crystal.py` holds the code equal to the printed form with the normalised margin. Pass R_n as -Re(Z) seen by the motional branch, the `rn_ohm` of the `amp_negres` bench. The code does not take its magnitude, so an amplifier whose -Re(Z) is negative or below R_M raises `MeasureError` rather than passing for a strong one.
+
+### Equation (3) against ngspice
+
+`tests/test_plain_start.py` runs the schematic `xo_amp` with the crystal at tt, with the bench reference of 10 uA, from I_0 = 1 nA to 700 us (`benches/plain_start.sp`). It takes R_n from `amp_negres` on the same netlist, and I_ss as the mean amplitude over the last 100 periods of the same run. `hadris.plain_start` measures the record with `hadris.envelope`. The small-signal growth is fitted from 20 us to 200 us, where the amplitude stays under a thousandth of I_ss, and divided by the trapezoidal factor at the run's mean step. These figures come from `python3 -m hadris.plain_start build/netlist/xo_amp.spice tt --stop 700u`, which makes the same run as the test.
+
+| figure | ngspice | equation | difference | bound |
+|---|---|---|---|---|
+| growth rate alpha | 40.806 per ms, fitted 40.221 per ms at a mean step of 1.000 ns | 40.864 per ms from R_n = 294.15 ohm | -0.14% | 5% |
+| time to hold 0.9 I_ss for 50 periods, I_ss = 1.018 mA | 443.6 us | 335.9 us | +32.0% | 15% |
+
+The growth rate agrees. The start-up time does not. The linear model grows at alpha until it meets 0.9 I_ss, but the amplifier's transconductance falls gradually as the swing grows, so the last decade of growth slows well before I_ss, and the hold comes about a third later than equation (3). The test of the time therefore stays in as a listed miss, marked `xfail` so that it does not fail CI, and row `hadris:model:eq3` stays in `signoff/pending` with this figure. Equation (3) is an underestimate of the plain time of this amplifier, so the `startup` bench, which extrapolates T_plain from 5 us of growth in the same way, makes the ratio pessimistic by the same third. `doc/xo_amp.md` gives the same comparison for the extracted cell.
 
 ## Regenerating benches/crystal.sp
 

@@ -248,11 +248,9 @@ and the schematic's safety factors from the table under Negative resistance and 
 | bias loop overshoot, in % of the step | 21% | 30% | 17% |
 | bias loop error 1 us after the step, in % of the step | 0.7% | 1.9% | 0.6% |
 
-Extraction lowers the safety factor by 3.0% to 3.6%. The lowest figure, 4.13 at ss_cold, stays above the limit for the extracted cell. At tt each node carries 8.09 pF on `xi` and 8.02 pF on `xo`, within 0.1 pF of the 8 pF target. The wiring adds about 0.08 pF to each node, less than the allowance of 0.2 pF that the unit counts were chosen with. It also adds 0.04 pF between `xi` and `xo`, which counts with C_0, and 9 uS on `xo` at tt. The safety factors lie below those with 0.2 pF of wiring although the nodes carry less. The supply current is the schematic's to 0.1 uA.
+Extraction lowers the safety factor by 3.0% to 3.6%. The lowest figure, 4.13 at ss_cold, stays above the sign-off row `amp_safety` of 3.5 (see Sign-off rows below). At tt each node carries 8.09 pF on `xi` and 8.02 pF on `xo`, within 0.1 pF of the 8 pF target. The wiring adds about 0.08 pF to each node, less than the allowance of 0.2 pF that the unit counts were chosen with. It also adds 0.04 pF between `xi` and `xo`, which counts with C_0, and 9 uS on `xo` at tt. The safety factors lie below those with 0.2 pF of wiring although the nodes carry less. The supply current is the schematic's to 0.1 uA.
 
-`amp_op` does not run on the extracted netlist. It reads MN, MP, MR and the other devices by their schematic names, which the flat netlist does not have. ngspice reports an error at each of them, and the run fails. The gm, gds and pseudo-resistor figures therefore exist for the schematic only.
-
-The headroom of MP and MR is checked on the extracted netlist as well, against the same limit as the schematic. `hadris.fingers` maps each extracted MOSFET to the schematic device with the same device type, gate length, gate and bulk, and the same pair of drain and source nets in either order. The four dummy fingers map to DN and DP. The fingers of each device must add up to its width. A finger that matches no device, a device without fingers, two schematic devices with the same terminals, or a line that cannot be read stops the check. The module then runs `benches/amp_op_fingers.sp` with a Vds and a Vdsat probe for each finger of MP and MR, and a source's headroom is the least over its fingers. The PSP model gives a PMOS finger's Vds as its Vsd whichever way round the extractor wrote drain and source, and 11 of the 23 fingers of MP and one of the 3 of MR are written the other way round. Run it from the repository root, after the two build commands above, with
+`amp_op` itself does not run on the extracted netlist. It reads MN, MP, MR and the other devices by their schematic names, which the flat netlist does not have, so the gm, gds and pseudo-resistor figures exist for the schematic only. The headroom of MP and MR is checked on the extracted netlist as well, against the same limit as the schematic. `hadris.fingers` maps each extracted MOSFET to the schematic device with the same device type, gate length, gate and bulk, and the same pair of drain and source nets in either order. The four dummy fingers map to DN and DP. The fingers of each device must add up to its width. A finger that matches no device, a device without fingers, two schematic devices with the same terminals, or a line that cannot be read stops the check. The module then runs `benches/amp_op_fingers.sp` with a Vds and a Vdsat probe for each finger of MP and MR, and a source's headroom is the least over its fingers. The PSP model gives a PMOS finger's Vds as its Vsd whichever way round the extractor wrote drain and source, and 11 of the 23 fingers of MP and one of the 3 of MR are written the other way round. Run it from the repository root, after the two build commands above, with
 
 ```
 python3 -m hadris.fingers tt ss_cold ff_hot
@@ -272,3 +270,30 @@ Every finger of a source gives the same figures, since the extraction adds capac
 The swing study also holds after extraction. `python3 -m hadris.bench amp_swing tt --netlist build/extracted/xo_amp.spice` gave a mean supply current of 93.7 uA in steady oscillation against 91.7 uA at the operating point, 0.70 V peak to peak on `xi` and 0.69 V on `xo`, 0.51 V on `pg`, and 2.06 mA peak to peak of motional current, settled to 0.998 of its level 7 us earlier. The run took 34 s on one thread.
 
 The netlist holds 48 MOSFETs (23 fingers of MP, 12 of MN, 3 of MR, 2 of MEN, four dummy fingers, MOFF, MRB, MRF1 and MRF2), 27 MIMs (the 25 load units, CC and CF) and 27 wiring capacitors. Its cost in simulation is in `doc/ci.md`.
+
+## Sign-off rows
+
+`signoff run signoff/xo.toml` re-simulates the amplifier's own figures on the extracted netlist at the three corners, with the deck `benches/amp.sp`. The deck instantiates `xo_amp` by name, as sign-off requires, and prints the safety factor and the supply current of one copy that has a supply of its own. These rows are the project's, beside the locked specification, and they gate CI.
+
+| row | figure | limit | corners |
+|---|---|---|---|
+| `amp_safety` | `amp.safety`, -Re(Z) seen by the motional branch over R_M, by AC at f_0 | at least 3.5 | all three |
+| `amp_idd_typical` | `amp.idd_ua`, supply current at the operating point | at most 100 uA | tt |
+| `amp_idd_corners` | `amp.idd_ua` | at most 130 uA | all three |
+
+The deck's reference current follows the corner as the PTAT bias will. The PTAT core will force VT ln 8 across an rppd resistor, so the deck gives VT ln 8 from the simulation temperature by a behavioural source, lets a kit rppd of w = 1 um and l = 20.66 um carry it, and sinks a copy of that current from `ib` of each amplifier. The current thus moves with temperature, the rppd's corner and its temperature coefficient. sign-off notes the rppd as a kit device that no layout holds, since the PTAT bias is not built yet. The fixed currents of `hadris.bench` (10 uA, 7 uA and 13.1 uA) agree with this reference within 2.5%, which `tests/test_reference.py` holds.
+
+After each run, `scripts/shifted_resonance.py` reads the whole capacitance of `xi` that the deck prints and adds f_01 of equation (5) (see `doc/crystal.md`). The figures below come from `signoff sim signoff/xo.toml amp` on the extracted netlist, which makes the same runs as `signoff run`.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| bench reference | 10.001 uA | 7.133 uA | 13.106 uA |
+| supply current | 91.69 uA | 64.24 uA | 121.84 uA |
+| -Re(Z) | 284.54 ohm | 250.76 ohm | 317.11 ohm |
+| safety factor | 4.742 | 4.179 | 5.285 |
+| whole capacitance of `xi` | 8.227 pF | 8.937 pF | 7.521 pF |
+| whole capacitance of `xo` | 8.159 pF | 8.940 pF | 7.379 pF |
+| f_01 | f_0 + 293.3 ppm | f_0 + 274.3 ppm | f_0 + 315.1 ppm |
+
+At ss_cold the rppd reference gives 7.13 uA against the 7 uA of the characterisation benches, so the supply current and the safety factor there lie 1.2 uA and 0.05 above the figures of the table under After extraction.
+
