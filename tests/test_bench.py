@@ -128,6 +128,7 @@ def test_diode_variant_without_its_line_fails(tmp_path):
     ("amp_op_missing.sp", "no figure"),
     ("amp_op_garbled.sp", "no figure v_xi, v_xo, v_pg"),
     ("amp_op_no_device.sp", "ngspice failed"),
+    ("amp_op_double_point.sp", "no figure .*mp_vdsat"),
 ])
 def test_bench_without_a_figure_fails(tmp_path, monkeypatch, netlist_path, case, message):
     print(f"running the amp_op bench with the body {case}")
@@ -136,16 +137,6 @@ def test_bench_without_a_figure_fails(tmp_path, monkeypatch, netlist_path, case,
     shutil.copy(CASES / case, benches / "amp_op.sp")
     monkeypatch.setattr(bench, "BENCHES", benches)
     with pytest.raises(SimulationError, match=message):
-        bench.run("amp_op", "tt", netlist_path, folder=tmp_path / "run")
-
-
-def test_bench_with_two_decimal_points_fails(tmp_path, monkeypatch, netlist_path):
-    print("running the amp_op bench with a figure of two decimal points")
-    benches = tmp_path / "benches"
-    benches.mkdir()
-    shutil.copy(CASES / "amp_op_double_point.sp", benches / "amp_op.sp")
-    monkeypatch.setattr(bench, "BENCHES", benches)
-    with pytest.raises(SimulationError, match="no figure .*mp_vdsat"):
         bench.run("amp_op", "tt", netlist_path, folder=tmp_path / "run")
 
 

@@ -206,9 +206,8 @@ def test_amplitude_not_positive_outside_window_is_ignored():
     assert envelope.growth_rate(times, amplitudes, times[1], times[-1]) == pytest.approx(0.0, abs=1e-9)
 
 
-@pytest.mark.parametrize("garble", ["nan", "time back", "unequal", "empty"])
-def test_growth_rate_of_garbled_peaks_fails(garble):
-    times, amplitudes = half_periods(200, np.ones(200))
+def garbled(times, amplitudes, garble):
+    """Return peak arrays spoilt in one of four ways"""
     if garble == "nan":
         amplitudes[100] = np.nan
     elif garble == "time back":
@@ -217,6 +216,13 @@ def test_growth_rate_of_garbled_peaks_fails(garble):
         amplitudes = amplitudes[:-1]
     else:
         times, amplitudes = np.array([]), np.array([])
+    return times, amplitudes
+
+
+@pytest.mark.parametrize("garble", ["nan", "time back", "unequal", "empty"])
+def test_growth_rate_of_garbled_peaks_fails(garble):
+    times, amplitudes = half_periods(200, np.ones(200))
+    times, amplitudes = garbled(times, amplitudes, garble)
     with pytest.raises(MeasureError) as error:
         envelope.growth_rate(times, amplitudes, 0.0, 1e-9)
     print(f"{garble}: {error.value}")
@@ -367,14 +373,7 @@ def test_hold_of_bad_level_fails(level):
 @pytest.mark.parametrize("garble", ["nan", "time back", "unequal", "empty"])
 def test_hold_of_garbled_peaks_fails(garble):
     times, amplitudes = half_periods(120, [0.5] * 10 + [1.0] * 110)
-    if garble == "nan":
-        amplitudes[100] = np.nan
-    elif garble == "time back":
-        times[100], times[101] = times[101], times[100]
-    elif garble == "unequal":
-        amplitudes = amplitudes[:-1]
-    else:
-        times, amplitudes = np.array([]), np.array([])
+    times, amplitudes = garbled(times, amplitudes, garble)
     with pytest.raises(MeasureError) as error:
         envelope.hold_start(times, amplitudes, 0.9)
     print(f"{garble}: {error.value}")

@@ -49,6 +49,34 @@ def test_analyse_logistic_record():
     assert result.plain_time == pytest.approx(expected - crystal.KICK_DELAY, abs=1.0 / 38.4e6)
     assert result.equation_time == pytest.approx(crystal.startup_time(400.0, result.steady), rel=1e-12)
 
+    # The logistic reaches a level L at ln((I_ss / I_0 - 1) / (I_ss / L - 1)) / alpha
+    for level, time in result.regrowth:
+        reached = math.log((steady / crystal.INITIAL_CURRENT - 1.0) / (steady / level - 1.0)) / growth
+        print(f"regrowth from {level * 1e6:.0f} uA: {time * 1e6:.3f} us against {(expected - reached) * 1e6:.3f} us")
+        assert time == pytest.approx(expected - reached, abs=1.0 / 38.4e6)
+
+
+def test_regrowth_refuses_a_level_above_the_hold():
+    times = np.arange(10) * 1e-6
+    amplitudes = np.linspace(0.1e-3, 1e-3, 10)
+    pairs = plain_start.regrowth(times, amplitudes, 8e-6, levels=(0.25e-3,))
+    assert pairs[0][1] == pytest.approx(8e-6 - 2e-6)
+    with pytest.raises(MeasureError):
+        plain_start.regrowth(times, amplitudes, 5e-6, levels=(0.9e-3,))
+    with pytest.raises(MeasureError):
+        plain_start.regrowth(times, amplitudes, 8e-6, levels=(2e-3,))
+
+
+def test_analyse_skips_noise_before_the_kick():
+    # Solver noise before the kick crossed zero in the extracted run at ss_cold and gave a 7 ns half period
+    time, current = logistic_record(2.0e6, 1e-3, crystal.INITIAL_CURRENT, 14e-6)
+    before = time < crystal.KICK_DELAY + crystal.KICK_AREA_TIME
+    current[before] = 0.0
+    current[np.nonzero(before)[0][[3, 5, 7]]] = [-1e-15, 1e-15, -1e-15]
+    result = plain_start.analyse(time, current, 400.0, growth_window=(1e-6, 4e-6), short_window=(0.2e-6, 2.2e-6))
+    print(f"hold at {result.plain_time * 1e6:.3f} us with noise before the kick")
+    assert result.growth_fitted == pytest.approx(2.0e6, rel=1e-3)
+
 
 def test_analyse_refuses_a_record_that_is_not_settled():
     time, current = logistic_record(2.0e6, 1e-3, crystal.INITIAL_CURRENT, 8e-6)

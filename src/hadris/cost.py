@@ -186,18 +186,7 @@ def check_agreement(cost, reference, tolerance=AGREEMENT):
 
 def _cards(text):
     """Return the element and dot lines of a netlist as lower-case token lists"""
-    cards = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not cards:
-                raise MeasureError(f"continuation with no line before it: {stripped}")
-            cards[-1] += stripped[1:].lower().split()
-            continue
-        cards.append(stripped.lower().split())
-    return cards
+    return [line.lower().split() for _, line in spice.joined_lines(text)]
 
 
 def subcircuits(text):

@@ -7,7 +7,7 @@ from collections import Counter, defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench, limits
+from . import bench, limits, spice
 from .measure import MeasureError, figure
 
 # Read the kit's high-voltage MOSFETs too, so that one in the layout cannot go unread
@@ -74,20 +74,7 @@ def logical_lines(path):
         text = path.read_text()
     except OSError as error:
         raise MeasureError(f"cannot read netlist {path}: {error.strerror or error}") from error
-
-    # Join continuations to the last line that is not a comment
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        stripped = raw.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise MeasureError(f"{path}:{number}: continuation line with no line before it")
-            lines[-1][1] += " " + stripped[1:].strip()
-            continue
-        lines.append([f"{path}:{number}", stripped])
-    return [tuple(line) for line in lines]
+    return spice.joined_lines(text, str(path))
 
 
 def split_element(text, place):

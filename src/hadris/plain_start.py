@@ -21,6 +21,10 @@ STEADY_PERIODS = 100
 HOLD_LEVEL = 0.9
 STOP = 1e-3
 
+# Motional amplitudes from which the regrowth to the hold is reported, as an
+# injection might leave them at ready
+REGROWTH_LEVELS = (100e-6, 300e-6, 500e-6)
+
 
 @dataclass(frozen=True)
 class PlainStart:
@@ -35,6 +39,7 @@ class PlainStart:
     growth_short: float
     equation_time: float
     short_time: float
+    regrowth: tuple
 
     def figures(self):
         """Return the figures by the names that reports print"""
@@ -52,6 +57,7 @@ class PlainStart:
             "alpha_short_per_ms": self.growth_short * 1e-3,
             "alpha_error_pct": (self.growth_corrected / self.growth_equation - 1.0) * 100.0,
             "mean_step_ns": self.step * 1e9,
+            **{f"regrowth_{level * 1e6:.0f}ua_us": time * 1e6 for level, time in self.regrowth},
         }
 
 
@@ -64,6 +70,17 @@ def mean_step(time, start, stop):
     return float(np.mean(np.diff(inside)))
 
 
+def regrowth(times, amplitudes, hold, levels=REGROWTH_LEVELS):
+    """Return (level, time) pairs: the time from the first peak at or above each level to the hold"""
+    pairs = []
+    for level in levels:
+        reached = np.nonzero(np.asarray(amplitudes) >= level)[0]
+        if reached.size == 0 or times[reached[0]] >= hold:
+            raise MeasureError(f"the amplitude does not reach {level:g} A before the hold at {hold:g} s")
+        pairs.append((level, float(hold - times[reached[0]])))
+    return tuple(pairs)
+
+
 def corrected_growth(time, times, amplitudes, window):
     """Return the growth rate fitted over a window, raw and corrected for the trapezoidal rule"""
     fitted = envelope.growth_rate(times, amplitudes, *window)
@@ -71,7 +88,8 @@ def corrected_growth(time, times, amplitudes, window):
     return fitted, fitted / ringdown.trapezoid_growth_factor(crystal.series_resonance(), step), step
 
 
-def analyse(time, current, negative_resistance, growth_window=GROWTH_WINDOW, short_window=SHORT_WINDOW):
+def analyse(time, current, negative_resistance, growth_window=GROWTH_WINDOW, short_window=SHORT_WINDOW,
+            levels=REGROWTH_LEVELS):
     """Return the PlainStart of a record of the motional current from I_0
 
     The plain time runs from the kick to the first instant from which the
@@ -81,8 +99,11 @@ def analyse(time, current, negative_resistance, growth_window=GROWTH_WINDOW, sho
     if not is_number(negative_resistance):
         raise MeasureError(f"R_n is not a finite number: {negative_resistance!r}")
 
-    # Take the envelope and the steady amplitude
-    times, amplitudes = envelope.peaks(time, current)
+    # Take the envelope from the end of the kick and the steady amplitude
+    # Before the kick the current is zero to within the solver's noise, which
+    # can cross zero and give a short half period.
+    after = np.asarray(time, dtype=float) >= crystal.KICK_DELAY + crystal.KICK_AREA_TIME
+    times, amplitudes = envelope.peaks(np.asarray(time)[after], np.asarray(current)[after])
     steady = envelope.steady_amplitude(times, amplitudes, STEADY_PERIODS)
 
     # Find the hold of 0.9 I_ss
@@ -99,7 +120,8 @@ def analyse(time, current, negative_resistance, growth_window=GROWTH_WINDOW, sho
     equation_time = crystal.startup_time(negative_resistance, steady)
     short_time = math.log(HOLD_LEVEL * steady / crystal.INITIAL_CURRENT) / short
     return PlainStart(negative_resistance, steady, plain_time, step, fitted, corrected,
-                      crystal.growth_rate(negative_resistance), short, equation_time, short_time)
+                      crystal.growth_rate(negative_resistance), short, equation_time, short_time,
+                      regrowth(times, amplitudes, hold, levels))
 
 
 def run(corner, netlist_path, stop=STOP):

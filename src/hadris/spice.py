@@ -7,6 +7,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from .measure import MeasureError
 from .tech import kit_root
 
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
@@ -97,3 +98,19 @@ def time_argument(text):
     if value <= 0:
         raise argparse.ArgumentTypeError(f"a time must be positive, got '{text}'")
     return value
+
+
+def joined_lines(text, source="netlist"):
+    """Return (place, text) for each line of a netlist that is not a comment, with + continuations joined"""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        stripped = raw.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise MeasureError(f"{source}:{number}: continuation line with no line before it")
+            lines[-1][1] += " " + stripped[1:].strip()
+            continue
+        lines.append([f"{source}:{number}", stripped])
+    return [tuple(line) for line in lines]

@@ -297,3 +297,27 @@ After each run, `scripts/shifted_resonance.py` reads the whole capacitance of `x
 
 At ss_cold the rppd reference gives 7.13 uA against the 7 uA of the characterisation benches, so the supply current and the safety factor there lie 1.2 uA and 0.05 above the figures of the table under After extraction.
 
+## Plain start
+
+The plain start is the oscillator's start-up with the aid off, from a motional current of 1 nA to the first instant from which the motional amplitude holds 0.9 I_ss for 50 periods. It sets the time that the aided start is judged against. `make plain-start` extracts `xo_amp`, runs it with the crystal at tt and ss_cold for 1 ms each (`benches/plain_start.sp`, with the fixed bench references of 10 uA and 7 uA), and measures the records with `hadris.plain_start`. The two runs take about a quarter of an hour on two cores and are not part of CI. I_ss is the mean amplitude over the last 100 periods of the same run, and R_n comes from `amp_negres` on the same netlist. The table comes from `make plain-start`.
+
+| figure | tt | ss_cold |
+|---|---|---|
+| -Re(Z) seen by the motional branch | 284.52 ohm | 247.88 ohm |
+| steady motional amplitude I_ss | 1.012 mA | 0.872 mA |
+| plain start, to the hold of 0.9 I_ss | 458.4 us | 533.5 us |
+| equation (3) with this R_n and I_ss | 350.2 us | 414.0 us |
+| extrapolation from 5 us of growth | 350.7 us | 414.5 us |
+| plain start over equation (3) | 1.309 | 1.289 |
+| growth rate, fitted from 20 us to 200 us and corrected | 39.129 per ms | 32.744 per ms |
+| growth rate of equation (2) | 39.184 per ms | 32.789 per ms |
+| regrowth from 100 uA to the hold | 159.3 us | 175.6 us |
+| regrowth from 300 uA to the hold | 126.7 us | 131.7 us |
+| regrowth from 500 uA to the hold | 103.3 us | 94.5 us |
+
+The small-signal growth agrees with equation (2) within 0.15% at both corners, and the 5 us extrapolation, which the `startup` bench will use for T_plain, lands within 0.2% of equation (3). The true plain start is about 30% longer than both. The amplifier's transconductance falls gradually as the swing grows, so the growth slows well before I_ss, and the last factor of two in amplitude takes about 100 us. The extrapolated T_plain is therefore pessimistic by that 30%, as the specification intends, and the ratio of 0.2 allows about 70 us of aided start at tt and 83 us at ss_cold.
+
+The regrowth rows matter for the injection. They give the time from the first instant at which the amplitude reaches a level to the hold, measured on the same plain runs. From 500 uA the regrowth alone takes about 100 us, longer than the whole aided start that the ratio allows, and even from 300 uA it takes about 130 us. An aided start that meets the ratio must therefore leave the motional current at or near 0.9 I_ss when `ready` rises, not several hundred microamperes below it, and let the amplifier hold it from there. The start-up loop study has to size the adapt length for that.
+
+The schematic gives the same picture at tt (443.6 us against 335.9 us by equation (3), growth within 0.14%), which `tests/test_plain_start.py` measures in CI, as `doc/crystal.md` describes.
+
