@@ -269,3 +269,11 @@ def test_command_line_holds_the_two_figures_to_each_other(monkeypatch, capsys, t
     print(output.out + output.err)
     assert "cost_ms_per_step = 1.2\n" in output.out
     assert ("differ by" in output.err) == bool(code)
+
+
+@pytest.mark.parametrize("repeats", [0, 1.5, True, "2"])
+def test_measure_refuses_repeats_that_are_not_whole(tmp_path, repeats):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(NETLIST)
+    with pytest.raises(MeasureError, match="repeats"):
+        cost.measure(netlist, stops=(0.1e-6, 3e-6), repeats=repeats, folder=tmp_path / "runs")

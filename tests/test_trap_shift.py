@@ -95,10 +95,19 @@ def test_flat_record_raises():
         ringdown.crossing_frequency(time, np.zeros_like(time))
 
 
-def test_minimum_below_three_is_refused():
+@pytest.mark.parametrize("minimum", [2, 3.5, True, "4"])
+def test_minimum_below_three_or_not_whole_is_refused(minimum):
     time, value = sine(10)
-    with pytest.raises(ValueError):
-        ringdown.crossing_frequency(time, value, minimum=2)
+    with pytest.raises(MeasureError):
+        ringdown.crossing_frequency(time, value, minimum=minimum)
+
+
+@pytest.mark.parametrize("spread", [float("nan"), -0.01, None])
+def test_bad_spread_is_refused(spread):
+    # A NaN spread would make every period pass its comparison
+    time, value = sine(10)
+    with pytest.raises(MeasureError):
+        ringdown.crossing_frequency(time, value, spread=spread)
 
 
 @pytest.mark.parametrize("start, stop", [(-1e-9, 5 * PERIOD), (PERIOD, 10 * PERIOD + 1e-12)])

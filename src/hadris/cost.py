@@ -268,8 +268,8 @@ def measure(netlist, stops=STOPS, repeats=REPEATS, folder=None, corner="tt"):
         raise MeasureError(f"no netlist {netlist}")
     if len(stops) != 2:
         raise MeasureError(f"expected two stop times, got {len(stops)}")
-    if repeats < 1:
-        raise MeasureError(f"repeats must be at least 1, got {repeats}")
+    if isinstance(repeats, bool) or not isinstance(repeats, int) or repeats < 1:
+        raise MeasureError(f"repeats must be a whole number of at least 1, got {repeats!r}")
 
     # Make a fresh run folder
     if folder:
