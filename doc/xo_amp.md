@@ -106,6 +106,9 @@ python3 -m hadris.bench amp_negres tt ss_cold ff_hot
 | `amp_swing` | the amplifier with `benches/crystal.sp` in steady oscillation at tt |
 | `amp_off` | supply current and node voltages with `en` low and no reference current |
 | `amp_op_fingers` | the operating point of the extracted netlist, with Vds and Vdsat of each finger of MP and MR (see After extraction) |
+| `plain_start` | the amplifier with the crystal from a motional current of 1 nA, writing the motional current at every step (see Plain start) |
+
+`benches/amp.sp` is not among them. It is a whole deck that sign-off runs on the extracted netlist (see Sign-off rows).
 
 `tests/test_amp_op.py` checks the operating point and the bias loop, and `tests/test_amp_bench.py` the negative resistance, the load and the supply current. They hold the cell to these limits, which `hadris.limits` checks.
 
