@@ -117,15 +117,13 @@ def crystal_params():
 def add_probes(text, probes):
     """Insert a let and a print line for each probe, given as name and expression, before .endc"""
     lines = text.split("\n")
-    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
-    if len(ends) != 1:
-        raise MeasureError(f"a deck with probes needs one .endc line, this one has {len(ends)}")
+    end = spice.only_line(lines, ".endc")
     added = []
     for name, expression in probes.items():
         if not re.fullmatch(r"[a-z_]\w*", name) or not expression.strip() or "\n" in expression:
             raise MeasureError(f"garbled probe '{name}' = '{expression}'")
         added += [f"let {name} = {expression}", f"print {name}"]
-    lines[ends[0]:ends[0]] = added
+    lines[end:end] = added
     return "\n".join(lines)
 
 

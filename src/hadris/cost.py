@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import bench, spice
-from .measure import MeasureError, is_number
+from .measure import MeasureError, is_number, positive, whole
 
 ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build/cost"
@@ -54,8 +54,7 @@ class Run:
 
 def control(stop):
     """Return the cost run's control section: a trapezoidal transient to `stop` at a maximum step of 1 ns"""
-    if not (is_number(stop) and stop > 0):
-        raise MeasureError(f"stop time must be a positive number, got {stop!r}")
+    positive(stop, "stop time")
     return (
         ".control\n"
         "option method=trap\n"
@@ -70,12 +69,7 @@ def control(stop):
 def replace_control(text, section):
     """Return a deck with its one .control ... .endc section replaced by `section`"""
     lines = text.splitlines(keepends=True)
-    marks = {}
-    for card in (".control", ".endc"):
-        found = [index for index, line in enumerate(lines) if line.strip().lower() == card]
-        if len(found) != 1:
-            raise MeasureError(f"expected one {card} line in the deck, found {len(found)}")
-        marks[card] = found[0]
+    marks = {card: spice.only_line(lines, card) for card in (".control", ".endc")}
     if marks[".endc"] < marks[".control"]:
         raise MeasureError(".endc comes before .control in the deck")
     return "".join(lines[:marks[".control"]]) + section + "".join(lines[marks[".endc"] + 1:])
@@ -175,8 +169,7 @@ def rusage_per_step(run):
 def check_agreement(cost, reference, tolerance=AGREEMENT):
     """Raise MeasureError unless `cost` lies within `tolerance` of `reference`; return their ratio"""
     for name, value in (("cost", cost), ("reference", reference)):
-        if not (is_number(value) and value > 0):
-            raise MeasureError(f"{name} must be a positive number, got {value!r}")
+        positive(value, name)
     ratio = cost / reference
     if not abs(ratio - 1) <= tolerance:
         raise MeasureError(f"cost per step {cost * 1e3:.3f} ms and ngspice's {reference * 1e3:.3f} ms "
@@ -268,8 +261,7 @@ def measure(netlist, stops=STOPS, repeats=REPEATS, folder=None, corner="tt"):
         raise MeasureError(f"no netlist {netlist}")
     if len(stops) != 2:
         raise MeasureError(f"expected two stop times, got {len(stops)}")
-    if isinstance(repeats, bool) or not isinstance(repeats, int) or repeats < 1:
-        raise MeasureError(f"repeats must be a whole number of at least 1, got {repeats!r}")
+    whole(repeats, "repeats")
 
     # Make a fresh run folder
     if folder:

@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from .measure import MeasureError, is_number
+from .measure import MeasureError, is_number, positive
 
 # Motional values of Table 1 (section I) of "A Fast Startup 38.4-MHz Crystal
 # Oscillator Achieving 99-nJ Startup Energy With Adaptive Chirping"
@@ -64,11 +64,8 @@ def shifted_resonance(*, cl2, c0=SHUNT_CAPACITANCE, cm=MOTIONAL_CAPACITANCE, f0=
     gives the equation and its appendix derives it with R_M taken as zero.
     """
     for name, value in (("cl2", cl2), ("c0", c0), ("cm", cm)):
-        if not is_number(value) or value <= 0:
-            raise MeasureError(f"{name} must be a positive number, got {value!r}")
-    f0 = series_resonance() if f0 is None else f0
-    if not is_number(f0) or f0 <= 0:
-        raise MeasureError(f"f0 must be a positive number, got {f0!r}")
+        positive(value, name)
+    f0 = positive(series_resonance() if f0 is None else f0, "f0")
     return f0 * math.sqrt(1.0 + cm / (c0 + cl2))
 
 
@@ -103,8 +100,7 @@ def startup_time(negative_resistance, steady, initial=INITIAL_CURRENT, resistanc
         raise MeasureError(f"R_n of {negative_resistance:.1f} ohm does not exceed R_M of {resistance:.1f} ohm, "
                            "so the oscillation does not start")
     for name, value in (("steady", steady), ("initial", initial)):
-        if not is_number(value) or value <= 0:
-            raise MeasureError(f"{name} must be a positive current, got {value!r}")
+        positive(value, name)
     if 0.9 * steady <= initial:
         raise MeasureError(f"0.9 I_ss of {0.9 * steady:g} A does not exceed I_0 of {initial:g} A")
     return math.log(0.9 * steady / initial) / alpha
@@ -141,8 +137,7 @@ def kicked_subcircuit(current=INITIAL_CURRENT):
     A pulse of area L_M I_0 across the inductor sets the motional current to
     I_0 after the operating point, which is how every start-up run begins.
     """
-    if not is_number(current) or current <= 0:
-        raise MeasureError(f"the initial current must be a positive number, got {current!r}")
+    positive(current, "the initial current")
     height = MOTIONAL_INDUCTANCE * current / KICK_AREA_TIME
     rise = KICK_EDGE
     width = KICK_AREA_TIME - rise

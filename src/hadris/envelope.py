@@ -3,7 +3,7 @@
 import numpy as np
 
 from . import ringdown
-from .measure import MeasureError, finite
+from .measure import MeasureError, finite, whole
 from .spice import SimulationError
 
 MINIMUM_PEAKS = 100
@@ -97,13 +97,6 @@ def _checked(times, amplitudes):
     return times, amplitudes
 
 
-def _whole(count, name):
-    """Return a count as an int, or raise MeasureError unless it is a positive whole number"""
-    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
-        raise MeasureError(f"{name} must be a positive whole number, got {count!r}")
-    return int(count)
-
-
 def growth_rate(times, amplitudes, start, stop, minimum=MINIMUM_PEAKS):
     """Return the growth rate in 1/s, the least-squares slope of ln(amplitude) against time in a window
 
@@ -111,7 +104,7 @@ def growth_rate(times, amplitudes, start, stop, minimum=MINIMUM_PEAKS):
     `minimum` peaks, and every amplitude in it must be positive.
     """
     times, amplitudes = _checked(times, amplitudes)
-    minimum = _whole(minimum, "minimum")
+    minimum = whole(minimum, "minimum")
     if minimum < 2:
         raise MeasureError(f"a slope needs at least 2 peaks, got minimum {minimum}")
 
@@ -145,7 +138,7 @@ def steady_amplitude(times, amplitudes, periods, spread=SETTLED):
     `spread` of the first.
     """
     times, amplitudes = _checked(times, amplitudes)
-    periods = _whole(periods, "periods")
+    periods = whole(periods, "periods")
     count = 2 * periods
     if amplitudes.size < count:
         raise MeasureError(f"the record holds {amplitudes.size} peaks, {count} needed for {periods} periods")
@@ -174,7 +167,7 @@ def hold_start(times, amplitudes, level, periods=HOLD_PERIODS):
     show when the amplitude reached the level.
     """
     times, amplitudes = _checked(times, amplitudes)
-    periods = _whole(periods, "periods")
+    periods = whole(periods, "periods")
     level = finite(level, "the level")
     if level <= 0:
         raise MeasureError(f"the level must be positive, got {level:g}")

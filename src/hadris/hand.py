@@ -2,7 +2,7 @@
 
 import math
 
-from .measure import MeasureError, figure, is_number
+from .measure import MeasureError, figure, is_number, positive
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
@@ -49,8 +49,7 @@ def vdsat(ids, gm, temperature, slope=1.3):
     assumed rather than read from the model.
     """
     for name, value in (("ids", ids), ("gm", gm)):
-        if not is_number(value) or value <= 0:
-            raise MeasureError(f"{name} must be a positive number, got {value!r}")
+        positive(value, name)
     thermal = BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
     ratio = gm * slope * thermal / ids
     if not 0 < ratio < 1:

@@ -2,6 +2,8 @@
 
 import math
 
+import numpy as np
+
 
 class MeasureError(ValueError):
     """A figure or record is missing, garbled or out of its range"""
@@ -17,6 +19,20 @@ def finite(value, name):
     if not is_number(value):
         raise MeasureError(f"{name} is not a finite number: {value!r}")
     return float(value)
+
+
+def positive(value, name):
+    """Return a value as a float, or raise MeasureError unless it is a finite number above 0"""
+    if not (is_number(value) and value > 0):
+        raise MeasureError(f"{name} must be a positive number, got {value!r}")
+    return float(value)
+
+
+def whole(count, name, least=1):
+    """Return a count as an int, or raise MeasureError unless it is a whole number of at least `least`"""
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < least:
+        raise MeasureError(f"{name} must be a whole number of at least {least}, got {count!r}")
+    return int(count)
 
 
 def figure(figures, name):

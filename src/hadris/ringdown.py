@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import crystal
-from .measure import MeasureError, is_number
+from .measure import MeasureError, is_number, whole
 from .spice import SimulationError, run
 
 LOAD = 8e-12
@@ -96,8 +96,8 @@ def crossing_frequency(time, value, start=None, stop=None, edge="rising", minimu
     must hold at least `minimum` crossings, and no period between crossings
     may differ from their median by more than the fraction `spread`.
     """
-    if isinstance(minimum, bool) or not isinstance(minimum, int) or minimum < 3:
-        raise MeasureError(f"at least three crossings are needed for two periods, got minimum {minimum!r}")
+    # Ask for three crossings at least, which give two periods
+    whole(minimum, "minimum", least=3)
     if not is_number(spread) or spread < 0:
         raise MeasureError(f"spread must be a number of at least 0, got {spread!r}")
     found = crossings(time, value, edge)

@@ -114,3 +114,11 @@ def joined_lines(text, source="netlist"):
             continue
         lines.append([f"{source}:{number}", stripped])
     return [tuple(line) for line in lines]
+
+
+def only_line(lines, card):
+    """Return the index of the one line of a deck that is `card`, such as .endc, or raise MeasureError"""
+    found = [index for index, line in enumerate(lines) if line.strip().lower() == card]
+    if len(found) != 1:
+        raise MeasureError(f"expected one {card} line in the deck, found {len(found)}")
+    return found[0]
