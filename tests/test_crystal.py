@@ -83,7 +83,8 @@ def test_load_resonance_unequal_loads_in_both_orders():
     assert crystal.load_resonance(12e-12, 4e-12) == pytest.approx(expected, rel=1e-12)
 
 
-@pytest.mark.parametrize("load", [(0.0, 8e-12), (8e-12, 0.0), (-8e-12, 8e-12)])
+@pytest.mark.parametrize("load", [(0.0, 8e-12), (8e-12, 0.0), (-8e-12, 8e-12), (float("nan"), 8e-12),
+                                  (8e-12, "8p")])
 def test_load_resonance_rejects_bad_load(load):
     with pytest.raises(MeasureError):
         crystal.load_resonance(*load)

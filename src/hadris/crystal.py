@@ -49,8 +49,8 @@ def load_resonance(cl1, cl2, inductance=MOTIONAL_INDUCTANCE, capacitance=MOTIONA
     f_0 sqrt(1 + C_M / (C_0 + CL1 CL2 / (CL1 + CL2))). During injection the
     buffer forces xo and the crystal sees shifted_resonance instead.
     """
-    if cl1 <= 0 or cl2 <= 0:
-        raise MeasureError(f"load capacitances must be positive, got {cl1} and {cl2}")
+    positive(cl1, "cl1")
+    positive(cl2, "cl2")
     across = shunt + cl1 * cl2 / (cl1 + cl2)
     return series_resonance(inductance, capacitance) * math.sqrt(1.0 + capacitance / across)
 
