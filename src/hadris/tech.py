@@ -50,7 +50,7 @@ RULE_NAMES = [
     "Gat.a", "Gat.b", "Gat.c", "Gat.d",
     "Cnt.a", "Cnt.b", "Cnt.b1", "Cnt.c", "Cnt.d",
     "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d",
-    "Mn.a", "Mn.b", "Mn.c",
+    "Mn.a", "Mn.b", "Mn.c", "Mn.e",
     "V1.a", "V1.b", "V1.b1", "V1.c", "V1.c1",
     "Vn.a", "Vn.b", "Vn.b1", "Vn.c", "Vn.c1",
     "TV1.a", "TV1.b", "TV1.c", "TV1.d",
