@@ -1,5 +1,9 @@
 """Layout primitives over the SG13_dev PCells"""
 
+import math
+from dataclasses import dataclass, replace
+from fractions import Fraction
+
 import klayout.db as db
 
 from . import route, tech
@@ -30,6 +34,31 @@ MIM_SPACE = 2.0
 TOP_STRAP_WIDTH = 2.0
 
 MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+MIRROR_STYLES = ("interdigitated", "common_centroid")
+PAIR_STYLES = ("abba", "cross")
+
+# Metal2 straps and gate lines of matched devices. At 0.5 um they are wider
+# than the 0.39 um of Mn.e, so they stand the Mn.e space apart.
+MATCH_STRAP = 0.5
+
+# Gap from the diffusion to the first strap below it
+BAND_GAP = 0.25
+
+# Metal1 pad of one Via1, just over the 0.29 um that it needs
+PAD = 0.3
+
+# Metal3 columns that join the two rows of a cross pair
+COLUMN = 0.5
+
+# Straps below a row, from the diffusion outwards
+BAND_NETS = ("s", "d_a", "d_b", "dummy")
+
+# Gate lines above the gate straps of a pair, from the straps outwards
+GATE_LINES = ("g_a", "g_b")
+
+# Columns of a cross pair at each end, from the end inwards
+COLUMNS = {"left": ("g_a", "d_a", "s"), "right": ("g_b", "d_b", "dummy")}
 
 
 def implant_enclosure():
@@ -127,19 +156,24 @@ def _gate_strap(cell, gates, active, gate_side):
         strap_bottom = active.bottom - STRAP_GAP - STRAP_HEIGHT
         reach = lambda gate: (strap_bottom, gate.bottom + GATE_OVERLAP)
 
+    left = min(gates[0].left, active.left)
+    right = max(gates[-1].right, active.right)
+    strap = route.dbox(left, strap_bottom, right, strap_bottom + STRAP_HEIGHT)
+    _draw_gate_strap(cell, gates, strap, reach)
+    return strap
+
+
+def _draw_gate_strap(cell, gates, strap, reach):
+    """Extend gate fingers to a strap box and draw the strap's poly, contacts and Metal1"""
     # Extend each finger to the strap
     for gate in gates:
         low, high = reach(gate)
         route.draw_rect(cell, "GatPoly", gate.left, low, gate.right, high)
 
     # Draw the strap with its contacts and Metal1
-    left = min(gates[0].left, active.left)
-    right = max(gates[-1].right, active.right)
-    strap = route.dbox(left, strap_bottom, right, strap_bottom + STRAP_HEIGHT)
     route.draw_rect(cell, "GatPoly", strap.left, strap.bottom, strap.right, strap.top)
     route.draw_cuts(cell, "Cont", strap)
     route.draw_rect(cell, "Metal1", strap.left, strap.bottom, strap.right, strap.top)
-    return strap
 
 
 def _shapes(cell, layer_name):
@@ -255,3 +289,416 @@ def dummies(layout, name, kind, count, width, length, gate_side="top"):
     """
     _check_count("count", count)
     return transistor(layout, name, kind, width * count, length, count, gate_side)
+
+
+def spread(n, m, first="a"):
+    """Return n units of A and m of B along one row as a string of 'a' and 'b', each device spread evenly
+
+    Every unit stands at the middle of its equal share of the row. Where a
+    unit of A and one of B want the same place, the device named by first
+    stands first.
+    """
+    places = [(Fraction(2 * index + 1, 2 * count), device != first, device)
+              for device, count in (("a", n), ("b", m)) for index in range(count)]
+    return "".join(device for _, _, device in sorted(places))
+
+
+def mirror_order(n, m, style):
+    """Return the rows of a mirror, each a string of finger owners 'a' and 'b' from the left
+
+    A unit is two fingers around one drain stripe. A common-centroid row is a
+    palindrome of units. Where both counts are odd, one unit of the larger
+    device (of B at equal counts) is split into single fingers at the two
+    ends of the row, each on a drain stripe of its own, since no row or pair
+    of rows of whole units can centre two odd counts at once.
+    """
+    first = "a" if n >= m else "b"
+    if style == "interdigitated":
+        return (_fingers(spread(n, m, first)),)
+    if n % 2 and m % 2:
+        split = "a" if n > m else "b"
+        middle = _palindrome(n - (split == "a"), m - (split == "b"), first)
+        return (split + _fingers(middle) + split,)
+    return (_fingers(_palindrome(n, m, first)),)
+
+
+def _palindrome(n, m, first):
+    """Return units in a palindrome, with the unit of the one odd count in the middle"""
+    half = spread(n // 2, m // 2, first)
+    return half + "a" * (n % 2) + "b" * (m % 2) + half[::-1]
+
+
+def _fingers(units):
+    return "".join(unit * 2 for unit in units)
+
+
+def pair_order(units, style):
+    """Return the rows of a pair, each a string of finger owners 'a' and 'b' from the left
+
+    Each letter is one finger, so that 'abba' holds one unit of each device.
+    """
+    if style == "abba":
+        return ("abba" * units,)
+    return ("a" * units + "b" * units, "b" * units + "a" * units)
+
+
+def _runs(owners):
+    """Return (start, end, owner) for each run of equal owners"""
+    runs, start = [], 0
+    for index in range(1, len(owners) + 1):
+        if index == len(owners) or owners[index] != owners[start]:
+            runs.append((start, index, owners[start]))
+            start = index
+    return runs
+
+
+def stripe_nets(owners):
+    """Return the net of each stripe of a row of fingers, 's', 'd_a' or 'd_b'
+
+    A stripe between fingers of two devices is the common source. Within a
+    run of one device's fingers the stripes alternate, and a run at an end of
+    the row ends on whichever its length gives.
+    """
+    nets = [None] * (len(owners) + 1)
+    for start, end, owner in _runs(owners):
+        if 0 < start and end < len(owners) and (end - start) % 2:
+            raise ValueError(f"fingers {start} to {end - 1} of row {owners!r} lie between two sources "
+                             f"and are odd in number")
+        source = start if start > 0 else end
+        for stripe in range(start, end + 1):
+            nets[stripe] = "s" if (stripe - source) % 2 == 0 else f"d_{owner}"
+    return nets
+
+
+def _check_kind(kind):
+    if kind not in MOS_MODELS:
+        raise ValueError(f"kind must be nmos or pmos, not {kind!r}")
+
+
+def _check_unit(unit_width, length):
+    """Check the size of a unit of two fingers and return the finger width"""
+    rules = tech.rules()
+    _check_size("unit width", unit_width, 2 * rules["Act.a"])
+    _check_size("length", length, rules["Gat.a"])
+    finger = round(unit_width / 2, 6)
+    if abs(snap(finger) - finger) > 1e-9:
+        raise ValueError(f"unit width = {unit_width} um gives two fingers of {finger} um, off the kit's 5 nm grid")
+    if finger < NARROW_FINGER and abs(round(finger * 100) - finger * 100) > 1e-6:
+        raise ValueError(f"unit width = {unit_width} um gives fingers of {finger} um, which under "
+                         f"{NARROW_FINGER} um must be a multiple of 10 nm")
+    return finger
+
+
+def _check_ratio(ratio):
+    if isinstance(ratio, (str, bytes)) or not hasattr(ratio, "__len__") or len(ratio) != 2:
+        raise ValueError(f"ratio must be two unit counts (n, m), not {ratio!r}")
+    for label, count in zip("nm", ratio):
+        _check_count(f"ratio count {label}", count)
+    return tuple(ratio)
+
+
+def _check_flag(name, value):
+    if not isinstance(value, bool):
+        raise ValueError(f"{name} must be True or False, not {value!r}")
+
+
+def mirror(layout, name, kind, ratio, unit_width, length, style="interdigitated", dummies=True):
+    """Draw a current mirror of devices A and B with a common gate and source, in equal units
+
+    ratio is (n, m), the unit counts of A and B. A unit is two fingers of half
+    unit_width around one drain stripe, and all units share one diffusion.
+    style 'interdigitated' spreads the units evenly along one row, and
+    'common_centroid' places them in a palindrome about the middle of the
+    row (see mirror_order). With dummies, a dummy unit on a diffusion of its
+    own stands at each end of the row. Ports: 'g' the gate strap on Metal1,
+    's', 'd_a', 'd_b' and 'dummy' straps on Metal2, and 'active' the box of
+    the diffusion.
+    """
+    _check_kind(kind)
+    n, m = _check_ratio(ratio)
+    finger = _check_unit(unit_width, length)
+    if style not in MIRROR_STYLES:
+        raise ValueError(f"style must be interdigitated or common_centroid, not {style!r}")
+    _check_flag("dummies", dummies)
+    return _matched(layout, name, kind, mirror_order(n, m, style), finger, length, dummies, common_gate=True)
+
+
+def pair(layout, name, kind, unit_width, length, units=1, style="abba", dummies=True):
+    """Draw a matched pair of devices A and B with a common source and their own gates and drains
+
+    Each device has units units of two fingers of half unit_width. style
+    'abba' is one row of fingers A B B A, repeated once for each unit, and
+    'cross' is two rows, the units of A then of B over those of B then of A.
+    With dummies, a dummy unit on a diffusion of its own stands at each end
+    of each row. Ports: 'g_a' and 'g_b' gate lines, 's', 'd_a', 'd_b' and
+    'dummy' straps, all on Metal2, and 'active' the box of the diffusion.
+    """
+    _check_kind(kind)
+    _check_count("units", units)
+    finger = _check_unit(unit_width, length)
+    if style not in PAIR_STYLES:
+        raise ValueError(f"style must be abba or cross, not {style!r}")
+    _check_flag("dummies", dummies)
+    return _matched(layout, name, kind, pair_order(units, style), finger, length, dummies, common_gate=False)
+
+
+@dataclass(frozen=True)
+class _Piece:
+    """A placed PCell of a matched row: the owner of each finger, the net of each stripe and their boxes"""
+
+    owners: tuple
+    nets: tuple
+    stripes: list
+    gates: list
+    active: db.DBox
+
+
+def _matched(layout, name, kind, rows, finger, length, dummies, common_gate):
+    """Draw the rows of a matched cell and return the cell and the first row's ports
+
+    A second row is turned over below the first, so that the straps of the
+    two rows face each other, and Metal3 columns join their nets.
+    """
+    cell = _new_cell(layout, name)
+    drawn = [_matched_row(layout, f"{name}_row{index}", kind, owners, finger, length, dummies, common_gate)
+             for index, owners in enumerate(rows)]
+    row, ports = drawn[0]
+    cell.insert(db.DCellInstArray(row.cell_index(), db.DTrans()))
+    active = ports["active"].box
+
+    # Turn the second row over, its lowest strap Mn.e under the first row's
+    if len(drawn) == 2:
+        row, second = drawn[1]
+        lowest = min(port.box.bottom for port in ports.values())
+        turn = db.DTrans(db.DTrans.M0, db.DVector(0, snap(2 * lowest - tech.rules()["Mn.e"])))
+        cell.insert(db.DCellInstArray(row.cell_index(), turn))
+        second = Ports({key: replace(port, box=port.box.transformed(turn)) for key, port in second.items()})
+        ports = _join_rows(cell, ports, second)
+        active = active + second["active"].box
+    ports["active"] = replace(ports["active"], box=active)
+
+    # Cover every PMOS PCell's well with one NWell
+    if kind == "pmos":
+        well = db.Region(cell.begin_shapes_rec(tech.layer(layout, "NWell"))).bbox().to_dtype(tech.DBU)
+        route.draw_rect(cell, "NWell", well.left, well.bottom, well.right, well.top)
+    return cell, ports
+
+
+def _matched_row(layout, name, kind, owners, finger, length, dummies, common_gate):
+    """Draw one row of matched fingers between dummy units and return the cell and its ports
+
+    The gate straps lie above the diffusion and the source, drain and dummy
+    straps below it. A common gate is one strap, port 'g'. Separate gates
+    have one strap for each run of a device's fingers, rising on Metal1 to
+    the device's Metal2 line, 'g_a' or 'g_b'.
+    """
+    rules = tech.rules()
+    cell = _new_cell(layout, name)
+
+    # Place the dummies and the row side by side, the diffusion space apart
+    dummy = [(("dummy",) * 2, ("dummy",) * 3)] if dummies else []
+    pieces = []
+    x = 0.0
+    for fingers, nets in dummy + [(tuple(owners), tuple(stripe_nets(owners)))] + dummy:
+        device = tech.pcell(layout, kind, w=f"{snap(len(fingers) * finger)}u", l=f"{snap(length)}u",
+                            ng=str(len(fingers)))
+        stripes, gates = _shapes(device, "Metal1"), _shapes(device, "GatPoly")
+        active = db.Region(device.begin_shapes_rec(tech.layer(layout, "Activ"))).bbox().to_dtype(tech.DBU)
+        if len(stripes) != len(fingers) + 1 or len(gates) != len(fingers):
+            raise ValueError(f"PCell {kind} ng={len(fingers)} drew {len(stripes)} stripes and {len(gates)} gates")
+        offset = db.DVector(snap(x - active.left), 0)
+        cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(offset)))
+        pieces.append(_Piece(fingers, nets, [box.moved(offset) for box in stripes],
+                             [box.moved(offset) for box in gates], active.moved(offset)))
+        x = active.right + offset.x + rules["Act.b"]
+    row = pieces[len(pieces) // 2]
+    left, right = pieces[0].active.left, pieces[-1].active.right
+    top, bottom = row.active.top, row.active.bottom
+    ports = Ports()
+
+    # Strap each run of gates above the diffusion, and tie each dummy's stripes to its strap
+    strap_bottom = top + STRAP_GAP
+    reach = lambda gate: (gate.top - GATE_OVERLAP, strap_bottom + STRAP_HEIGHT)
+    risers = []
+    for piece in pieces:
+        gate_owners = ("g",) * len(piece.owners) if piece is row and common_gate else piece.owners
+        for start, end, owner in _runs(gate_owners):
+            low = piece.active.left if start == 0 else _segment_edges(piece.gates, start)[1]
+            high = piece.active.right if end == len(gate_owners) else _segment_edges(piece.gates, end)[0]
+            strap = route.dbox(low, strap_bottom, high, strap_bottom + STRAP_HEIGHT)
+            _draw_gate_strap(cell, piece.gates[start:end], strap, reach)
+            if owner == "g":
+                ports.add("g", "Metal1", strap)
+            elif owner == "dummy":
+                for stripe in piece.stripes:
+                    route.draw_rect(cell, "Metal1", stripe.left, stripe.center().y, stripe.right, strap.top)
+            else:
+                middle = snap((piece.gates[start].left + piece.gates[end - 1].right) / 2)
+                risers.append((f"g_{owner}", middle, strap))
+
+    # Raise each gate strap of a pair to its device's line
+    if not common_gate:
+        for index, net in enumerate(GATE_LINES):
+            low = strap_bottom + STRAP_HEIGHT + index * (MATCH_STRAP + rules["Mn.e"])
+            ports[net] = route.draw_strap(cell, "Metal2", left, low, right, low + MATCH_STRAP, net, net)
+        for net, middle, strap in risers:
+            line = ports[net].box
+            if line.bottom > strap.top:
+                route.draw_rect(cell, "Metal1", middle - PAD / 2, strap.top, middle + PAD / 2, line.bottom)
+            route.draw_via_stack(cell, "Metal1", "Metal2", middle - PAD / 2, line.bottom, middle + PAD / 2, line.top)
+
+    # Draw the source, drain and dummy straps below the diffusion
+    band = [net for net in BAND_NETS if any(net in piece.nets for piece in pieces)]
+    for index, net in enumerate(band):
+        high = bottom - BAND_GAP - index * (MATCH_STRAP + rules["Mn.e"])
+        ports[net] = route.draw_strap(cell, "Metal2", left, high - MATCH_STRAP, right, high, net, net)
+
+    # Drop each stripe to its strap on Metal1 and land it with a Via1
+    for piece in pieces:
+        for stripe, net in zip(piece.stripes, piece.nets):
+            strap = ports[net].box
+            middle = stripe.center().x
+            route.draw_via_stack(cell, "Metal1", "Metal2", middle - PAD / 2, strap.bottom, middle + PAD / 2, strap.top)
+            route.draw_rect(cell, "Metal1", stripe.left, strap.top, stripe.right, stripe.center().y)
+    ports.add("active", "Activ", route.dbox(left, bottom, right, top))
+    return cell, ports
+
+
+def _segment_edges(gates, index):
+    """Return the right edge of the gate strap left of finger index and the left edge of the one right of it
+
+    The two straps split the space between the fingers, keeping Gat.b and
+    M1.b between them.
+    """
+    rules = tech.rules()
+    space = max(rules["Gat.b"], rules["M1.b"])
+    before, after = gates[index - 1].right, gates[index].left
+    if after - before < space - 1e-9:
+        raise ValueError(f"fingers {index - 1} and {index} stand {after - before:.3f} um apart, under the "
+                         f"{space} um between two gate straps")
+    middle = (before + after) / 2
+    end = math.floor(round((middle - space / 2) / tech.GRID, 6)) * tech.GRID
+    start = math.ceil(round((middle + space / 2) / tech.GRID, 6)) * tech.GRID
+    return snap(end), snap(start)
+
+
+def _join_rows(cell, first, second):
+    """Join each net of two rows with a Metal3 column at an end and return the first row's ports
+
+    Where the columns of both ends do not fit within the straps, every
+    Metal2 strap and line is carried out to them.
+    """
+    space = tech.rules()["Mn.e"]
+    pitch = COLUMN + space
+    metal2 = [key for key, port in first.items() if port.layer == "Metal2"]
+    groups = {side: [net for net in nets if net in metal2] for side, nets in COLUMNS.items()}
+    left = min(first[key].box.left for key in metal2)
+    right = max(first[key].box.right for key in metal2)
+
+    # Widen the straps where the columns need more room
+    short = (len(groups["left"]) + len(groups["right"])) * pitch - space - (right - left)
+    if short > 0:
+        extra = snap(math.ceil(round(short / 2 / tech.GRID, 6)) * tech.GRID)
+        for ports in (first, second):
+            for key in metal2:
+                box = ports[key].box
+                route.draw_rect(cell, "Metal2", left - extra, box.bottom, box.left, box.top)
+                route.draw_rect(cell, "Metal2", box.right, box.bottom, right + extra, box.top)
+                ports[key] = replace(ports[key], box=route.dbox(left - extra, box.bottom, right + extra, box.top))
+        left, right = snap(left - extra), snap(right + extra)
+
+    # Drop a column from each net's strap in the first row to its strap in the second
+    places = {net: left + index * pitch for index, net in enumerate(groups["left"])}
+    places.update({net: right - COLUMN - index * pitch for index, net in enumerate(groups["right"])})
+    for net, x in places.items():
+        upper, lower = first[net].box, second[net].box
+        for box in (upper, lower):
+            route.draw_via_stack(cell, "Metal2", "Metal3", x, box.bottom, x + COLUMN, box.top)
+        route.draw_strap(cell, "Metal3", x, lower.bottom, x + COLUMN, upper.top)
+    return first
+
+
+@dataclass(frozen=True)
+class Finger:
+    """A gate finger found in a drawn cell, its channel and the ports that its gate, drain and source reach"""
+
+    channel: db.DBox
+    gate: str | None
+    drain: str | None
+    source: str | None
+
+    @property
+    def device(self):
+        """Return 'a' or 'b' for a finger on the drain of A or B, otherwise the port of its drain"""
+        return {"d_a": "a", "d_b": "b"}.get(self.drain, self.drain)
+
+
+def drawn_fingers(cell, ports):
+    """Return every gate finger of a drawn cell with the ports that its terminals reach
+
+    Channels are the gate poly over diffusion. Nets are traced through the
+    contacts and vias up to Metal3, so that a finger counts for the device
+    whose drain strap it reaches in the drawing. Raises where two ports are
+    one net or a port lies on no shape.
+    """
+    layout = cell.layout()
+    flat = {name: db.Region(cell.begin_shapes_rec(tech.layer(layout, name))).merged()
+            for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")}
+    channels = flat["Activ"] & flat["GatPoly"]
+    flat["Diffusion"] = flat.pop("Activ") - flat["GatPoly"]
+
+    # Trace the nets from the diffusion and poly up to Metal3
+    l2n = db.LayoutToNetlist(cell.name, layout.dbu)
+    for name, region in flat.items():
+        l2n.register(region, name)
+        l2n.connect(region)
+    for lower, upper in [("Diffusion", "Cont"), ("GatPoly", "Cont"), ("Cont", "Metal1"), ("Metal1", "Via1"),
+                         ("Via1", "Metal2"), ("Metal2", "Via2"), ("Via2", "Metal3")]:
+        l2n.connect(flat[lower], flat[upper])
+    l2n.extract_netlist()
+
+    # Name each net after its port
+    names = {}
+    for name, port in ports.items():
+        if port.layer not in flat:
+            continue
+        net = l2n.probe_net(flat[port.layer], port.box.center())
+        if net is None:
+            raise ValueError(f"port {name} has no {port.layer} at {port.box.center()}")
+        if net.cluster_id in names:
+            raise ValueError(f"ports {names[net.cluster_id]} and {name} are one net")
+        names[net.cluster_id] = name
+
+    def reach(layer_name, point):
+        net = l2n.probe_net(flat[layer_name], point)
+        return None if net is None else names.get(net.cluster_id)
+
+    # Read the terminals of each channel
+    fingers = []
+    for polygon in channels.each():
+        box = polygon.bbox().to_dtype(layout.dbu)
+        middle = box.center().y
+        sides = [reach("Diffusion", db.DPoint(box.left - tech.GRID, middle)),
+                 reach("Diffusion", db.DPoint(box.right + tech.GRID, middle))]
+        if sides[1] in ("d_a", "d_b") and sides[0] not in ("d_a", "d_b"):
+            sides.reverse()
+        fingers.append(Finger(box, reach("GatPoly", box.center()), sides[0], sides[1]))
+    return sorted(fingers, key=lambda finger: (-finger.channel.bottom, finger.channel.left))
+
+
+def centroids(fingers):
+    """Return the channel area centroids of devices A and B and the centre of the box of their channels"""
+    result = {}
+    for device in ("a", "b"):
+        boxes = [finger.channel for finger in fingers if finger.device == device]
+        if not boxes:
+            raise ValueError(f"no finger of device {device.upper()} in the drawing")
+        area = sum(box.area() for box in boxes)
+        result[device] = db.DPoint(sum(box.center().x * box.area() for box in boxes) / area,
+                                   sum(box.center().y * box.area() for box in boxes) / area)
+    array = db.DBox()
+    for finger in fingers:
+        if finger.device in ("a", "b"):
+            array += finger.channel
+    result["centre"] = array.center()
+    return result
