@@ -85,3 +85,23 @@ def test_netlist_script_spoiled_tree_fails(tmp_path, spoil, message):
 def test_netlist_script_without_cells_fails(tmp_path):
     tree = netlist_tree(tmp_path)
     assert run_script(tree).returncode != 0
+
+
+@pytest.mark.parametrize("cell, pins, devices", [
+    ("mirror_nmos", "d_a d_b g s b", ["XMA d_a g s b sg13_lv_nmos w=w l=l ng=2 m=na",
+                                      "XMB d_b g s b sg13_lv_nmos w=w l=l ng=2 m=nb"]),
+    ("mirror_pmos", "d_a d_b g s b", ["XMA d_a g s b sg13_lv_pmos w=w l=l ng=2 m=na",
+                                      "XMB d_b g s b sg13_lv_pmos w=w l=l ng=2 m=nb"]),
+    ("pair_nmos", "d_a d_b g_a g_b s b", ["XMA d_a g_a s b sg13_lv_nmos w=w l=l ng=2 m=units",
+                                          "XMB d_b g_b s b sg13_lv_nmos w=w l=l ng=2 m=units"]),
+    ("pair_pmos", "d_a d_b g_a g_b s b", ["XMA d_a g_a s b sg13_lv_pmos w=w l=l ng=2 m=units",
+                                          "XMB d_b g_b s b sg13_lv_pmos w=w l=l ng=2 m=units"]),
+])
+def test_netlist_script_writes_matched_primitives(tmp_path, cell, pins, devices):
+    tree = netlist_tree(tmp_path)
+    print(f"netlisting {cell}")
+    result = run_script(tree, cell)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = (tree / f"build/netlist/{cell}.spice").read_text().splitlines()
+    assert f".subckt {cell} {pins}" in lines
+    assert sorted(line for line in lines if line.startswith("X")) == devices
