@@ -37,7 +37,7 @@ Every bench run writes its deck, log and `.spiceinit` into a fresh folder under 
 |---|---|
 | `hadris.tech` | layer table, the kit's design rules by name, PCell access |
 | `hadris.route` | the port type, via stacks, straps and labels, each drawn into the caller's cell |
-| `hadris.primitives` | transistors, dummies, guard rings and MIM arrays over the PCells |
+| `hadris.primitives` | transistors, dummies, guard rings, MIM arrays, current mirrors and matched pairs over the PCells, and the fingers and centroids read back from a drawn mirror or pair |
 | `hadris.guards` | the fixed table of guarded regions, read and validated for generators and the check |
 | `hadris.checks` | the guard-ring check |
 | `hadris.cells` | one generator per oscillator cell |
@@ -49,4 +49,4 @@ Every bench run writes its deck, log and `.spiceinit` into a fresh folder under 
 | `hadris.envelope` | peaks, growth rate, steady amplitude and hold of a start-up record |
 | `hadris.plain_start` | the plain start of `xo_amp` from 1 nA, against equations (2) and (3) |
 
-The documents in `doc/` are the amplifier's datasheet (`xo_amp.md`), the crystal model, its simulated resonance shift and the start-up measures (`crystal.md`), the cost of CI and of a simulation step (`ci.md`), and the project's review table (`design_review.rst`).
+The documents in `doc/` are the amplifier's datasheet (`xo_amp.md`), the guide to the mirror and pair primitives (`primitives.md`), the crystal model, its simulated resonance shift and the start-up measures (`crystal.md`), the cost of CI and of a simulation step (`ci.md`), and the project's review table (`design_review.rst`).
