@@ -3,6 +3,6 @@
 
 def generators():
     """Return the cell generator modules by cell name"""
-    from . import xo_amp
+    from . import xo_amp, xo_vco
 
-    return {xo_amp.NAME: xo_amp}
+    return {xo_amp.NAME: xo_amp, xo_vco.NAME: xo_vco}
