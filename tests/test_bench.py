@@ -153,3 +153,38 @@ def test_a_failed_run_names_its_fresh_folder(tmp_path, monkeypatch, netlist_path
     print(f"error: {error_info.value}")
     assert len(folders) == 1
     assert str(error_info.value).startswith(f"{folders[0] / 'amp_op.sp'}: ngspice failed")
+
+
+def test_deck_parameter_replaces_its_own_line():
+    text = "* title\n.param speed_fast=1.2\n.param speed_slow=0.8\n.csparam speed_fast={speed_fast}\n"
+    edited = bench.deck_parameter(text, "speed_fast", 5)
+    print(edited)
+    assert edited == "* title\n.param speed_fast=5\n.param speed_slow=0.8\n.csparam speed_fast={speed_fast}\n"
+
+
+@pytest.mark.parametrize("text", [
+    "* title\n.param speed_slow=0.8\n",
+    "* title\n.param speed_fast=1.2\n.param speed_fast=1.3\n",
+])
+def test_deck_parameter_needs_exactly_one_line(text):
+    with pytest.raises(MeasureError, match="expected one '.param speed_fast=' line"):
+        bench.deck_parameter(text, "speed_fast", 5)
+
+
+def test_deck_sets_the_bodys_own_parameter_in_place(tmp_path):
+    netlist = tmp_path / "xo_vco.spice"
+    netlist.write_text(".subckt xo_vco a\n.ends\n")
+    text = bench.deck("vco_trim", "tt", [netlist], {"speed_fast": 5, "steps": 2})
+    lines = text.splitlines()
+    print("\n".join(line for line in lines if line.startswith(".param")))
+    assert ".param speed_fast=5" in lines and ".param steps=2" in lines
+    assert ".param speed_fast=1.2" not in lines
+    assert ".param vdd=1.2" in lines
+    assert lines.index(".param vdd=1.2") < lines.index(".param speed_fast=5")
+
+
+def test_deck_refuses_a_parameter_of_no_line(tmp_path):
+    netlist = tmp_path / "xo_vco.spice"
+    netlist.write_text(".subckt xo_vco a\n.ends\n")
+    with pytest.raises(KeyError, match="speed_fats"):
+        bench.deck("vco_trim", "tt", [netlist], {"speed_fats": 5})

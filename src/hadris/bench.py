@@ -1,4 +1,4 @@
-"""Bench runner for the amplifier decks"""
+"""Bench runner for the cell decks"""
 
 import argparse
 import re
@@ -69,6 +69,15 @@ BENCH_TABLE = {
     "amp_off": Bench("xo_amp", ("idd_off_na", "v_pg_off", "v_xo_off", "v_xi_off")),
     "plain_start": Bench("xo_amp", ("points",), crystal=True, params=(("tstop", 700e-6),)),
     "amp_op_fingers": Bench("xo_amp", ("v_xi", "v_xo", "v_pg", "v_ib", "idd_ua")),
+    "vco_tune": Bench("xo_vco", ("f_pre_mhz", "f_floor_mhz", *(f"f_step{level}_mhz" for level in range(9))),
+                      crystal=True),
+    "vco_trim": Bench("xo_vco", ("f01_mhz", "vctrl_f01", "f_f01_mhz", "itrim_fast_ua", "f_fast_mhz",
+                                 "itrim_slow_ua", "f_slow_mhz"), crystal=True),
+    "vco_sweep": Bench("xo_vco", ("f01_mhz", "t_coarse_us", "level_f01", "rate_coarse_mhz_us", "rate_down_mhz_us",
+                                  "rate_up_mhz_us"), crystal=True),
+    "vco_buffer": Bench("xo_vco", ("f_buffer_mhz", "vctrl_buffer", "xo_pp", "xo_low", "xo_high", "rise_ns", "fall_ns",
+                                   "r_out_rise_ohm", "r_out_fall_ohm", "r_out_ohm"), crystal=True),
+    "vco_off": Bench("xo_vco", ("idd_off_na", "idd_off_tran_na", "vctrl_off"), crystal=True),
 }
 
 # Netlist edits for studies. Each replaces one device line of the cell.
@@ -94,8 +103,8 @@ def header(corner, netlists, hbt=False, crystal_model=None, params=None):
         lines.append(f".lib cornerHBT.lib {values.hbt}")
     lines.append(f".temp {values.temp:g}")
 
-    # Parameters and includes
-    merged = {"vsupply": values.vdd, "iref": values.iref}
+    # Parameters and includes, the supply under both names that decks use
+    merged = {"vsupply": values.vdd, "vdd": values.vdd, "iref": values.iref}
     merged.update(params or {})
     lines += [f".param {name}={value:.12g}" for name, value in merged.items()]
     for netlist in netlists:
@@ -127,8 +136,32 @@ def add_probes(text, probes):
     return "\n".join(lines)
 
 
+def deck_parameter(text, name, value):
+    """Return a deck with the value of its own `.param NAME=...` line replaced
+
+    Sign-off decks carry their own defaults, and a later .param wins in
+    ngspice, so a header cannot override them. The deck must hold exactly
+    one such line.
+    """
+    pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.IGNORECASE | re.MULTILINE)
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise MeasureError(f"expected one '.param {name}=' line in the deck, found {len(found)}")
+    return pattern.sub(f".param {name}={value:.12g}", text)
+
+
+def deck_parameters(text):
+    """Return the names of the deck's own .param lines of one parameter each"""
+    return {match.group(1).lower() for match in re.finditer(r"^\.param\s+([A-Za-z_]\w*)\s*=[^=]*$", text,
+                                                            re.IGNORECASE | re.MULTILINE)}
+
+
 def deck(bench, corner, netlists, params=None, probes=None):
-    """Return a runnable deck: the body's title line, the corner header, then the body"""
+    """Return a runnable deck: the body's title line, the corner header, then the body
+
+    A parameter that the body defines itself by a .param line is set on that
+    line, and every other one in the header.
+    """
     if bench not in BENCH_TABLE:
         raise KeyError(f"unknown bench '{bench}', expected one of {', '.join(BENCH_TABLE)}")
     spec = BENCH_TABLE[bench]
@@ -146,13 +179,18 @@ def deck(bench, corner, netlists, params=None, probes=None):
         if not model.is_file():
             raise FileNotFoundError(f"{model} is missing; the {bench} bench needs the crystal model")
 
-    # Set parameters in the header only, since a later .param wins in ngspice
+    # Split the parameters between the body's own lines and the header
+    own = deck_parameters(rest)
     merged = crystal_params()
     merged.update(spec.params)
-    unknown = sorted(set(params or {}) - set(merged) - {"vsupply", "iref"})
+    unknown = sorted(set(params or {}) - set(merged) - own - {"vsupply", "vdd", "iref"})
     if unknown:
         raise KeyError(f"bench {bench} has no parameter {', '.join(unknown)}")
-    merged.update(params or {})
+    for name, value in (params or {}).items():
+        if name.lower() in own:
+            rest = deck_parameter(rest, name, value)
+        else:
+            merged[name] = value
     text = title + "\n" + header(corner, netlists, crystal_model=model, params=merged) + rest
     return add_probes(text, probes) if probes else text
 
@@ -221,7 +259,7 @@ def _parse_param(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hadris.bench",
-                                     description="Run an amplifier bench at one or more corners")
+                                     description="Run a cell bench at one or more corners")
     parser.add_argument("bench", choices=sorted(BENCH_TABLE))
     parser.add_argument("corners", nargs="+", choices=sorted(CORNERS))
     parser.add_argument("--variant", choices=sorted(VARIANTS))
