@@ -73,7 +73,7 @@ BENCH_TABLE = {
                       crystal=True),
     "vco_trim": Bench("xo_vco", ("f01_mhz", "vctrl_f01", "f_f01_mhz", "itrim_fast_ua", "f_fast_mhz",
                                  "itrim_slow_ua", "f_slow_mhz"), crystal=True),
-    "vco_sweep": Bench("xo_vco", ("f01_mhz", "t_coarse_us", "level_f01", "rate_coarse_mhz_us", "rate_down_mhz_us",
+    "vco_sweep": Bench("xo_vco", ("f01_mhz", "t_coarse_us", "vctrl_sweep_f01", "rate_coarse_mhz_us", "rate_down_mhz_us",
                                   "rate_up_mhz_us"), crystal=True),
     "vco_buffer": Bench("xo_vco", ("f_buffer_mhz", "vctrl_buffer", "xo_pp", "xo_low", "xo_high", "rise_ns", "fall_ns",
                                    "r_out_rise_ohm", "r_out_fall_ohm", "r_out_ohm"), crystal=True),
