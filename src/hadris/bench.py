@@ -218,13 +218,15 @@ def variant_netlist(path, variant, folder):
     return edited
 
 
-def run(bench, corner, netlist_path=None, folder=None, variant=None, params=None, probes=None):
+def run(bench, corner, netlist_path=None, folder=None, variant=None, params=None, probes=None, expect=None):
     """Run a bench at a corner and return its figures, whose `folder` names the run folder
 
     Without a netlist path, the cell is netlisted afresh by scripts/netlist.sh.
     Without a folder, the run gets a fresh one under build/bench, so that two
     runs of one bench at one corner can run at once. Probes, as name and
-    ngspice expression, are printed as further figures.
+    ngspice expression, are printed as further figures. `expect` replaces the
+    bench's own list of figures that the run must print, for a run whose
+    parameters leave some out.
     """
     spec = BENCH_TABLE[bench]
     name = f"{bench}-{corner}" + (f"-{variant}" if variant else "")
@@ -244,7 +246,8 @@ def run(bench, corner, netlist_path=None, folder=None, variant=None, params=None
 
     # Build and run the deck
     text = deck(bench, corner, [netlist_path], params, probes)
-    return spice.run(text, folder, name=f"{bench}.sp", expect=spec.figures + tuple(probes or ()))
+    wanted = spec.figures if expect is None else tuple(expect)
+    return spice.run(text, folder, name=f"{bench}.sp", expect=wanted + tuple(probes or ()))
 
 
 def _parse_param(text):
