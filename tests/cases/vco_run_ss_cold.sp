@@ -1,0 +1,1 @@
+* run at ss, 1.08 V, -40 C, res wcs, cap wcs, hbt wcs
