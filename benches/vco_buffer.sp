@@ -1,4 +1,4 @@
-* xo_vco injection buffer: swing and output resistance into CL1 at 38.4 MHz
+* xo_vco injection buffer: swing, output resistance and supply current into CL1 at 38.4 MHz
 
 * Supply, enable and sweep controls
 vdd vdd 0 {vdd}
@@ -137,9 +137,17 @@ while run < 3
       if r_out_rise_ohm > r_out_fall_ohm
         let r_out_ohm = r_out_rise_ohm
       end
+
+      * Take the mean supply current over the same whole periods, weighted by each step's length
+      let current = -(i(vdd)[0, points - 2] + i(vdd)[1, points - 1]) / 2
+      let step = t_after - t_before
+      let counted = (t_before ge first) * (t_after le last)
+      let idd_buffer_ua = mean(counted * current * step) / mean(counted * step) * 1e6
+
       let f_buffer_mhz = frequencies[2] / 1e6
       let vctrl_buffer = levels[2]
       print f_buffer_mhz vctrl_buffer xo_pp xo_low xo_high rise_ns fall_ns r_out_rise_ohm r_out_fall_ohm r_out_ohm
+      print idd_buffer_ua
     else
       echo "the ring made too few periods at $&level V for the buffer's figures"
     end

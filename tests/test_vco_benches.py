@@ -33,6 +33,7 @@ OFF_GREATEST = 1e-6
 
 # Buffer: rail to rail within 5%, output resistance at most 150 ohm
 SWING_LEAST = 0.95
+LOAD_CAPACITANCE = 8e-12
 OUTPUT_RESISTANCE_GREATEST = 150.0
 
 
@@ -150,17 +151,30 @@ def test_fine_rate_against_hand_figure(fine_sweep, tune, direction):
     assert rate == pytest.approx(hand, rel=HAND_TOLERANCE)
 
 
-def test_buffer_swings_rail_to_rail(vco_netlist):
+@pytest.fixture(scope="module")
+def buffer(vco_netlist):
     print(f"running vco_buffer at {CORNER}")
-    figures = bench.run("vco_buffer", CORNER, vco_netlist)
+    return bench.run("vco_buffer", CORNER, vco_netlist)
+
+
+def test_buffer_swings_rail_to_rail(buffer):
     vdd = bench.CORNERS[CORNER].vdd
-    print(f"{CORNER}: {figures['f_buffer_mhz']:.2f} MHz at {figures['vctrl_buffer']:.4f} V, "
-          f"xo {figures['xo_low']:.3f} V to {figures['xo_high']:.3f} V, edges {figures['rise_ns']:.2f} ns "
-          f"and {figures['fall_ns']:.2f} ns, output resistance {figures['r_out_ohm']:.1f} ohm")
-    assert figures["f_buffer_mhz"] == pytest.approx(38.4, rel=0.01)
-    assert figures["xo_pp"] >= SWING_LEAST * vdd
-    assert figures["r_out_ohm"] == max(figures["r_out_rise_ohm"], figures["r_out_fall_ohm"])
-    assert figures["r_out_ohm"] <= OUTPUT_RESISTANCE_GREATEST
+    print(f"{CORNER}: {buffer['f_buffer_mhz']:.2f} MHz at {buffer['vctrl_buffer']:.4f} V, "
+          f"xo {buffer['xo_low']:.3f} V to {buffer['xo_high']:.3f} V, edges {buffer['rise_ns']:.2f} ns "
+          f"and {buffer['fall_ns']:.2f} ns, output resistance {buffer['r_out_ohm']:.1f} ohm")
+    assert buffer["f_buffer_mhz"] == pytest.approx(38.4, rel=0.01)
+    assert buffer["xo_pp"] >= SWING_LEAST * vdd
+    assert buffer["r_out_ohm"] == max(buffer["r_out_rise_ohm"], buffer["r_out_fall_ohm"])
+    assert buffer["r_out_ohm"] <= OUTPUT_RESISTANCE_GREATEST
+
+
+def test_buffer_supply_covers_its_load(buffer):
+    # Charge CL1 to vdd once a period: C V f, with the ring and V-to-I on top
+    vdd = bench.CORNERS[CORNER].vdd
+    load = LOAD_CAPACITANCE * vdd * buffer["f_buffer_mhz"] * 1e6
+    supply = measure.figure(buffer, "idd_buffer_ua") * 1e-6
+    print(f"{CORNER}: supply {supply * 1e6:.1f} uA, CL1 alone {load * 1e6:.1f} uA")
+    assert load <= supply <= 1.5 * load
 
 
 @pytest.fixture(scope="module")

@@ -76,7 +76,8 @@ BENCH_TABLE = {
     "vco_sweep": Bench("xo_vco", ("f01_mhz", "t_coarse_us", "vctrl_sweep_f01", "rate_coarse_mhz_us", "rate_down_mhz_us",
                                   "rate_up_mhz_us"), crystal=True),
     "vco_buffer": Bench("xo_vco", ("f_buffer_mhz", "vctrl_buffer", "xo_pp", "xo_low", "xo_high", "rise_ns", "fall_ns",
-                                   "r_out_rise_ohm", "r_out_fall_ohm", "r_out_ohm"), crystal=True),
+                                   "r_out_rise_ohm", "r_out_fall_ohm", "r_out_ohm", "idd_buffer_ua"),
+                        crystal=True),
     "vco_off": Bench("xo_vco", ("idd_off_na", "idd_off_tran_na", "vctrl_off"), crystal=True),
 }
 

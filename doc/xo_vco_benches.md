@@ -28,13 +28,13 @@ Each deck measures the ring's frequency from the rising crossings of `ring` at v
 |---|---|---|
 | `vco_tune.sp` | holds `vctrl` at k vdd / 8 for k = 0 to 8, one 0.4 us run each, measured from 0.15 us on, and writes the curve to `vco_tune.txt` in the run folder | `f_pre_mhz` (vctrl at vdd), `f_floor_mhz` (vctrl at 0), `f_step0_mhz` to `f_step8_mhz` |
 | `vco_sweep.sp` | runs 12.5 us from `en` with `coarse` high, then twice holds `vctrl` where the sweep passed f_01 for 0.2 us and releases it with `down` or `up` high for 2 us | `t_coarse_us`, `vctrl_sweep_f01`, `rate_coarse_mhz_us`, `rate_down_mhz_us`, `rate_up_mhz_us` |
-| `vco_buffer.sp` | finds the level for 38.4 MHz by a secant through two 0.3 us probes, then runs 1 us there | `f_buffer_mhz`, `vctrl_buffer`, `xo_pp`, `xo_low`, `xo_high`, `rise_ns`, `fall_ns`, `r_out_rise_ohm`, `r_out_fall_ohm`, `r_out_ohm` |
+| `vco_buffer.sp` | finds the level for 38.4 MHz by a secant through two 0.3 us probes, then runs 1 us there | `f_buffer_mhz`, `vctrl_buffer`, `xo_pp`, `xo_low`, `xo_high`, `rise_ns`, `fall_ns`, `r_out_rise_ohm`, `r_out_fall_ohm`, `r_out_ohm`, `idd_buffer_ua` |
 | `vco_off.sp` | `en`, `coarse`, `down` and `up` low with both bias currents on, by .op and over 0.3 us | `idd_off_na`, `idd_off_tran_na`, `vctrl_off` |
 | `vco_trim.sp` | the trim search that the lock bench takes over, below | `f01_mhz`, `vctrl_f01`, `f_f01_mhz`, `itrim_fast_ua`, `f_fast_mhz`, `itrim_slow_ua`, `f_slow_mhz` |
 
 `t_coarse_us` is the time from `en` rising to the middle of the first ring period below f_01, interpolated with the period before. `rate_coarse_mhz_us` is the least-squares slope of the period frequencies between 1.1 f_01 and 0.9 f_01, and the deck prints it only when the sweep crossed that whole band. The fine rates are fitted from 0.2 us after the release. All rates print as positive numbers in the direction of their sweep, so a sweep that moves the wrong way prints a negative rate.
 
-`r_out_ohm` is the larger of the rise and fall estimates. Each is the mean 10% to 90% edge time of `xo` over eight periods divided by 2.2 times the 8 pF load, the resistance of the RC edge that has the same edge time. The buffer's devices are not linear and its own drain capacitance is left out, so the figure is an equivalent, not a small-signal resistance.
+`r_out_ohm` is the larger of the rise and fall estimates. Each is the mean 10% to 90% edge time of `xo` over eight periods divided by 2.2 times the 8 pF load, the resistance of the RC edge that has the same edge time. The buffer's devices are not linear and its own drain capacitance is left out, so the figure is an equivalent, not a small-signal resistance. `idd_buffer_ua` is the mean supply current over the same whole periods.
 
 ## Trim search
 
@@ -63,7 +63,7 @@ For one corner through `hadris.bench`, where the header defines both `vsupply` a
 PYTHONPATH=src python3 -m hadris.bench vco_trim tt --param speed_fast=1.3
 ```
 
-`tests/test_vco_benches.py` runs the decks at tt on the schematic in about three minutes. It checks the tuning curve and the ring's range, the trim search and two failures (a ring five times as fast, out of reach, and a search with no bisection step), the fine rates against I_fine / C_CTRL times the tuning slope within 15%, the buffer's swing and output resistance, and the disabled cell's current and `vctrl`.
+`tests/test_vco_benches.py` runs the decks at tt on the schematic in about three minutes. It checks the tuning curve and the ring's range, the trim search and two failures (a ring five times as fast, out of reach, and a search with no bisection step), the fine rates against I_fine / C_CTRL times the tuning slope within 15%, the buffer's swing, output resistance and supply current, and the disabled cell's current and `vctrl`.
 
 To plot the curves of the three corners into `doc/xo_vco_tuning.svg`, run after `signoff sim ... vco_tune`:
 
@@ -90,6 +90,7 @@ Figures of `signoff sim signoff/xo.toml BENCH --schematic` with the bench refere
 | `itrim_slow_ua` | 1.823 | 1.496 | 2.374 |
 | `xo_pp` (V) | 1.201 | 1.081 | 1.321 |
 | `r_out_ohm` | 134.8 | 189.9 | 101.2 |
+| `idd_buffer_ua` | 411.3 | 362.9 | 471.8 |
 | `idd_off_na` | 6593 | 4798 | 8594 |
 | `vctrl_off` (V) | 1.200 | 1.080 | 1.320 |
 
