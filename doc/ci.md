@@ -64,9 +64,24 @@ These figures come from the two commands above on a machine with 8 cores by `npr
 
 Three runs of the command on the extracted netlist gave 0.779 ms to 0.826 ms a step. Both netlists come to 17 us a step for each MOSFET, the figure of the budget. The PSP transistors thus set the cost, and the MIMs and wiring capacitors add little that these runs can resolve. The amplifier took 1033 steps per us between 1 us and 3 us. No switching cell is built yet, so the 55 us figure for a ring is not yet measured here. The cost per step has not been measured on a machine of two cores either.
 
+### The ring of xo_vco
+
+The schematic `xo_vco` has 63 MOSFETs, most of them in its five-stage ring. These figures come from its benches (`doc/xo_vco_benches.md`) at tt on the same machine of 8 cores, while another flow loaded it with about three runs, so they are a bound rather than a clean measurement. `hadris.cost` does not run this cell.
+
+| run | points per us | cost per step |
+|---|---|---|
+| ring at about 38 MHz, maximum step 1 ns, default trtol | about 1500 | about 2.9 ms |
+| the same with `trtol=1`, as the decks run | 3800 to 4300 | 2.3 ms to 2.5 ms |
+
+A step therefore costs about 37 us for each MOSFET, below the 55 us of the budget. The ring takes 1.5 to 4 times the 1000 points per us that the budget assumes, because the solver cuts its step at every sharp edge.
+
+The five decks simulate about 30 us a corner. `signoff sim` took 36 s, 184 s, 17 s, 2 s and 62 s of wall time for `vco_tune`, `vco_sweep`, `vco_buffer`, `vco_off` and `vco_trim`, each with its three corners in parallel. That is about 15 minutes of one core, or 7.5 minutes on two, once rows use them. `tests/test_vco_benches.py` took 178 s on one core.
+
 ## Against the budget
 
 The extracted `xo_amp` holds 48 of the 400 MOSFETs that `xo_top` may have, 12%. Its step costs 0.794 ms, 5% of the 16 ms of the whole block.
+
+The schematic ring of `xo_vco` takes 1500 points per us at the default trtol and about 4000 with `trtol=1`. The lock_shift row's 45 us with the ring running would then need 68 000 to 180 000 steps, against the 45 000 of the table above, before its cost per step is known on the extracted top level.
 
 ## Whole CI time
 
