@@ -28,7 +28,7 @@ Every bench run writes its deck, log and `.spiceinit` into a fresh folder under 
 | `src/hadris/` | the library, with the cell generators under `cells/` |
 | `xschem/` | symbols and schematics of the primitives and cells |
 | `benches/` | ngspice decks and the crystal model |
-| `scripts/` | the netlist script, the layout snapshot and the shifted resonance that sign-off prints after the `amp` bench |
+| `scripts/` | the netlist script, the layout snapshot, the shifted resonance that sign-off prints after the `amp` bench and the plot of the ring's tuning curves |
 | `signoff/` | `xo.toml`, the locked `xo.limits.toml` and `pending` |
 | `tests/` | pytest, with `cases/` for inputs the project writes and `faults/` for planted faults |
 | `doc/` | datasheets, the cost of CI and the design review |
@@ -49,4 +49,4 @@ Every bench run writes its deck, log and `.spiceinit` into a fresh folder under 
 | `hadris.envelope` | peaks, growth rate, steady amplitude and hold of a start-up record |
 | `hadris.plain_start` | the plain start of `xo_amp` from 1 nA, against equations (2) and (3) |
 
-The documents in `doc/` are the amplifier's datasheet (`xo_amp.md`), the guide to the mirror and pair primitives (`primitives.md`), the crystal model, its simulated resonance shift and the start-up measures (`crystal.md`), the cost of CI and of a simulation step (`ci.md`), and the project's review table (`design_review.rst`).
+The documents in `doc/` are the amplifier's datasheet (`xo_amp.md`), the guide to the mirror and pair primitives (`primitives.md`), the crystal model, its simulated resonance shift and the start-up measures (`crystal.md`), the benches and schematic figures of the ring oscillator `xo_vco` (`xo_vco_benches.md`), the cost of CI and of a simulation step (`ci.md`), and the project's review table (`design_review.rst`).
