@@ -10,12 +10,12 @@ vup up 0 0
 * Bench reference that follows the corner as the PTAT bias will
 * A source gives VT ln 8, a kit rppd sized for 10 uA at tt carries it, and
 * current-controlled sources copy that current into the ring's and the
-* sweep's bias nodes, 5 uA and 0.25 uA at tt.
+* sweep's bias nodes, 5 uA and 1 uA at tt.
 bptat ptat 0 v = 8.617333e-5 * (temper + 273.15) * ln(8)
 xrptat ptat sense 0 rppd w=1u l=20.66u b=0 m=1
 vsense sense 0 0
 fring 0 ib_ring vsense 0.5
-fsweep 0 ib_sweep vsense 0.025
+fsweep 0 ib_sweep vsense 0.1
 
 * Bench switch on vctrl, open in the coarse run
 vforce force 0 {vdd}

@@ -13,13 +13,13 @@ N, P = "nmos", "pmos"
 MOS = [
     ("MENN", N, "0.5u", "0.13u", 1, "enb", "en", "vss"),
     ("MENP", P, "1u", "0.13u", 1, "enb", "en", "vdd"),
-    ("MPD", P, "18u", "1u", 1, "vco_trim", "vco_trim", "vdd"),
-    ("MPC", P, "18u", "1u", 1, "nbias", "vco_trim", "vdd"),
+    ("MPD", P, "18u", "1u", 2, "vco_trim", "vco_trim", "vdd"),
+    ("MPC", P, "18u", "1u", 2, "nbias", "vco_trim", "vdd"),
     ("MND", N, "6u", "1u", 1, "nbias", "nbias", "vss"),
     ("MPOFF", P, "0.5u", "0.13u", 1, "vco_trim", "en", "vdd"),
     ("MNOFF", N, "0.5u", "0.13u", 1, "nbias", "enb", "vss"),
     ("MRB", N, "2u", "2u", 1, "ib_ring", "ib_ring", "vss"),
-    ("MFL", N, "3u", "2u", 1, "vco_trim", "ib_ring", "fls"),
+    ("MFL", N, "3.3u", "2u", 1, "vco_trim", "ib_ring", "fls"),
     ("MFS", N, "1u", "0.13u", 1, "fls", "en", "vss"),
     ("MVI", N, "4u", "1u", 1, "vco_trim", "vctrl", "src"),
     ("MTL", N, "2u", "0.13u", 1, "tail", "en", "vss"),
@@ -46,7 +46,7 @@ MOS = [
 for k in range(1, 6):
     nxt = f"n{k % 5 + 1}"
     MOS += [
-        (f"MSP{k}", P, "18u", "1u", 1, f"a{k}", "vco_trim", "vdd"),
+        (f"MSP{k}", P, "18u", "1u", 2, f"a{k}", "vco_trim", "vdd"),
         (f"MIP{k}", P, "4u", "0.5u", 1, nxt, f"n{k}", f"a{k}"),
         (f"MIN{k}", N, "2u", "0.5u", 1, nxt, f"n{k}", f"b{k}"),
         (f"MSN{k}", N, "6u", "1u", 1, f"b{k}", "nbias", "vss"),
@@ -54,17 +54,17 @@ for k in range(1, 6):
 MOS += [
     ("MQ1N", N, "2u", "0.13u", 1, "sq", "n1", "vss"),
     ("MQ1P", P, "4u", "0.13u", 1, "sq", "n1", "vdd"),
-    ("MQ2N", N, "1u", "0.13u", 1, "ring", "sq", "vss"),
-    ("MQ2P", P, "2u", "0.13u", 1, "ring", "sq", "vdd"),
-    ("MAN1", N, "2u", "0.13u", 1, "pg", "sq", "na"),
-    ("MAN2", N, "2u", "0.13u", 1, "na", "en", "vss"),
-    ("MAP1", P, "2u", "0.13u", 1, "pg", "sq", "vdd"),
-    ("MAP2", P, "2u", "0.13u", 1, "pg", "en", "vdd"),
-    ("MOP1", P, "4u", "0.13u", 1, "no", "sq", "vdd"),
+    ("MQ2N", N, "2u", "0.13u", 1, "ring", "sq", "vss"),
+    ("MQ2P", P, "4u", "0.13u", 1, "ring", "sq", "vdd"),
+    ("MAN1", N, "4u", "0.13u", 1, "pg", "ring", "na"),
+    ("MAN2", N, "4u", "0.13u", 1, "na", "en", "vss"),
+    ("MAP1", P, "6u", "0.13u", 1, "pg", "ring", "vdd"),
+    ("MAP2", P, "6u", "0.13u", 1, "pg", "en", "vdd"),
+    ("MOP1", P, "4u", "0.13u", 1, "no", "ring", "vdd"),
     ("MOP2", P, "4u", "0.13u", 1, "ng", "enb", "no"),
-    ("MON1", N, "1u", "0.13u", 1, "ng", "sq", "vss"),
-    ("MON2", N, "1u", "0.13u", 1, "ng", "enb", "vss"),
-    ("MPO", P, "36u", "0.13u", 2, "xo", "pg", "vdd"),
+    ("MON1", N, "3u", "0.13u", 1, "ng", "ring", "vss"),
+    ("MON2", N, "3u", "0.13u", 1, "ng", "enb", "vss"),
+    ("MPO", P, "40u", "0.13u", 4, "xo", "pg", "vdd"),
     ("MNO", N, "16u", "0.13u", 2, "xo", "ng", "vss"),
 ]
 # Write the header and notes
@@ -76,7 +76,7 @@ notes = [
     "MPD and MPC feed the starving PMOS and, through MND, the starving NMOS of the five stages.",
     "C_CTRL on vctrl is precharged to vdd by MPRE while en is low. coarse discharges it through RCO, down and up switch PTAT copies of ib_sweep into it.",
     "MCL clamps vctrl from below. Its current, mirrored by MCD and MCM against the sink MLD, raises clamp through two inverters.",
-    "MQ1 and MQ2 square the ring into ring. The NAND and NOR drive MPO and MNO, a tristate inverter onto xo while en is high.",
+    "MQ1 and MQ2 square the ring into ring. The NAND and NOR of ring and en drive MPO and MNO, a tristate inverter onto xo while en is high.",
 ]
 y = -900
 for index, text in enumerate(notes):
@@ -112,15 +112,15 @@ for index, (name, kind, w, l, ng, d, g, s) in enumerate(MOS):
     pin(x + 20, y + 30, bottom, "right")
     pin(x - 20, y, g, "left")
 x, y = 0, 1000
-out.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name=RVI\nw=0.5e-6\nl=6.2e-6\nmodel=rppd\nbody=vss\nspiceprefix=X\nb=11\nm=1}}")
+out.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name=RVI\nw=0.5e-6\nl=5.8e-6\nmodel=rppd\nbody=vss\nspiceprefix=X\nb=11\nm=1}}")
 pin(x, y - 30, "src", "right")
 pin(x, y + 30, "tail", "right")
 x = 150
-out.append(f"C {{sg13g2_pr/rhigh.sym}} {x} {y} 0 0 {{name=RCO\nw=0.5e-6\nl=14e-6\nmodel=rhigh\nbody=vss\nspiceprefix=X\nb=47\nm=1}}")
+out.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name=RCO\nw=0.5e-6\nl=15e-6\nmodel=rppd\nbody=vss\nspiceprefix=X\nb=63\nm=1}}")
 pin(x, y - 30, "vctrl", "right")
 pin(x, y + 30, "cs", "right")
 x = 300
-out.append(f"C {{mim_array.sym}} {x} {y} 0 0 {{name=CCTRL\nw=26u\nl=26u\ncount=4\nspiceprefix=X}}")
+out.append(f"C {{mim_array.sym}} {x} {y} 0 0 {{name=CCTRL\nw=26u\nl=26u\ncount=16\nspiceprefix=X}}")
 pin(x, y - 30, "vctrl", "right")
 pin(x, y + 30, "vss", "right")
 open(sys.argv[1], "w").write("\n".join(out) + "\n")

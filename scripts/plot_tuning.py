@@ -20,7 +20,7 @@ CURVE_FILE = "vco_tune.txt"
 WIDTH, HEIGHT = 640, 420
 LEFT, RIGHT, TOP, BOTTOM = 70, 150, 50, 60
 VCTRL_MAX = 1.4
-FREQUENCY_MAX = 70.0
+FREQUENCY_MAX = 80.0
 
 
 def read_curve(path):

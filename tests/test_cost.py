@@ -194,6 +194,23 @@ def test_deck_keeps_the_circuit_of_amp_swing(netlist_path):
     assert "40u" not in text
 
 
+def test_deck_keeps_the_circuit_of_vco_tune_for_the_ring(tmp_path):
+    netlist = tmp_path / "xo_vco.spice"
+    netlist.write_text(".subckt xo_vco a\n.ends\n")
+    text = cost.deck(netlist, 1e-6, cell="xo_vco")
+    tune = bench.deck("vco_tune", "tt", [netlist])
+    circuit = tune[:tune.index(".control\n")]
+    print(f"cost deck of xo_vco starts:\n{circuit[:200]}")
+    assert text.startswith(circuit)
+    assert "vforce force 0 {vdd}\n" in circuit
+    assert "tran 0.5n 1e-06 0 1n\n" in text
+
+
+def test_deck_refuses_a_cell_without_a_cost_bench(netlist_path):
+    with pytest.raises(MeasureError, match="no cost bench for the cell 'xo_zpd'"):
+        cost.deck(netlist_path, 1e-6, cell="xo_zpd")
+
+
 @pytest.mark.parametrize("stop", [0.0, -1e-6, float("nan"), float("inf"), None, True])
 def test_deck_refuses_a_stop_time_that_is_no_positive_number(netlist_path, stop):
     with pytest.raises(MeasureError, match="stop time must be a positive number"):

@@ -15,14 +15,14 @@ PRECHARGE_LEAST = 50.4e6
 FLOOR_GREATEST = 30.4e6
 FLOOR_LEAST = 15e6
 
-# Sweep generator by hand: the bench sources 0.25 uA into ib_sweep at tt, and
-# XMDS (0.5 um) and XMUS (0.5 um of the 2 um XMUD) take a quarter of XMSB
-# (2 um). C_CTRL is four 26 x 26 um cap_cmim units at 1.5 fF/um^2 and 40 aF/um
-# of edge.
-SWEEP_BIAS = 0.25e-6
-FINE_SHARE = 0.5 / 2.0
+# Sweep generator by hand: the bench sources 1 uA into ib_sweep at tt. XMDS
+# and XMUC are one finger of 2 um each against the four of XMSB, so each fine
+# current is a quarter of it, and XMUS copies XMUC one to one. C_CTRL is
+# sixteen 26 x 26 um cap_cmim units at 1.5 fF/um^2 and 40 aF/um of edge.
+SWEEP_BIAS = 1e-6
+FINE_SHARE = 1 / 4
 UNIT_CAPACITANCE = 1.5e-15 * 26 * 26 + 40e-18 * 4 * 26
-CONTROL_CAPACITANCE = 4 * UNIT_CAPACITANCE
+CONTROL_CAPACITANCE = 16 * UNIT_CAPACITANCE
 HAND_TOLERANCE = 0.15
 
 # Trim search tolerance, as the deck's own parameter

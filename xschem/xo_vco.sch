@@ -10,7 +10,7 @@ T {The ring's current is the floor copy MFL of ib_ring, switched by MFS, plus th
 T {MPD and MPC feed the starving PMOS and, through MND, the starving NMOS of the five stages.} -460 -790 0 0 0.25 0.25 {}
 T {C_CTRL on vctrl is precharged to vdd by MPRE while en is low. coarse discharges it through RCO, down and up switch PTAT copies of ib_sweep into it.} -460 -760 0 0 0.25 0.25 {}
 T {MCL clamps vctrl from below. Its current, mirrored by MCD and MCM against the sink MLD, raises clamp through two inverters.} -460 -730 0 0 0.25 0.25 {}
-T {MQ1 and MQ2 square the ring into ring. The NAND and NOR drive MPO and MNO, a tristate inverter onto xo while en is high.} -460 -700 0 0 0.25 0.25 {}
+T {MQ1 and MQ2 square the ring into ring. The NAND and NOR of ring and en drive MPO and MNO, a tristate inverter onto xo while en is high.} -460 -700 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -550 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -500 0 0 {name=p3 lab=en}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 240 -600 0 0 {name=l21 sig_type=std_logic lab=en}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MPD
 l=1u
 w=18u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 540 -600 0 0 {name=l25 sig_type=std_logic lab=vco_trim}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=MPC
 l=1u
 w=18u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -146,7 +146,7 @@ N 2080 -600 2040 -600 {lab=ib_ring}
 C {lab_pin.sym} 2040 -600 0 0 {name=l45 sig_type=std_logic lab=ib_ring}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -450 0 0 {name=MFL
 l=2u
-w=3u
+w=3.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -492,7 +492,7 @@ C {lab_pin.sym} 1740 -150 0 0 {name=l137 sig_type=std_logic lab=enb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -150 0 0 {name=MSP1
 l=1u
 w=18u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -552,7 +552,7 @@ C {lab_pin.sym} 540 0 0 0 {name=l153 sig_type=std_logic lab=nbias}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MSP2
 l=1u
 w=18u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -612,7 +612,7 @@ C {lab_pin.sym} 1740 0 0 0 {name=l169 sig_type=std_logic lab=nbias}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MSP3
 l=1u
 w=18u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -672,7 +672,7 @@ C {lab_pin.sym} 540 150 0 0 {name=l185 sig_type=std_logic lab=nbias}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 150 0 0 {name=MSP4
 l=1u
 w=18u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -732,7 +732,7 @@ C {lab_pin.sym} 1740 150 0 0 {name=l201 sig_type=std_logic lab=nbias}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 150 0 0 {name=MSP5
 l=1u
 w=18u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -821,7 +821,7 @@ N 1180 300 1140 300 {lab=n1}
 C {lab_pin.sym} 1140 300 0 0 {name=l225 sig_type=std_logic lab=n1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MQ2N
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -836,7 +836,7 @@ N 1480 300 1440 300 {lab=sq}
 C {lab_pin.sym} 1440 300 0 0 {name=l229 sig_type=std_logic lab=sq}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=MQ2P
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -851,7 +851,7 @@ N 1780 300 1740 300 {lab=sq}
 C {lab_pin.sym} 1740 300 0 0 {name=l233 sig_type=std_logic lab=sq}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=MAN1
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -862,11 +862,11 @@ N 2120 300 2160 300 {lab=vss}
 C {lab_pin.sym} 2160 300 0 1 {name=l235 sig_type=std_logic lab=vss}
 N 2120 330 2160 330 {lab=na}
 C {lab_pin.sym} 2160 330 0 1 {name=l236 sig_type=std_logic lab=na}
-N 2080 300 2040 300 {lab=sq}
-C {lab_pin.sym} 2040 300 0 0 {name=l237 sig_type=std_logic lab=sq}
+N 2080 300 2040 300 {lab=ring}
+C {lab_pin.sym} 2040 300 0 0 {name=l237 sig_type=std_logic lab=ring}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=MAN2
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -881,7 +881,7 @@ N -20 450 -60 450 {lab=en}
 C {lab_pin.sym} -60 450 0 0 {name=l241 sig_type=std_logic lab=en}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 450 0 0 {name=MAP1
 l=0.13u
-w=2u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -892,11 +892,11 @@ N 320 450 360 450 {lab=vdd}
 C {lab_pin.sym} 360 450 0 1 {name=l243 sig_type=std_logic lab=vdd}
 N 320 480 360 480 {lab=pg}
 C {lab_pin.sym} 360 480 0 1 {name=l244 sig_type=std_logic lab=pg}
-N 280 450 240 450 {lab=sq}
-C {lab_pin.sym} 240 450 0 0 {name=l245 sig_type=std_logic lab=sq}
+N 280 450 240 450 {lab=ring}
+C {lab_pin.sym} 240 450 0 0 {name=l245 sig_type=std_logic lab=ring}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 450 0 0 {name=MAP2
 l=0.13u
-w=2u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -922,8 +922,8 @@ N 920 450 960 450 {lab=vdd}
 C {lab_pin.sym} 960 450 0 1 {name=l251 sig_type=std_logic lab=vdd}
 N 920 480 960 480 {lab=no}
 C {lab_pin.sym} 960 480 0 1 {name=l252 sig_type=std_logic lab=no}
-N 880 450 840 450 {lab=sq}
-C {lab_pin.sym} 840 450 0 0 {name=l253 sig_type=std_logic lab=sq}
+N 880 450 840 450 {lab=ring}
+C {lab_pin.sym} 840 450 0 0 {name=l253 sig_type=std_logic lab=ring}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 450 0 0 {name=MOP2
 l=0.13u
 w=4u
@@ -941,7 +941,7 @@ N 1180 450 1140 450 {lab=enb}
 C {lab_pin.sym} 1140 450 0 0 {name=l257 sig_type=std_logic lab=enb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 450 0 0 {name=MON1
 l=0.13u
-w=1u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -952,11 +952,11 @@ N 1520 450 1560 450 {lab=vss}
 C {lab_pin.sym} 1560 450 0 1 {name=l259 sig_type=std_logic lab=vss}
 N 1520 480 1560 480 {lab=vss}
 C {lab_pin.sym} 1560 480 0 1 {name=l260 sig_type=std_logic lab=vss}
-N 1480 450 1440 450 {lab=sq}
-C {lab_pin.sym} 1440 450 0 0 {name=l261 sig_type=std_logic lab=sq}
+N 1480 450 1440 450 {lab=ring}
+C {lab_pin.sym} 1440 450 0 0 {name=l261 sig_type=std_logic lab=ring}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 450 0 0 {name=MON2
 l=0.13u
-w=1u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -971,8 +971,8 @@ N 1780 450 1740 450 {lab=enb}
 C {lab_pin.sym} 1740 450 0 0 {name=l265 sig_type=std_logic lab=enb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 450 0 0 {name=MPO
 l=0.13u
-w=36u
-ng=2
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -1001,7 +1001,7 @@ N -20 600 -60 600 {lab=ng}
 C {lab_pin.sym} -60 600 0 0 {name=l273 sig_type=std_logic lab=ng}
 C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RVI
 w=0.5e-6
-l=6.2e-6
+l=5.8e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -1011,13 +1011,13 @@ N 0 970 40 970 {lab=src}
 C {lab_pin.sym} 40 970 0 1 {name=l274 sig_type=std_logic lab=src}
 N 0 1030 40 1030 {lab=tail}
 C {lab_pin.sym} 40 1030 0 1 {name=l275 sig_type=std_logic lab=tail}
-C {sg13g2_pr/rhigh.sym} 150 1000 0 0 {name=RCO
+C {sg13g2_pr/rppd.sym} 150 1000 0 0 {name=RCO
 w=0.5e-6
-l=14e-6
-model=rhigh
+l=15e-6
+model=rppd
 body=vss
 spiceprefix=X
-b=47
+b=63
 m=1}
 N 150 970 190 970 {lab=vctrl}
 C {lab_pin.sym} 190 970 0 1 {name=l276 sig_type=std_logic lab=vctrl}
@@ -1026,7 +1026,7 @@ C {lab_pin.sym} 190 1030 0 1 {name=l277 sig_type=std_logic lab=cs}
 C {mim_array.sym} 300 1000 0 0 {name=CCTRL
 w=26u
 l=26u
-count=4
+count=16
 spiceprefix=X}
 N 300 970 340 970 {lab=vctrl}
 C {lab_pin.sym} 340 970 0 1 {name=l278 sig_type=std_logic lab=vctrl}

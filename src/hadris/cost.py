@@ -38,6 +38,9 @@ KIT_DEVICES = {
 CATEGORIES = ("mosfets", "mims", "capacitors", "resistors")
 
 NUMBER = spice.NUMBER
+
+# Bench whose circuit each cell's cost runs in
+COST_BENCHES = {"xo_amp": "amp_swing", "xo_vco": "vco_tune"}
 TRANSIENT_TIME = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", re.MULTILINE)
 ACCEPTED = re.compile(r"^\s*Accepted timepoints\s*=\s*(\S+)\s*$", re.MULTILINE)
 
@@ -75,17 +78,21 @@ def replace_control(text, section):
     return "".join(lines[:marks[".control"]]) + section + "".join(lines[marks[".endc"] + 1:])
 
 
-def deck(netlist, stop, corner="tt"):
-    """Return the amp_swing deck with its control replaced by a transient up to `stop`
+def deck(netlist, stop, corner="tt", cell="xo_amp"):
+    """Return the cell's cost bench with its control replaced by a transient up to `stop`
 
-    The circuit lines come from benches/amp_swing.sp: the bench reference at
-    `ib` and a sine source of vkick in series with the crystal for the first
-    3 us. The control sets trapezoidal integration itself, so that the cost
-    does not rest on the body's options. The run folder's .spiceinit holds
-    ngspice to one thread.
+    For xo_amp the circuit lines come from benches/amp_swing.sp: the bench
+    reference at `ib` and a sine source of vkick in series with the crystal
+    for the first 3 us. For xo_vco they come from benches/vco_tune.sp, whose
+    bench switch holds vctrl at vdd, so that the ring runs at its precharge
+    frequency and the buffer drives 8 pF. The control sets trapezoidal
+    integration itself, so that the cost does not rest on the body's method.
+    The run folder's .spiceinit holds ngspice to one thread.
     """
+    if cell not in COST_BENCHES:
+        raise MeasureError(f"no cost bench for the cell '{cell}', only for {', '.join(COST_BENCHES)}")
     section = control(stop)
-    return replace_control(bench.deck("amp_swing", corner, [netlist]), section)
+    return replace_control(bench.deck(COST_BENCHES[cell], corner, [netlist]), section)
 
 
 def _one(pattern, text, name):
@@ -107,14 +114,14 @@ def rusage(text):
     return seconds, int(accepted)
 
 
-def run_once(netlist, stop, folder, corner="tt"):
+def run_once(netlist, stop, folder, corner="tt", cell="xo_amp"):
     """Run the deck to `stop` in `folder` and return its Run"""
     folder = Path(folder)
 
     # Time the whole ngspice run
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.perf_counter()
-    figures = spice.run(deck(netlist, stop, corner), folder, name="cost.sp", expect=["points"])
+    figures = spice.run(deck(netlist, stop, corner, cell), folder, name="cost.sp", expect=["points"])
     wall = time.perf_counter() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -250,7 +257,7 @@ def count_devices(path, cell="xo_amp"):
     return counts
 
 
-def measure(netlist, stops=STOPS, repeats=REPEATS, folder=None, corner="tt"):
+def measure(netlist, stops=STOPS, repeats=REPEATS, folder=None, corner="tt", cell="xo_amp"):
     """Run the deck to both stop times and return the cost figures
 
     Each stop time runs `repeats` times, interleaved, and the fastest run of
@@ -276,7 +283,7 @@ def measure(netlist, stops=STOPS, repeats=REPEATS, folder=None, corner="tt"):
     for repeat in range(repeats):
         for stop in stops:
             print(f"cost: {netlist} to {stop * 1e6:g} us, run {repeat + 1} of {repeats}", flush=True)
-            run = run_once(netlist, stop, folder / f"{stop * 1e6:g}us-{repeat + 1}", corner)
+            run = run_once(netlist, stop, folder / f"{stop * 1e6:g}us-{repeat + 1}", corner, cell)
             print(f"cost:   {run.points} points in {run.wall:.3f} s ({run.cpu:.3f} s processor), "
                   f"ngspice transient {run.transient:.3f} s", flush=True)
             runs[stop].append(run)
@@ -306,14 +313,16 @@ def measure(netlist, stops=STOPS, repeats=REPEATS, folder=None, corner="tt"):
         "wall_short_s": short.wall,
         "wall_long_s": long.wall,
     }
-    figures.update(count_devices(netlist))
+    figures.update(count_devices(netlist, cell))
     return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hadris.cost",
-                                     description="Measure the ngspice cost per time step of xo_amp with the crystal")
-    parser.add_argument("netlist", type=Path, help="netlist holding the subcircuit xo_amp")
+                                     description="Measure the ngspice cost per time step of a cell in its bench")
+    parser.add_argument("netlist", type=Path, help="netlist holding the cell's subcircuit")
+    parser.add_argument("--cell", default="xo_amp", choices=sorted(COST_BENCHES),
+                        help="cell to run, xo_amp in amp_swing or xo_vco in vco_tune")
     parser.add_argument("--stops", nargs=2, type=spice.time_argument, default=list(STOPS), metavar=("SHORT", "LONG"),
                         help="stop times of the two runs, default 1u 3u")
     parser.add_argument("--repeats", type=int, default=REPEATS, help="runs of each stop time, the fastest counts")
@@ -322,7 +331,8 @@ def main(argv=None):
 
     # Measure, print, then hold the two figures to each other
     try:
-        figures = measure(arguments.netlist, tuple(arguments.stops), arguments.repeats, corner=arguments.corner)
+        figures = measure(arguments.netlist, tuple(arguments.stops), arguments.repeats, corner=arguments.corner,
+                          cell=arguments.cell)
     except (MeasureError, spice.SimulationError) as error:
         print(f"cost: {error}", file=sys.stderr)
         return 1

@@ -38,7 +38,7 @@ def ring_stages():
         node, after = f"n{stage}", f"n{stage % 5 + 1}"
         devices += [nmos(f"msn{stage}", 6.0, 1.0, f"b{stage}", "nbias", "vss"),
                     nmos(f"min{stage}", 2.0, 0.5, after, node, f"b{stage}"),
-                    pmos(f"msp{stage}", 18.0, 1.0, f"a{stage}", "vco_trim", "vdd"),
+                    pmos(f"msp{stage}", 18.0, 1.0, f"a{stage}", "vco_trim", "vdd", fingers=2),
                     pmos(f"mip{stage}", 4.0, 0.5, after, node, f"a{stage}")]
     return devices
 
@@ -49,15 +49,15 @@ def ring_stages():
 ORDER = [
     # Reference, floor and V-to-I
     nmos("mrb", 2.0, 2.0, "ib_ring", "ib_ring", "vss"),
-    nmos("mfl", 3.0, 2.0, "vco_trim", "ib_ring", "fls"),
+    nmos("mfl", 3.3, 2.0, "vco_trim", "ib_ring", "fls"),
     nmos("mfs", 1.0, 0.13, "fls", "en", "vss"),
     nmos("mvi", 4.0, 1.0, "vco_trim", "vctrl", "src"),
     "rvi",
     nmos("mtl", 2.0, 0.13, "tail", "en", "vss"),
 
     # Ring bias and its switches
-    pmos("mpd", 18.0, 1.0, "vco_trim", "vco_trim", "vdd"),
-    pmos("mpc", 18.0, 1.0, "nbias", "vco_trim", "vdd"),
+    pmos("mpd", 18.0, 1.0, "vco_trim", "vco_trim", "vdd", fingers=2),
+    pmos("mpc", 18.0, 1.0, "nbias", "vco_trim", "vdd", fingers=2),
     nmos("mnd", 6.0, 1.0, "nbias", "nbias", "vss"),
     pmos("mpoff", 0.5, 0.13, "vco_trim", "en", "vdd"),
     nmos("mnoff", 0.5, 0.13, "nbias", "enb", "vss"),
@@ -94,18 +94,18 @@ ORDER = [
     # Squarers, predriver and the buffer's output pair
     nmos("mq1n", 2.0, 0.13, "sq", "n1", "vss"),
     pmos("mq1p", 4.0, 0.13, "sq", "n1", "vdd"),
-    nmos("mq2n", 1.0, 0.13, "ring", "sq", "vss"),
-    pmos("mq2p", 2.0, 0.13, "ring", "sq", "vdd"),
-    nmos("man1", 2.0, 0.13, "pg", "sq", "na"),
-    nmos("man2", 2.0, 0.13, "na", "en", "vss"),
-    pmos("map1", 2.0, 0.13, "pg", "sq", "vdd"),
-    pmos("map2", 2.0, 0.13, "pg", "en", "vdd"),
-    nmos("mon1", 1.0, 0.13, "ng", "sq", "vss"),
-    nmos("mon2", 1.0, 0.13, "ng", "enb", "vss"),
-    pmos("mop1", 4.0, 0.13, "no", "sq", "vdd"),
+    nmos("mq2n", 2.0, 0.13, "ring", "sq", "vss"),
+    pmos("mq2p", 4.0, 0.13, "ring", "sq", "vdd"),
+    nmos("man1", 4.0, 0.13, "pg", "ring", "na"),
+    nmos("man2", 4.0, 0.13, "na", "en", "vss"),
+    pmos("map1", 6.0, 0.13, "pg", "ring", "vdd"),
+    pmos("map2", 6.0, 0.13, "pg", "en", "vdd"),
+    nmos("mon1", 3.0, 0.13, "ng", "ring", "vss"),
+    nmos("mon2", 3.0, 0.13, "ng", "enb", "vss"),
+    pmos("mop1", 4.0, 0.13, "no", "ring", "vdd"),
     pmos("mop2", 4.0, 0.13, "ng", "enb", "no"),
     nmos("mno", 16.0, 0.13, "xo", "ng", "vss", fingers=2),
-    pmos("mpo", 36.0, 0.13, "xo", "pg", "vdd", fingers=2),
+    pmos("mpo", 40.0, 0.13, "xo", "pg", "vdd", fingers=4),
 ]
 
 @dataclass(frozen=True)
@@ -121,12 +121,12 @@ class Resistor:
 
 # V-to-I resistor and coarse discharge resistor
 RESISTORS = {
-    "rvi": Resistor("rppd", 0.5, 6.2, 11, ("src", "tail")),
-    "rco": Resistor("rhigh", 0.5, 14.0, 47, ("vctrl", "cs")),
+    "rvi": Resistor("rppd", 0.5, 5.8, 11, ("src", "tail")),
+    "rco": Resistor("rppd", 0.5, 15.0, 63, ("vctrl", "cs")),
 }
 
-# Sweep capacitor, 2 x 2 MIM units of 26 um on vctrl
-CAPACITOR = {"name": "cctrl", "units": 4, "columns": 2, "side": 26.0, "top": "vctrl", "bottom": "vss"}
+# Sweep capacitor, 4 x 4 MIM units of 26 um on vctrl
+CAPACITOR = {"name": "cctrl", "units": 16, "columns": 4, "side": 26.0, "top": "vctrl", "bottom": "vss"}
 
 PORTS = ["en", "coarse", "down", "up", "ib_ring", "ib_sweep", "xo", "ring", "clamp", "vctrl", "vco_trim",
          "vdd", "vss"]
