@@ -57,15 +57,17 @@ Findings
      - high
      - Clamp on ``vctrl`` with a ring floor of at least 15 MHz, timeout of
        1024 ring periods, and a no-crystal run in which ``ready`` must rise.
-     - ``xo_vco`` and ``xo_fsm``, and the no-crystal run of row
-       ``hadris:crossings``.
+     - ``xo_vco`` (clamp, floor current, rows vco_floor and vco_precharge)
+       and ``xo_fsm``, and the no-crystal run of row ``hadris:crossings``.
    * - R5
      - The ring trim was calibrated at the precharge level, so at ff_hot with
        the ring 20% fast its floor stays above f_01.
      - high
      - The trim is calibrated where the unshifted ring runs at f_01.
        Precharge at least 50.4 MHz and floor at most 30.4 MHz at every corner.
-     - ``xo_vco`` corner table and the trim search, ``lock_shift`` bench.
+     - ``xo_vco`` corner table in ``doc/xo_vco.md``, the trim search
+       ``benches/vco_trim.sp`` with rows vco_trim_fast and vco_trim_slow, and
+       the ``lock_shift`` bench.
    * - R6
      - Lock over mismatch samples printed only 0 or 1, so nothing showed that
        mismatch acts.
@@ -87,7 +89,8 @@ Findings
      - high
      - PTAT or resistor-defined V-to-I with a spread under 1.5 times, coarse
        rate 2 MHz/us to 4 MHz/us, injection buffer of at most 150 ohm.
-     - ``xo_vco`` corner table, ``startup`` bench.
+     - ``xo_vco`` corner table (precharge spread 1.36 after extraction),
+       rows vco_coarse_rate and vco_buffer_resistance, ``startup`` bench.
    * - R9
      - A self-biased squarer draws 3.3 to 3.8 times its typical current at
        ff_hot, so the total passes 200 uA.

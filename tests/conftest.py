@@ -7,8 +7,27 @@ import pytest
 
 from hadris import bench, fingers
 
-GDS = bench.ROOT / "build/gds/xo_amp.gds"
-EXTRACTED = bench.ROOT / "build/extracted/xo_amp.spice"
+def extract(cell):
+    """Extract a cell afresh from the GDS that make layout built, and return its netlist"""
+    gds = bench.ROOT / f"build/gds/{cell}.gds"
+    extracted = bench.ROOT / f"build/extracted/{cell}.spice"
+    if not gds.is_file():
+        pytest.fail(f"no {gds}, so {cell} cannot be extracted; run make layout first")
+    if shutil.which("signoff") is None:
+        pytest.fail(f"signoff is not on PATH, so {cell} cannot be extracted")
+
+    # Remove the last extraction so that a failed run cannot leave it in use
+    extracted.unlink(missing_ok=True)
+    print(f"extracting {cell} with signoff extract signoff/xo.toml {cell}")
+    try:
+        result = subprocess.run(["signoff", "extract", "signoff/xo.toml", cell], cwd=bench.ROOT,
+                                capture_output=True, text=True, timeout=600)
+    except subprocess.TimeoutExpired:
+        pytest.fail("signoff extract ran past 600 s")
+    if result.returncode != 0 or not extracted.is_file():
+        pytest.fail(f"signoff extract failed (exit {result.returncode}) or wrote no {extracted}:\n"
+                    f"{result.stdout}{result.stderr}")
+    return extracted
 
 
 @pytest.fixture(scope="session")
@@ -19,24 +38,12 @@ def netlist_path():
 
 @pytest.fixture(scope="session")
 def extracted_path():
-    """Extract xo_amp afresh from the GDS that make layout built"""
-    if not GDS.is_file():
-        pytest.fail(f"no {GDS}, so xo_amp cannot be extracted; run make layout first")
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH, so xo_amp cannot be extracted")
+    return extract("xo_amp")
 
-    # Remove the last extraction so that a failed run cannot leave it in use
-    EXTRACTED.unlink(missing_ok=True)
-    print("extracting xo_amp with signoff extract signoff/xo.toml xo_amp")
-    try:
-        result = subprocess.run(["signoff", "extract", "signoff/xo.toml", "xo_amp"], cwd=bench.ROOT,
-                                capture_output=True, text=True, timeout=600)
-    except subprocess.TimeoutExpired:
-        pytest.fail("signoff extract ran past 600 s")
-    if result.returncode != 0 or not EXTRACTED.is_file():
-        pytest.fail(f"signoff extract failed (exit {result.returncode}) or wrote no {EXTRACTED}:\n"
-                    f"{result.stdout}{result.stderr}")
-    return EXTRACTED
+
+@pytest.fixture(scope="session")
+def vco_extracted():
+    return extract("xo_vco")
 
 
 @pytest.fixture(scope="session")

@@ -66,22 +66,21 @@ Three runs of the command on the extracted netlist gave 0.779 ms to 0.826 ms a s
 
 ### The ring of xo_vco
 
-The schematic `xo_vco` has 63 MOSFETs, most of them in its five-stage ring. These figures come from its benches (`doc/xo_vco_benches.md`) at tt on the same machine of 8 cores, while another flow loaded it with about three runs, so they are a bound rather than a clean measurement. `hadris.cost` does not run this cell.
+`python3 -m hadris.cost NETLIST --cell xo_vco` runs the cell in the circuit of `benches/vco_tune.sp`, whose bench switch holds `vctrl` at vdd. The ring then runs at its precharge frequency, near 67 MHz at tt, and the buffer drives 8 pF. The body's own options stay, so the run keeps the decks' `trtol=1`. These figures come from that command on the extracted netlist of commit d0a1d8d, on the same machine of 8 cores, with one thread for each ngspice run.
 
-| run | points per us | cost per step |
-|---|---|---|
-| ring at about 38 MHz, maximum step 1 ns, default trtol | about 1500 | about 2.9 ms |
-| the same with `trtol=1`, as the decks run | 3800 to 4300 | 2.3 ms to 2.5 ms |
+| netlist | MOSFETs | MIMs | wiring capacitors | devices | points per us | cost per step | ngspice's figure |
+|---|---|---|---|---|---|---|---|
+| extracted, `build/extracted/xo_vco.spice` | 79 | 16 | 348 | 447 | 6764 | 2.49 ms | 2.53 ms |
 
-A step therefore costs about 37 us for each MOSFET, below the 55 us of the budget. The ring takes 1.5 to 4 times the 1000 points per us that the budget assumes, because the solver cuts its step at every sharp edge.
+A step thus costs 32 us for each MOSFET of the switching ring, under the 55 us of the budget, but the ring takes 6.8 times the 1000 points per us that the budget assumes, because the solver cuts its step at every sharp edge of the ring and the buffer, and `trtol=1` holds the ring's period to 0.01 ns. The cost of a simulated microsecond is therefore about 17 s of one core for this cell alone.
 
-The five decks simulate about 30 us a corner. `signoff sim` took 36 s, 184 s, 17 s, 2 s and 62 s of wall time for `vco_tune`, `vco_sweep`, `vco_buffer`, `vco_off` and `vco_trim`, each with its three corners in parallel. That is about 15 minutes of one core, or 7.5 minutes on two, once rows use them. `tests/test_vco_benches.py` took 178 s on one core.
+The five decks of `xo_vco` took about 25 minutes of one core for their three corners on the extracted cell (`xo_vco_benches.md`), about 12 minutes of CI on two cores.
 
 ## Against the budget
 
-The extracted `xo_amp` holds 48 of the 400 MOSFETs that `xo_top` may have, 12%. Its step costs 0.794 ms, 5% of the 16 ms of the whole block.
+The extracted `xo_amp` holds 48 of the 400 MOSFETs that `xo_top` may have, 12%, and the extracted `xo_vco` 79, another 20%. The architecture's budget of 400 MOSFETs is followed here, not the 250 devices that the ring's issue named. Their steps cost 0.794 ms and 2.49 ms.
 
-The schematic ring of `xo_vco` takes 1500 points per us at the default trtol and about 4000 with `trtol=1`. The lock_shift row's 45 us with the ring running would then need 68 000 to 180 000 steps, against the 45 000 of the table above, before its cost per step is known on the extracted top level.
+The ring breaks the budget's assumption of 1000 points per us. At the 6764 points per us measured on `xo_vco` with `trtol=1`, the lock_shift row's 45 us with the ring running would need about 300 000 steps, against the 45 000 of the table above, and the 150 us of top-level transient (finding R7) about a million. At the 16 ms a step of the whole block that is far beyond an hour. The top level will therefore need a looser trtol for its long runs, a ring whose edges cost fewer steps, or shorter runs, and the trim and lock benches will have to hold their frequency accuracy some other way. This is for the top level's issue to settle, and its budget is not met as it stands.
 
 ## Whole CI time
 

@@ -63,7 +63,7 @@ scripts/netlist.sh xo_amp
 
 which writes `build/netlist/xo_amp.spice`, the subcircuit `xo_amp` followed by the primitive subcircuits that it uses. The script runs `xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o <folder> xschem/<cell>.sch` with HOME set to `build/xschem/home`, into a folder of its own run, and moves the netlist into `build/netlist/` only when it holds `.subckt <cell>` and names no missing symbol. It exits non-zero otherwise. `xschem/xschemrc` sets PDK to ihp-sg13g2 before it sources the kit's rc, since the shell may name another kit, and it netlists the top cell as a subcircuit in the pin order of its symbol.
 
-The primitives take their parameters from the instance line. When you netlist a primitive alone, its `.subckt` line carries no default values, so use such a netlist only with parameters on every instance.
+The primitives take their parameters from the instance line. When you netlist a primitive alone, its `.subckt` line declares no parameters, and ngspice refuses an instance with parameters on it. Simulate a primitive through a parent schematic instead, as `doc/primitives.md` describes.
 
 ## Layout
 

@@ -1,6 +1,6 @@
 # Benches of xo_vco
 
-`xo_vco` holds the five-stage current-starved ring that clocks the start-up, the V-to-I converter that sets the ring's current from `vctrl`, the sweep generator that moves `vctrl` on C_CTRL (4 pF), and the tristate buffer that drives `xo` during injection. Five decks under `benches/` characterise it alone. They instantiate the cell by name and take only its ports, so you run the same decks on the schematic netlist now and on the extracted netlist once the layout is clean.
+`xo_vco` holds the five-stage current-starved ring that clocks the start-up, the V-to-I converter that sets the ring's current from `vctrl`, the sweep generator that moves `vctrl` on C_CTRL (about 16 pF), and the tristate buffer that drives `xo` during injection (see `xo_vco.md`). Five decks under `benches/` characterise it alone. They instantiate the cell by name and take only its ports, so the same decks run on the schematic netlist and on the extracted one.
 
 ## Bench circuit
 
@@ -11,7 +11,7 @@ Every deck feeds the cell from `{vdd}` and loads it as the oscillator will. The 
 | `en` | rises at 10 ns in each transient, low in `vco_off` |
 | `coarse`, `down`, `up` | low, except where a sweep is measured |
 | `ib_ring` | 0.5 times the reference, 5 uA at tt |
-| `ib_sweep` | 0.025 times the reference, 0.25 uA at tt |
+| `ib_sweep` | 0.1 times the reference, 1 uA at tt |
 | `xo` | 8 pF to ground (CL1) |
 | `ring` | 10 fF |
 | `clamp` | 5 fF |
@@ -48,14 +48,14 @@ Each search measures the ends of its range, halves the bracket `steps` times (6 
 
 ## Running
 
-Netlist the cell first, then run a deck at the three corners on the schematic:
+Run a deck at the three corners on the extracted cell, or on the schematic with `--schematic`:
 
 ```
-bash scripts/netlist.sh xo_vco
+signoff sim signoff/xo.toml vco_tune
 signoff sim signoff/xo.toml vco_tune --schematic
 ```
 
-`signoff sim` needs `xo_vco` in `[library] cells` of `signoff/xo.toml`. The cell is not clean in DRC and LVS yet, so the committed file leaves it out, and you add it in your own worktree for these runs. The benches have no `[[spec]]` row yet, so `signoff run` does not run them.
+`signoff run` runs every deck at the three corners on the extracted cell, since the cell's rows in `signoff/xo.toml` read their figures.
 
 For one corner through `hadris.bench`, where the header defines both `vsupply` and `vdd`:
 
@@ -63,7 +63,7 @@ For one corner through `hadris.bench`, where the header defines both `vsupply` a
 PYTHONPATH=src python3 -m hadris.bench vco_trim tt --param speed_fast=1.3
 ```
 
-`tests/test_vco_benches.py` runs the decks at tt on the schematic in about three minutes. It checks the tuning curve and the ring's range, the trim search and two failures (a ring five times as fast, out of reach, and a search with no bisection step), the fine rates against I_fine / C_CTRL times the tuning slope within 15%, the buffer's swing, output resistance and supply current, and the disabled cell's current and `vctrl`.
+`tests/test_vco_benches.py` runs the decks at tt on the schematic. It checks the tuning curve and the ring's range, the trim search and two failures (a ring five times as fast, out of reach, and a search with no bisection step), the fine rates against I_fine / C_CTRL times the tuning slope within 15%, the buffer's swing, output resistance and supply current, and the disabled cell's current and `vctrl`.
 
 To plot the curves of the three corners into `doc/xo_vco_tuning.svg`, run after `signoff sim ... vco_tune`:
 
@@ -71,39 +71,8 @@ To plot the curves of the three corners into `doc/xo_vco_tuning.svg`, run after 
 python3 scripts/plot_tuning.py build/signoff/xo.sim.vco_tune
 ```
 
-The script tells a schematic run from an extracted one by the R and C cards in the run's copy of the cell, and names the netlist and the corners in its output and in the SVG's title.
+The script tells a schematic run from an extracted one by the R and C cards in the run's copy of the cell, and names the netlist and the corners in its output and in the SVG's title. The plot in `doc/` comes from the extracted runs of commit d0a1d8d.
 
-## Results on the schematic
+## Results and cost
 
-Figures of `signoff sim signoff/xo.toml BENCH --schematic` with the bench reference.
-
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| `f_pre_mhz` | 62.90 | 56.25 | 64.09 |
-| `f_floor_mhz` | 24.76 | 23.54 | 24.36 |
-| `t_coarse_us` | 8.28 | 9.54 | 6.54 |
-| `rate_coarse_mhz_us` | 3.13 | 2.35 | 3.89 |
-| `rate_down_mhz_us` | 0.717 | 0.372 | 1.098 |
-| `rate_up_mhz_us` | 0.981 | 0.627 | 1.252 |
-| `vctrl_f01` (V) | 0.5374 | 0.6106 | 0.5363 |
-| `itrim_fast_ua` | 1.810 | 1.535 | 2.335 |
-| `itrim_slow_ua` | 1.823 | 1.496 | 2.374 |
-| `xo_pp` (V) | 1.201 | 1.081 | 1.321 |
-| `r_out_ohm` | 134.8 | 189.9 | 101.2 |
-| `idd_buffer_ua` | 411.3 | 362.9 | 471.8 |
-| `idd_off_na` | 6593 | 4798 | 8594 |
-| `vctrl_off` (V) | 1.200 | 1.080 | 1.320 |
-
-![Tuning curves of xo_vco](xo_vco_tuning.svg)
-
-## Cost
-
-A step of the running ring costs about 2.4 ms with one thread, and the ring takes about 4000 steps per simulated microsecond with `trtol=1` (about 1500 at the default). The decks simulate about 30 us a corner in all.
-
-| deck | simulated time a corner | steps at tt |
-|---|---|---|
-| `vco_tune` | 3.6 us | 14 300 |
-| `vco_sweep` | 16.9 us | 73 600 |
-| `vco_buffer` | 1.6 us | 6 000 |
-| `vco_off` | 0.3 us, ring off | 300 |
-| `vco_trim` | 7.5 us | 28 200 |
+The figures of the extracted cell at the three corners are in `xo_vco.md`. On the extracted cell at commit d0a1d8d, `signoff sim` took 61 s, 302 s, 30 s, 3 s and 101 s of wall time for `vco_tune`, `vco_sweep`, `vco_buffer`, `vco_off` and `vco_trim`, each with its three corners in parallel on a machine of 8 cores. That is about 25 minutes of one core, or about 12 minutes on two. The cost per step of the cell is in `ci.md`.

@@ -1,0 +1,124 @@
+# xo_vco
+
+`xo_vco` injects energy into the crystal during an aided start. A five-stage current-starved ring runs from about 73 MHz down through f_01, a sweep generator moves its control voltage `vctrl`, and a tristate buffer drives `xo` rail to rail with the ring's output. The state machine sets the sweep's direction, and the zero-phase detector tells it when the ring has crossed f_01. This page describes the circuit, its ports and its figures after extraction. The decks that measure it are described in `xo_vco_benches.md`.
+
+## Circuit
+
+The ring's current is the sum of two parts that flow from the PMOS diode MPD, whose node is the port `vco_trim`.
+
+| part | devices | set by |
+|---|---|---|
+| floor | MFL, switched by MFS | a copy of `ib_ring`, PTAT from the bias |
+| V-to-I | MVI with the rppd RVI, switched by MTL | (`vctrl` less the gate voltage of MVI) over RVI |
+
+MPD drives the five starving PMOS devices MSP1 to MSP5 directly and the starving NMOS devices MSN1 to MSN5 through MPC and MND. The floor keeps the ring running at about 22 MHz to 25 MHz whatever `vctrl` does. Near vdd, MVI leaves saturation against the diode voltage of MPD, so the ring's frequency flattens there and the precharge frequency is set by RVI and the floor rather than by the supply.
+
+The sweep capacitor C_CTRL is sixteen MIM units of 26 um, about 16 pF, on `vctrl`. While `en` is low, MPRE holds `vctrl` at vdd. Three paths move it while `en` is high.
+
+| input | path | rate at f_01 |
+|---|---|---|
+| `coarse` | discharge through the rppd RCO (about 560 kohm) and MCW | the RC time constant, about 9 us |
+| `down` | one 2 um finger MDS of the four-finger diode MSB, a quarter of `ib_sweep` | PTAT |
+| `up` | MUC, copied by MUD and MUS, a quarter of `ib_sweep` | PTAT |
+
+The clamp MCL follows the ring's NMOS bias `nbias` and holds `vctrl` above about 0.1 V. When it conducts, MCD and MCM mirror its current four times against the fine current of MLD, and two inverters raise `clamp`. MCR holds the comparator low while `en` is low.
+
+MQ1 and MQ2 square the ring's first node into `ring`, which also goes to the state machine. A NAND and a NOR of `ring` and `en` drive the output pair MPO (40 um in four fingers) and MNO (16 um in two fingers), so that `xo` follows `ring` while `en` is high and floats while it is low. Their turn-off paths (MAP, MON) are the stronger ones, so that the two output devices never conduct together for long.
+
+With `en` low every branch is off. MPOFF and MNOFF pull the ring's bias nodes to the rails, MRST holds the ring's first node low, and MFS and MTL open the floor and the V-to-I.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| `en` | input | ring, V-to-I, sweep and buffer on; low holds `vctrl` at vdd |
+| `coarse` | input | coarse discharge of `vctrl` |
+| `down` | input | fine down current onto `vctrl` |
+| `up` | input | fine up current onto `vctrl` |
+| `ib_ring` | bias | PTAT current into the ring's reference, 5 uA at tt in the benches |
+| `ib_sweep` | bias | PTAT current into the sweep's reference, 1 uA at tt in the benches |
+| `xo` | output | the buffer's output onto the crystal, tristate |
+| `ring` | output | the squared ring |
+| `clamp` | output | high while the clamp holds `vctrl` |
+| `vctrl` | test | the sweep voltage on C_CTRL, left open in use |
+| `vco_trim` | test | the diode node of the ring's mirror, left open in use |
+| `vdd`, `vss` | supply | 1.2 V and ground |
+
+The bias currents enter as ports that a bench feeds until the PTAT bias `xo_bias` exists.
+
+## Ring corner table
+
+These figures come from `signoff sim signoff/xo.toml BENCH` on the extracted `xo_vco` at commit d0a1d8d, with the PTAT-like bench reference of the decks. f_01 is 38.398 MHz, equation (5) with CL2 = 8 pF.
+
+| corner | precharge | floor | coarse sweep to f_01 | coarse rate | fine down rate | fine up rate |
+|---|---|---|---|---|---|---|
+| tt | 66.7 MHz | 24.6 MHz | 7.16 us | 2.87 MHz/us | 0.82 MHz/us | 0.92 MHz/us |
+| ss_cold | 54.1 MHz | 21.7 MHz | 5.05 us | 3.12 MHz/us | 0.57 MHz/us | 0.56 MHz/us |
+| ff_hot | 73.4 MHz | 24.9 MHz | 7.26 us | 2.82 MHz/us | 1.05 MHz/us | 1.26 MHz/us |
+
+The precharge frequency spreads 1.36 times over the corners, under the 1.5 times that the architecture asks. The floor is read with `vctrl` at 0 V. The clamp holds `vctrl` at 0.1 V to 0.2 V, where the ring runs up to about 2 MHz faster. With `vctrl` at vdd/8 the same runs gave 25.0 MHz, 21.7 MHz and 27.2 MHz (`f_step1_mhz`). The lock, adapt length, regrowth and injection time of the architecture's table are the loop study's.
+
+![Tuning curves of xo_vco](xo_vco_tuning.svg)
+
+## Buffer, disabled current and trim
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `xo` swing into 8 pF at 38.4 MHz | 1.204 V | 1.084 V | 1.323 V |
+| output resistance from the edge times | 81.8 ohm | 114.8 ohm | 65.5 ohm |
+| mean supply current while driving 8 pF at 38.4 MHz | 438 uA | 387 uA | 511 uA |
+| supply current with `en` low | 2.4 nA | 0.08 nA | 136 nA |
+| `vctrl` at f_01 | 0.519 V | 0.659 V | 0.470 V |
+| trim current for 1.2 times f_01, drawn from `vco_trim` | 2.89 uA | 2.75 uA | 3.28 uA |
+| trim current for 0.8 times f_01, pushed into `vco_trim` | 2.86 uA | 2.62 uA | 3.33 uA |
+
+The trim search of `vco_trim.sp` converged at all three corners on the extracted cell, within 0.3% of each target.
+
+## Sign-off rows
+
+`signoff/xo.toml` holds the cell's own rows. Each is judged at the three corners on the extracted netlist.
+
+| row | figure | limit |
+|---|---|---|
+| `vco_precharge` | `vco_tune.f_pre_mhz` | at least 50.4 MHz |
+| `vco_floor` | `vco_tune.f_floor_mhz` | 15 MHz to 30.4 MHz |
+| `vco_coarse_time` | `vco_sweep.t_coarse_us` | at most 10 us |
+| `vco_coarse_rate` | `vco_sweep.rate_coarse_mhz_us` | 2 MHz/us to 4 MHz/us |
+| `vco_buffer_resistance` | `vco_buffer.r_out_ohm` | at most 150 ohm |
+| `vco_buffer_swing` | `vco_buffer.xo_pp` | at least 1.0 V |
+| `vco_off_current` | `vco_off.idd_off_na` | at most 1000 nA |
+| `vco_trim_fast` | `vco_trim.itrim_fast_ua` | 0.1 uA to 10 uA, the search's range |
+| `vco_trim_slow` | `vco_trim.itrim_slow_ua` | 0.1 uA to 6 uA, the search's range |
+
+The fine rates are printed and not judged, since the loop study sets them.
+
+## Design choices
+
+The architecture asks for coarse and fine rates set by PTAT currents. With a PTAT coarse current, the coarse rate of an earlier extraction of this cell ran from 2.21 MHz/us at ss_cold to 4.43 MHz/us at ff_hot in a scratch run, a spread of 2.0 that fills the whole window of 2 MHz/us to 4 MHz/us, since the PTAT current alone spreads 1.9 times over the corners. The coarse path is therefore a discharge through an rppd, the fast start-up paper's own R_DCH, whose time constant moves only with the rppd's and the MIM's corners. It gives 2.82 MHz/us to 3.12 MHz/us over the three corners. It also crosses the flat top of the tuning curve quickly, since its current is largest near vdd. The fine paths stay PTAT, and the loop study may change both.
+
+The kit's PSP model of `sg13_lv_pmos` loses current per um in fingers wider than about 10 um. At ss_cold and mid swing a PMOS of 0.13 um gave 102 uA/um at 2 um and 10 um, 67 uA/um at 22 um and 31 uA/um at 44 um in one finger, against 102 uA/um for 44 um in four fingers. Every finger of `xo_vco` is therefore at most 10 um wide.
+
+The sweep's mirror runs at 0.25 uA to 1 uA in weak inversion, where a narrower device carried 30% to 50% less than its width ratio at ss_cold in a scratch run. Every device of that mirror is therefore made of the same 2 um by 4 um finger, and the ratios are finger counts.
+
+## Layout
+
+`hadris.cells.xo_vco` places every device in a slot of its own from left to right, the NMOS devices and both resistors in a ptap-ringed row at the bottom and the PMOS devices in an ntap-ringed row at the top. Since no two devices share an x range, their Metal3 risers never meet, and the Metal2 rails in the channel between the rows are packed into tracks from the left, each net in the lowest track that is free over its span. The devices of one function stand together, so that the ring's nodes stay a few microns long. C_CTRL stands right of the rows above the channel. The regions come from the fixed guard table `src/hadris/cells/guards.toml`, and the generator refuses a device or a channel that does not fit.
+
+The cell is clean in signoff's DRC and LVS (65 devices and 13 ports match, parallel fingers as one). It measures 403 um by 150 um.
+
+## Size and cost
+
+| netlist | MOSFETs | resistors | MIMs | wiring capacitors | cost per step | points per us |
+|---|---|---|---|---|---|---|
+| schematic | 65 | 2 | 1 (16 units) | 0 | filled below | |
+| extracted | 79 (each finger counted) | 2 | 16 | | | |
+
+The architecture budgets `xo_top` at 400 MOSFETs after extraction, of which the state machine takes 200. The issue that built this cell still named 250 devices; this page follows the architecture. With the 48 MOSFETs of the extracted `xo_amp`, the two cells built so far hold 127 of the 200 that the cells other than the state machine may have, which leaves 73 for `xo_zpd`, `xo_bias` and `xo_clk`.
+
+## Known limits
+
+- After `en` rises, the bias nodes take a few hundred nanoseconds to settle, and the ring's first periods run slow, within the band around f_01 at ss_cold in a scratch run. A detection in that time says nothing of the crystal, and the state machine or the loop study must leave it out.
+- The `vco_floor` row reads the ring with `vctrl` at 0 V. No deck runs the coarse sweep down to the clamp, so neither the frequency at the clamp nor the time at which `clamp` rises is measured by a bench. A scratch run of an earlier extraction raised `clamp` 10 us to 22 us after `en`.
+- The fine rates at ss_cold are near 0.57 MHz/us, about half of the 1 MHz/us that the architecture names until the loop study sets them, because the fine currents are PTAT.
+- The precharge frequency at ss_cold, 54.1 MHz, stands 7% above its limit of 50.4 MHz.
+- `r_out_ohm` is the resistance of an RC edge with the same 10% to 90% time into 8 pF. The output devices are not linear, so it is an equivalent, not a small-signal resistance.
