@@ -39,7 +39,7 @@ def micro(text):
     if not match:
         raise ValueError(f"garbled length '{text}'")
     value = float(match.group(1))
-    return value if match.group(2) else value * 1e6
+    return round(value if match.group(2) else value * 1e6, 6)
 
 
 def test_guard_rings_enclose_the_table_regions(tmp_path):
@@ -129,7 +129,7 @@ supply = "vdd"
 
 def test_channel_that_reaches_the_pmos_ring_is_refused(tmp_path, monkeypatch):
     table = tmp_path / "guards.toml"
-    write_table(table, [0.0, 0.0, 265.0, 18.0], [0.0, 25.0, 265.0, 46.0])
+    write_table(table, [0.0, 0.0, 287.0, 19.0], [0.0, 25.0, 287.0, 50.0])
     monkeypatch.setattr(guards, "TABLE", table)
     with pytest.raises(ValueError, match="the channel reaches"):
         xo_vco.build(tech.new_layout())

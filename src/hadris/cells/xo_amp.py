@@ -2,9 +2,9 @@
 
 from dataclasses import dataclass
 
-import klayout.db as db
-
-from .. import guards, primitives, route, tech
+from .. import guards, primitives, route
+from . import common
+from .common import draw_rings, place, region_box
 from ..primitives import stripes
 
 NAME = "xo_amp"
@@ -140,23 +140,11 @@ def check_table():
                 raise ValueError(f"{NAME}: {name} has no stripe s{index}, only s0 to s{device.fingers}")
 
 
-def place(top, cell, x, y):
-    """Insert a cell at (x, y) um and return the offset"""
-    offset = db.DVector(route.snap(x), route.snap(y))
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(offset)))
-    return offset
-
-
 def fits(region, ports, name):
     """Raise unless every port of a device lies inside the guarded region"""
     for port in ports.values():
         if not region.contains(port.box.p1) or not region.contains(port.box.p2):
             raise ValueError(f"{NAME}: {name} leaves its guarded region {region}")
-
-
-def region_box(guard):
-    """Return a guarded region's box in um"""
-    return route.dbox(*guard.box)
 
 
 def row(kind):
@@ -196,13 +184,6 @@ def place_devices(layout, top, regions):
             x += active.width() + gap
             fits(region.enlarged(-RING_CLEARANCE, -RING_CLEARANCE), ports[name], name)
     return ports
-
-
-def draw_rings(layout, top, regions):
-    """Draw a tap ring round each region of the fixed guard table"""
-    for name, guard in regions.items():
-        ring, _ = primitives.guard_ring(layout, f"{NAME}_ring_{name}", region_box(guard), guard.tap)
-        place(top, ring, 0, 0)
 
 
 def plan_rails(regions):
@@ -393,7 +374,7 @@ def build(layout):
     top = layout.create_cell(NAME)
     regions = guards.regions(NAME)
     ports = place_devices(layout, top, regions)
-    draw_rings(layout, top, regions)
+    draw_rings(layout, top, NAME, regions)
     rail_boxes = plan_rails(regions)
     caps = place_capacitors(layout, top, rail_boxes)
     rails = draw_rails(top, rail_boxes, caps)
@@ -408,8 +389,4 @@ def build(layout):
 
 def write(folder):
     """Write build/gds/xo_amp.gds and return its path"""
-    layout = tech.new_layout()
-    build(layout)
-    path = folder / f"{NAME}.gds"
-    layout.write(str(path))
-    return path
+    return common.write(folder, NAME, build)

@@ -2,9 +2,9 @@
 
 from dataclasses import dataclass
 
-import klayout.db as db
-
 from .. import guards, primitives, route, tech
+from . import common
+from .common import draw_rings, place, region_box
 
 NAME = "xo_vco"
 
@@ -172,18 +172,6 @@ class Riser:
     y: float | None
 
 
-def place(top, cell, x, y):
-    """Insert a cell at (x, y) um and return the offset"""
-    offset = db.DVector(route.snap(x), route.snap(y))
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(offset)))
-    return offset
-
-
-def region_box(guard):
-    """Return a guarded region's box in um"""
-    return route.dbox(*guard.box)
-
-
 def stripe_nets(device):
     """Return the net of each stripe, sources and drains alternating from a source on the left"""
     return [device.source if index % 2 == 0 else device.drain for index in range(device.fingers + 1)]
@@ -270,13 +258,6 @@ def place_devices(layout, top, regions, risers):
         else:
             x = place_transistor(layout, top, device, region_box(regions[device.kind]), x, risers)
     return x
-
-
-def draw_rings(layout, top, regions):
-    """Draw a tap ring round each region of the fixed guard table"""
-    for name, guard in regions.items():
-        ring, _ = primitives.guard_ring(layout, f"{NAME}_ring_{name}", region_box(guard), guard.tap)
-        place(top, ring, 0, 0)
 
 
 def tie_rings(top, regions, risers):
@@ -384,7 +365,7 @@ def build(layout):
 
     # Devices, resistor and rings
     place_devices(layout, top, regions, risers)
-    draw_rings(layout, top, regions)
+    draw_rings(layout, top, NAME, regions)
     tie_rings(top, regions, risers)
 
     # Plan the capacitor right of the rows, so that its tabs take part in the channel
@@ -412,8 +393,4 @@ def build(layout):
 
 def write(folder):
     """Write build/gds/xo_vco.gds and return its path"""
-    layout = tech.new_layout()
-    build(layout)
-    path = folder / f"{NAME}.gds"
-    layout.write(str(path))
-    return path
+    return common.write(folder, NAME, build)
