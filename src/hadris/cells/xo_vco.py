@@ -148,9 +148,10 @@ PAD = 0.3
 PAD_LENGTH = 0.5
 PAD_DROP = 0.05
 GATE_PAD = 0.42
+GATE_SETBACK = 0.1
 TIE_PAD = 0.4
 
-# Channel of Metal2 rails above the rings
+# Channel of Metal2 rails between the rings
 CHANNEL_GAP = 1.0
 RAIL_WIDTH = 0.4
 RAIL_SPACE = 0.35
@@ -200,14 +201,14 @@ def pad_stripe(top, stripe, facing):
 
 def pad_gate(top, gate, active):
     """Reach left from a gate strap with Metal1, stack up to Metal3 there and return the stack's centre"""
-    x = active.left - GATE_ROOM + GATE_PAD / 2 + 0.1
+    x = active.left - GATE_ROOM + GATE_PAD / 2 + GATE_SETBACK
     route.draw_rect(top, "Metal1", x - GATE_PAD / 2, gate.bottom, gate.right, gate.top)
     route.draw_via_stack(top, "Metal1", "Metal3", x - GATE_PAD / 2, gate.bottom, x + GATE_PAD / 2, gate.top)
     return x, gate.center().y
 
 
 def place_transistor(layout, top, device, region, x, risers):
-    """Draw one transistor with its left edge at x, facing the channel, and collect its risers"""
+    """Draw one transistor in the slot from x, facing the channel, and return the slot's end"""
     facing = "up" if device.kind == "nmos" else "down"
     gate_side = "top" if facing == "up" else "bottom"
     cell, local = primitives.transistor(layout, f"{NAME}_{device.name}", device.kind, device.width,

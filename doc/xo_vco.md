@@ -23,7 +23,7 @@ The sweep capacitor C_CTRL is sixteen MIM units of 26 um, about 16 pF, on `vctrl
 
 The clamp MCL follows the ring's NMOS bias `nbias` and holds `vctrl` above about 0.1 V. When it conducts, MCD and MCM mirror its current four times against the fine current of MLD, and two inverters raise `clamp`. MCR holds the comparator low while `en` is low.
 
-MQ1 and MQ2 square the ring's first node into `ring`, which also goes to the state machine. A NAND and a NOR of `ring` and `en` drive the output pair MPO (40 um in four fingers) and MNO (16 um in two fingers), so that `xo` follows `ring` while `en` is high and floats while it is low. Their turn-off paths (MAP, MON) are the stronger ones, so that the two output devices never conduct together for long.
+MQ1 and MQ2 square the ring's first node into `ring`, which also goes to the state machine. A NAND and a NOR of `ring` and `en` drive the output pair MPO (40 um in four fingers) and MNO (16 um in two fingers), so that `xo` follows `ring` while `en` is high and floats while it is low. Their turn-off paths (MAP, MON) are drawn stronger than their turn-on paths, to shorten the time in which both output devices conduct.
 
 With `en` low every branch is off. MPOFF and MNOFF pull the ring's bias nodes to the rails, MRST holds the ring's first node low, and MFS and MTL open the floor and the V-to-I.
 
@@ -104,7 +104,7 @@ The sweep's mirror runs at 0.25 uA to 1 uA in weak inversion, where a narrower d
 
 `hadris.cells.xo_vco` places every device in a slot of its own from left to right, the NMOS devices and both resistors in a ptap-ringed row at the bottom and the PMOS devices in an ntap-ringed row at the top. Since no two devices share an x range, their Metal3 risers never meet, and the Metal2 rails in the channel between the rows are packed into tracks from the left, each net in the lowest track that is free over its span. The devices of one function stand together, so that the ring's nodes stay a few microns long. C_CTRL stands right of the rows above the channel. The regions come from the fixed guard table `src/hadris/cells/guards.toml`, and the generator refuses a device or a channel that does not fit.
 
-The cell is clean in signoff's DRC and LVS (65 devices and 13 ports match, parallel fingers as one). It measures 403 um by 150 um.
+The cell is clean in signoff's DRC and LVS (68 devices and 13 ports match, with parallel fingers and MIM units counted as one). It measures 403 um by 150 um.
 
 ## Size and cost
 
