@@ -1,6 +1,6 @@
 # xo_vco
 
-`xo_vco` injects energy into the crystal during an aided start. A five-stage current-starved ring runs from about 73 MHz down through f_01, a sweep generator moves its control voltage `vctrl`, and a tristate buffer drives `xo` rail to rail with the ring's output. The state machine sets the sweep's direction, and the zero-phase detector tells it when the ring has crossed f_01. This page describes the circuit, its ports and its figures after extraction. The decks that measure it are described in `xo_vco_benches.md`.
+`xo_vco` injects energy into the crystal during an aided start. A five-stage current-starved ring starts at 54 MHz to 73 MHz, depending on the corner, and runs down through f_01, a sweep generator moves its control voltage `vctrl`, and a tristate buffer drives `xo` rail to rail with the ring's output. The state machine sets the sweep's direction, and the zero-phase detector tells it when the ring has crossed f_01. This page describes the circuit, its ports and its figures after extraction. The decks that measure it are described in `xo_vco_benches.md`.
 
 ## Circuit
 
@@ -17,7 +17,7 @@ The sweep capacitor C_CTRL is sixteen MIM units of 26 um, about 16 pF, on `vctrl
 
 | input | path | rate at f_01 |
 |---|---|---|
-| `coarse` | discharge through the rppd RCO (about 560 kohm) and MCW | the RC time constant, about 9 us |
+| `coarse` | discharge through the rppd RCO (about 520 kohm) and MCW | the RC time constant, about 8.4 us at tt |
 | `down` | one 2 um finger MDS of the four-finger diode MSB, a quarter of `ib_sweep` | PTAT |
 | `up` | MUC, copied by MUD and MUS, a quarter of `ib_sweep` | PTAT |
 
@@ -110,8 +110,10 @@ The cell is clean in signoff's DRC and LVS (68 devices and 13 ports match, with 
 
 | netlist | MOSFETs | resistors | MIMs | wiring capacitors | cost per step | points per us |
 |---|---|---|---|---|---|---|
-| schematic | 65 | 2 | 1 (16 units) | 0 | filled below | |
-| extracted | 79 (each finger counted) | 2 | 16 | | | |
+| schematic | 65 | 2 | 1 array of 16 units | 0 | not measured | not measured |
+| extracted | 79, each finger counted | 4 | 16 | 348 | 2.49 ms | 6764 |
+
+The extracted figures come from `python3 -m hadris.cost build/extracted/xo_vco.spice --cell xo_vco` at commit d0a1d8d, with the ring at its precharge frequency and `trtol=1` (`ci.md`).
 
 The architecture budgets `xo_top` at 400 MOSFETs after extraction, of which the state machine takes 200. The issue that built this cell still named 250 devices; this page follows the architecture. With the 48 MOSFETs of the extracted `xo_amp`, the two cells built so far hold 127 of the 200 that the cells other than the state machine may have, which leaves 73 for `xo_zpd`, `xo_bias` and `xo_clk`.
 
