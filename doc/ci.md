@@ -84,4 +84,4 @@ The ring breaks the budget's assumption of 1000 points per us. At the 6764 point
 
 ## Whole CI time
 
-`.ci/run` on a fresh clone of main, with `HOME` empty and `taskset -c 0,1` holding it to two of the machine's 8 cores, took 2 min 45 s of wall time. pytest took 144 s for its 506 passing tests and the one listed miss. Most of that is the plain start of the schematic `xo_amp` at tt in `tests/test_plain_start.py`, a single transient of 700 us with about 710 000 accepted steps at 0.12 ms to 0.17 ms a step, which takes about 100 s of one core. The sign-off took under half a minute, of which drc took 11 s and the three `amp` runs on the extracted netlist 7 s. The run builds the layout and netlist of `xo_amp`, extracts it for the headroom check, runs every test and the amplifier's schematic benches at three corners, and signs off drc, lvs, pex, the amplifier's own rows and the guard-ring fault. The full plain start of the extracted cell (`make plain-start`) is not part of CI. No top-level transient runs yet, so these times say nothing yet of the budget above.
+`.ci/run` on a fresh clone of main at commit eef4d35, with `HOME` empty and `taskset -c 0,1` holding it to two of the machine's 8 cores, took 20 min 28 s of wall time. pytest took 8 min 29 s for its 682 passing tests and the two listed misses. The largest parts are the plain start of the schematic `xo_amp` at tt in `tests/test_plain_start.py`, about 100 s of one core, and the benches of the extracted `xo_vco` at tt in `tests/test_vco_benches.py`, about four minutes. The sign-off's spec group took 707 s, nearly all of it the five `xo_vco` decks at three corners, and drc took 18 s. The full plain start of the extracted amplifier (`make plain-start`) is not part of CI. No top-level transient runs yet, so these times say nothing yet of the top level's budget above.
