@@ -98,7 +98,6 @@ RING_CLEARANCE = 0.5
 RAIL_CLEARANCE = 0.4
 RAIL_OVERHANG = 1.0
 TIE_INSET = 0.5
-LABEL_INSET = 0.3
 
 # Straps, pads and risers
 SD_HEIGHT = 0.5
@@ -140,13 +139,6 @@ def check_table():
                 raise ValueError(f"{NAME}: {name} has no stripe s{index}, only s0 to s{device.fingers}")
 
 
-def fits(region, ports, name):
-    """Raise unless every port of a device lies inside the guarded region"""
-    for port in ports.values():
-        if not region.contains(port.box.p1) or not region.contains(port.box.p2):
-            raise ValueError(f"{NAME}: {name} leaves its guarded region {region}")
-
-
 def row(kind):
     """Return the names in one row from left to right, each with the gap after it"""
     names = []
@@ -182,7 +174,7 @@ def place_devices(layout, top, regions):
             y = region.bottom + ROW_INSET if kind == "nmos" else region.top - ROW_INSET - active.height()
             ports[name] = local.moved(place(top, cell, x, y))
             x += active.width() + gap
-            fits(region.enlarged(-RING_CLEARANCE, -RING_CLEARANCE), ports[name], name)
+            common.fits(NAME, region.enlarged(-RING_CLEARANCE, -RING_CLEARANCE), ports[name], name)
     return ports
 
 
@@ -361,13 +353,6 @@ def join_plates(top, caps, rails):
         riser(top, x_bottom, "Metal3", tab, rails[cap.bottom_net].box, STACK)
 
 
-def label_ports(top, rails):
-    """Label each port at the left end of its rail"""
-    for net in PORTS:
-        rail = rails[net].box
-        route.draw_label(top, "Metal2", net, rail.left + LABEL_INSET, rail.center().y)
-
-
 def build(layout):
     """Draw xo_amp into layout and return the top cell"""
     check_table()
@@ -383,7 +368,7 @@ def build(layout):
     route_joins(top, ports, regions, rails)
     tie_dummies(top, ports, regions)
     join_plates(top, caps, rails)
-    label_ports(top, rails)
+    common.label_ports(top, PORTS, rails)
     return top
 
 

@@ -161,7 +161,6 @@ RAIL_OVERHANG = 0.5
 CAP_GAP = 3.0
 STACK = 1.7
 TAB_INSET = 2.0
-LABEL_INSET = 0.3
 
 
 @dataclass
@@ -178,12 +177,9 @@ def stripe_nets(device):
     return [device.source if index % 2 == 0 else device.drain for index in range(device.fingers + 1)]
 
 
-def check_fit(region, ports, name):
-    """Raise unless a drawn piece lies inside its guarded region, clear of the ring"""
-    inner = region.enlarged(-RING_CLEARANCE, -RING_CLEARANCE)
-    for port in ports.values():
-        if not inner.contains(port.box.p1) or not inner.contains(port.box.p2):
-            raise ValueError(f"{NAME}: {name} leaves its guarded region {region}")
+def inner(region):
+    """Return the part of a guarded region that devices may take, clear of its ring"""
+    return region.enlarged(-RING_CLEARANCE, -RING_CLEARANCE)
 
 
 def pad_stripe(top, stripe, facing):
@@ -217,7 +213,7 @@ def place_transistor(layout, top, device, region, x, risers):
     x += GATE_ROOM
     y = region.bottom + ROW_INSET if facing == "up" else region.top - ROW_INSET - active.height()
     ports = local.moved(place(top, cell, x - active.left, y - active.bottom))
-    check_fit(region, ports, device.name)
+    common.fits(NAME, inner(region), ports, device.name)
     active = ports["active"].box
 
     # Pads on every stripe and on the gate
@@ -246,7 +242,7 @@ def place_resistor(layout, top, name, region, x, risers):
         route.draw_via_stack(top, "Metal1", "Metal3", centre.x - PAD_LENGTH / 2, centre.y - PAD / 2,
                              centre.x + PAD_LENGTH / 2, centre.y + PAD / 2)
         risers.append(Riser(net, centre.x, centre.y))
-    check_fit(region, {name: route.Port(name, "Metal1", box.moved(offset))}, name)
+    common.fits(NAME, inner(region), {name: route.Port(name, "Metal1", box.moved(offset))}, name)
     return box.moved(offset).right + RESISTOR_GAP
 
 
@@ -350,13 +346,6 @@ def draw_risers(top, risers, rails):
                              middle + PAD / 2)
 
 
-def label_ports(top, rails):
-    """Label each port at the left end of its rail"""
-    for net in PORTS:
-        rail = rails[net].box
-        route.draw_label(top, "Metal2", net, rail.left + LABEL_INSET, rail.center().y)
-
-
 def build(layout):
     """Draw xo_vco into layout and return the top cell"""
     top = layout.create_cell(NAME)
@@ -388,7 +377,7 @@ def build(layout):
                                  channel_top + CAP_GAP + STACK - plate.bottom))
     draw_tabs(top, caps, tabs)
     draw_risers(top, risers, rails)
-    label_ports(top, rails)
+    common.label_ports(top, PORTS, rails)
     return top
 
 
