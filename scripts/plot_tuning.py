@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
 from hadris import crystal  # noqa: E402
+from hadris.bench import read_tuning_curve  # noqa: E402
 from hadris.measure import MeasureError  # noqa: E402
 
 PROCESSES = {"tt": "tt", "ss_cold": "ss", "ff_hot": "ff"}
@@ -21,33 +22,6 @@ WIDTH, HEIGHT = 640, 420
 LEFT, RIGHT, TOP, BOTTOM = 70, 150, 50, 60
 VCTRL_MAX = 1.4
 FREQUENCY_MAX = 80.0
-
-
-def read_curve(path):
-    """Return (vctrl in V, frequency in MHz) pairs of a curve file that vco_tune wrote"""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no curve file {path}")
-    points = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        fields = line.split()
-        try:
-            if len(fields) != 2:
-                raise ValueError
-            level, frequency = float(fields[0]), float(fields[1])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: expected vctrl and frequency, got '{line.strip()}'") from None
-        if not 0 < frequency < 1e3:
-            raise MeasureError(f"{path}:{number}: {frequency} MHz is no ring frequency")
-        points.append((level, frequency))
-    if len(points) < 2:
-        raise MeasureError(f"{path} holds {len(points)} points, a curve needs at least 2")
-    levels = [level for level, _ in points]
-    if levels != sorted(levels) or len(set(levels)) != len(levels):
-        raise MeasureError(f"{path}: the vctrl levels do not rise")
-    return points
 
 
 def read_corner(path):
@@ -99,7 +73,7 @@ def read_runs(folder):
         if process != expected:
             raise MeasureError(f"{run / 'run.sp'} names process {process}, not {expected} of corner {corner}")
         kinds.add(netlist_kind(run / "cells.spice"))
-        runs[corner] = (f"{corner}, {vdd:g} V, {temperature:g} C", read_curve(run / CURVE_FILE))
+        runs[corner] = (f"{corner}, {vdd:g} V, {temperature:g} C", read_tuning_curve(run / CURVE_FILE))
     if len(kinds) != 1:
         raise MeasureError(f"the corners of {folder} ran on different netlists: {', '.join(sorted(kinds))}")
     return kinds.pop(), runs

@@ -58,9 +58,7 @@ def trim(vco_netlist):
 
 def read_curve(folder):
     """Return the (vctrl, MHz) pairs that vco_tune wrote into its run folder"""
-    path = folder / "vco_tune.txt"
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
-    return [(float(level), float(frequency)) for level, frequency in rows]
+    return bench.read_tuning_curve(folder / "vco_tune.txt")
 
 
 def tuning_slope(curve, frequency_mhz):

@@ -196,6 +196,33 @@ def deck(bench, corner, netlists, params=None, probes=None):
     return add_probes(text, probes) if probes else text
 
 
+def read_tuning_curve(path):
+    """Return (vctrl in V, frequency in MHz) pairs of a curve file that vco_tune wrote"""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no curve file {path}")
+    points = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            level, frequency = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: expected vctrl and frequency, got '{line.strip()}'") from None
+        if not 0 < frequency < 1e3:
+            raise MeasureError(f"{path}:{number}: {frequency} MHz is no ring frequency")
+        points.append((level, frequency))
+    if len(points) < 2:
+        raise MeasureError(f"{path} holds {len(points)} points, a curve needs at least 2")
+    levels = [level for level, _ in points]
+    if levels != sorted(levels) or len(set(levels)) != len(levels):
+        raise MeasureError(f"{path}: the vctrl levels do not rise")
+    return points
+
+
 def netlist(cell="xo_amp"):
     """Netlist a cell with scripts/netlist.sh and return the netlist path"""
     result = subprocess.run([str(ROOT / "scripts/netlist.sh"), cell], cwd=ROOT,
