@@ -6,8 +6,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
+from hadris.cells import generators
 from hadris.checks import check_guard
 from hadris.guards import TABLE, load_table
 
@@ -15,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 TABLE_CASES = CASES / "guard_cases.toml"
 OPEN = "no closed ptap ring around the region"
+SHORT = "the ptap ring's Metal1 is on net vss and also on"
 
 
 def _maker():
@@ -30,6 +33,32 @@ def gds(tmp_path_factory):
     for path in _maker().write_cases(folder):
         print(f"wrote {path.name}")
     return folder
+
+
+@pytest.fixture(scope="module")
+def cells(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("guard_cells")
+    for name in ("xo_amp", "xo_vco"):
+        path = generators()[name].write(folder)
+        print(f"built {path.name}")
+    return folder
+
+
+def _fault(cells, folder, cell, straps=(), labels=()):
+    """Copy a generated cell into folder with Metal1 straps and Metal1 labels added to its top cell"""
+    maker = _maker()
+    layout = db.Layout()
+    layout.read(str(cells / f"{cell}.gds"))
+    top = layout.cell(cell)
+    metal = top.shapes(layout.layer(*maker.METAL1))
+    texts = top.shapes(layout.layer(maker.METAL1[0], maker.TEXT))
+    for strap in straps:
+        metal.insert(db.DBox(*strap))
+    for text, x, y in labels:
+        texts.insert(db.DText(text, db.DTrans(x, y)))
+    path = folder / f"{cell}.gds"
+    layout.write(str(path))
+    print(f"faulted {cell}: straps {list(straps)}, labels {list(labels)}")
 
 
 def _cli(*arguments):
@@ -50,6 +79,11 @@ def _cli(*arguments):
     "guard_label_metal2",
     "guard_label_topmetal",
     "guard_hierarchy",
+    "guard_supply_twice",
+    "guard_two_supplies",
+    "guard_double",
+    "guard_double_outer_floating",
+    "guard_double_outer_uncontacted",
 ])
 def test_sound_ring_passes(gds, cell):
     assert check_guard(TABLE_CASES, gds, cell) == []
@@ -78,6 +112,104 @@ def test_gds_file_path_passes(gds):
 ])
 def test_broken_ring_fails(gds, cell, problem):
     assert check_guard(TABLE_CASES, gds, cell) == [f"{cell}/core: {problem}"]
+
+
+# Rings shorted to another net
+@pytest.mark.parametrize("cell, problem", [
+    ("guard_foreign_label", f"{SHORT} vdd"),
+    ("guard_foreign_en_xi", f"{SHORT} en, xi"),
+    ("guard_foreign_xi_en", f"{SHORT} en, xi"),
+    ("guard_strapped_signal", f"{SHORT} en"),
+])
+def test_shorted_ring_fails(gds, cell, problem):
+    assert check_guard(TABLE_CASES, gds, cell) == [f"{cell}/core: {problem}"]
+
+
+# Two rings around one region
+@pytest.mark.parametrize("cell, problem", [
+    ("guard_double_inner_shorted", f"{SHORT} vdd"),
+    ("guard_double_outer_shorted", f"{SHORT} vdd"),
+    ("guard_double_outer_other", "the ptap ring's Metal1 is on net vdd, not on vss"),
+    ("guard_double_both_floating", "the ptap ring's Metal1 is on no labelled net, not on vss"),
+])
+def test_double_ring_fails(gds, cell, problem):
+    assert check_guard(TABLE_CASES, gds, cell) == [f"{cell}/core: {problem}"]
+
+
+def test_strapped_supplies_fail_both_regions(gds):
+    assert check_guard(TABLE_CASES, gds, "guard_strapped_supplies") == [
+        f"guard_strapped_supplies/core: {SHORT} vdd",
+        "guard_strapped_supplies/upper: the ntap ring's Metal1 is on net vdd and also on vss",
+    ]
+
+
+UNLABELLED = "miss: a ring strapped to a net without a label looks like more of its supply"
+DIFFUSION = "miss: the check connects the metals and vias only, so it cannot see a short through the tap diffusion"
+
+
+@pytest.mark.parametrize("cell", [
+    pytest.param("guard_strapped_unlabelled", marks=pytest.mark.xfail(reason=UNLABELLED, strict=True)),
+    pytest.param("guard_diffusion_short", marks=pytest.mark.xfail(reason=DIFFUSION, strict=True)),
+])
+def test_hidden_short_fails(gds, cell):
+    failures = check_guard(TABLE_CASES, gds, cell)
+    print(f"{cell}: {failures or 'pass'}")
+    assert len(failures) == 1 and failures[0].startswith(f"{cell}/core: ")
+
+
+# Faults drawn on the generated cells
+AMP_SUPPLIES = [
+    "xo_amp/nmos: the ptap ring's Metal1 is on net vss and also on vdd",
+    "xo_amp/pmos: the ntap ring's Metal1 is on net vdd and also on vss",
+]
+VCO_SUPPLIES = [
+    "xo_vco/nmos: the ptap ring's Metal1 is on net vss and also on vdd",
+    "xo_vco/pmos: the ntap ring's Metal1 is on net vdd and also on vss",
+]
+VCO_VDD = "xo_vco/pmos: the ntap ring's Metal1 is on net vdd and also on"
+
+
+# Place each strap, in um, so that it touches the Metal1 of its two nets and nothing else
+@pytest.mark.parametrize("cell, straps, labels, failures", [
+    pytest.param("xo_amp", [(1.0, 13.0, 1.3, 23.0)], [], AMP_SUPPLIES, id="amp_vss_strap_vdd"),
+    pytest.param("xo_vco", [(100.0, 19.0, 100.3, 35.0)], [], VCO_SUPPLIES, id="vco_vss_strap_vdd"),
+    pytest.param("xo_vco", [(31.5, 34.5, 31.8, 49.5)], [], [f"{VCO_VDD} vco_trim"], id="vco_vdd_strap_vco_trim"),
+    pytest.param("xo_vco", [(151.6, 57.5, 151.9, 60.3)], [], [f"{VCO_VDD} en"], id="vco_vdd_strap_en"),
+    pytest.param("xo_amp", [], [("xi", 24.0, -0.31)], [f"xo_amp/nmos: {SHORT} xi"], id="amp_vss_label_xi"),
+    pytest.param("xo_amp", [], [("en", 21.0, 36.31)],
+                 ["xo_amp/pmos: the ntap ring's Metal1 is on net vdd and also on en"], id="amp_vdd_label_en"),
+    pytest.param("xo_vco", [], [("en", 143.5, 60.31)], [f"{VCO_VDD} en"], id="vco_vdd_label_en"),
+    pytest.param("xo_vco", [], [("vco_trim", 143.5, -0.31)], [f"xo_vco/nmos: {SHORT} vco_trim"],
+                 id="vco_vss_label_vco_trim"),
+    pytest.param("xo_vco", [], [("up", 143.5, -0.31), ("down", 287.31, 9.5)], [f"xo_vco/nmos: {SHORT} down, up"],
+                 id="vco_vss_label_up_down"),
+    pytest.param("xo_vco", [], [("down", 143.5, -0.31), ("up", 287.31, 9.5)], [f"xo_vco/nmos: {SHORT} down, up"],
+                 id="vco_vss_label_down_up"),
+])
+def test_generated_cell_with_short_fails(cells, tmp_path, cell, straps, labels, failures):
+    _fault(cells, tmp_path, cell, straps, labels)
+    assert check_guard(TABLE, tmp_path, cell) == failures
+
+
+@pytest.mark.parametrize("cell, labels", [
+    pytest.param("xo_amp", [("vss", 24.0, -0.31)], id="amp_vss"),
+    pytest.param("xo_vco", [("vdd", 143.5, 60.31), ("vss", 287.31, 9.5)], id="vco_vdd_vss"),
+])
+def test_generated_cell_with_supply_label_twice_passes(cells, tmp_path, cell, labels):
+    _fault(cells, tmp_path, cell, labels=labels)
+    assert check_guard(TABLE, tmp_path, cell) == []
+
+
+def test_generated_cells_pass(cells):
+    for cell in ("xo_amp", "xo_vco"):
+        assert check_guard(TABLE, cells, cell) == []
+
+
+def test_command_fails_on_strapped_supplies(cells, tmp_path):
+    _fault(cells, tmp_path, "xo_amp", straps=[(1.0, 13.0, 1.3, 23.0)])
+    result = _cli("--gds", str(tmp_path), "--cells", "xo_amp")
+    assert result.returncode == 1
+    assert result.stdout.splitlines() == [*AMP_SUPPLIES, "guard check FAIL"]
 
 
 def test_one_grid_step_decides(gds):

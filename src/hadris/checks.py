@@ -144,20 +144,29 @@ def _check_region(shapes, guard):
         hint = f" ({article} {other} ring encloses it)" if _enclosing(shapes.rings(other), box) else ""
         return f"no closed {guard.tap} ring around the region{hint}"
 
+    # Judge every ring around the region
+    ring = f"the {guard.tap} ring"
     problems = []
+    sound = False
     for polygon in rings:
+        labels = shapes.ring_labels(polygon) or set()
+        others = ", ".join(sorted(labels - {guard.supply}))
         if not shapes.has_contact(polygon):
-            problems.append(f"the {guard.tap} ring has no contact from its diffusion to Metal1")
-            continue
-        labels = shapes.ring_labels(polygon)
-        if not labels:
-            problems.append(f"the {guard.tap} ring's Metal1 is on no labelled net, not on {guard.supply}")
-        elif guard.supply not in labels:
-            names = ", ".join(sorted(labels))
-            problems.append(f"the {guard.tap} ring's Metal1 is on net {names}, not on {guard.supply}")
-        else:
-            return None
-    return "; ".join(dict.fromkeys(problems))
+            problems.append((f"{ring} has no contact from its diffusion to Metal1", False))
+        elif not labels:
+            problems.append((f"{ring}'s Metal1 is on no labelled net, not on {guard.supply}", False))
+        elif not others:
+            sound = True
+        if others and guard.supply in labels:
+            problems.append((f"{ring}'s Metal1 is on net {guard.supply} and also on {others}", True))
+        elif others:
+            problems.append((f"{ring}'s Metal1 is on net {others}, not on {guard.supply}", True))
+
+    # A sound ring excuses a floating or uncontacted ring around the same region, but never
+    # a ring on another net, which is a short or a misplaced tap whatever the other rings are.
+    if sound:
+        problems = [(text, other) for text, other in problems if other]
+    return "; ".join(dict.fromkeys(text for text, _ in problems)) or None
 
 
 def check_guard(table_path, gds_path, cell):

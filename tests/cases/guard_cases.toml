@@ -195,3 +195,129 @@ name = "out_top"
 box = [0.0, 0.0, 10.0, 10.005]
 tap = "ptap"
 supply = "vss"
+
+[guard_supply_twice]
+[[guard_supply_twice.region]]
+name = "core"
+box = [1.0, 1.0, 9.0, 9.0]
+tap = "ptap"
+supply = "vss"
+
+[guard_foreign_label]
+[[guard_foreign_label.region]]
+name = "core"
+box = [1.0, 1.0, 9.0, 9.0]
+tap = "ptap"
+supply = "vss"
+
+[guard_foreign_en_xi]
+[[guard_foreign_en_xi.region]]
+name = "core"
+box = [1.0, 1.0, 9.0, 9.0]
+tap = "ptap"
+supply = "vss"
+
+[guard_foreign_xi_en]
+[[guard_foreign_xi_en.region]]
+name = "core"
+box = [1.0, 1.0, 9.0, 9.0]
+tap = "ptap"
+supply = "vss"
+
+[guard_strapped_signal]
+[[guard_strapped_signal.region]]
+name = "core"
+box = [1.0, 1.0, 9.0, 9.0]
+tap = "ptap"
+supply = "vss"
+
+[guard_strapped_unlabelled]
+[[guard_strapped_unlabelled.region]]
+name = "core"
+box = [1.0, 1.0, 9.0, 9.0]
+tap = "ptap"
+supply = "vss"
+
+[guard_diffusion_short]
+[[guard_diffusion_short.region]]
+name = "core"
+box = [1.0, 1.0, 9.0, 9.0]
+tap = "ptap"
+supply = "vss"
+
+# The ntap ring of the next two cases has its inner edge at (0, 14) to (10, 24)
+[guard_two_supplies]
+[[guard_two_supplies.region]]
+name = "core"
+box = [1.0, 1.0, 9.0, 9.0]
+tap = "ptap"
+supply = "vss"
+
+[[guard_two_supplies.region]]
+name = "upper"
+box = [1.0, 15.0, 9.0, 23.0]
+tap = "ntap"
+supply = "vdd"
+
+[guard_strapped_supplies]
+[[guard_strapped_supplies.region]]
+name = "core"
+box = [1.0, 1.0, 9.0, 9.0]
+tap = "ptap"
+supply = "vss"
+
+[[guard_strapped_supplies.region]]
+name = "upper"
+box = [1.0, 15.0, 9.0, 23.0]
+tap = "ntap"
+supply = "vdd"
+
+# The guard_double cases add a second ptap ring with its inner edge at (-2, -2) to (12, 12)
+[guard_double]
+[[guard_double.region]]
+name = "core"
+box = [1.0, 1.0, 9.0, 9.0]
+tap = "ptap"
+supply = "vss"
+
+[guard_double_inner_shorted]
+[[guard_double_inner_shorted.region]]
+name = "core"
+box = [1.0, 1.0, 9.0, 9.0]
+tap = "ptap"
+supply = "vss"
+
+[guard_double_outer_shorted]
+[[guard_double_outer_shorted.region]]
+name = "core"
+box = [1.0, 1.0, 9.0, 9.0]
+tap = "ptap"
+supply = "vss"
+
+[guard_double_outer_other]
+[[guard_double_outer_other.region]]
+name = "core"
+box = [1.0, 1.0, 9.0, 9.0]
+tap = "ptap"
+supply = "vss"
+
+[guard_double_outer_floating]
+[[guard_double_outer_floating.region]]
+name = "core"
+box = [1.0, 1.0, 9.0, 9.0]
+tap = "ptap"
+supply = "vss"
+
+[guard_double_outer_uncontacted]
+[[guard_double_outer_uncontacted.region]]
+name = "core"
+box = [1.0, 1.0, 9.0, 9.0]
+tap = "ptap"
+supply = "vss"
+
+[guard_double_both_floating]
+[[guard_double_both_floating.region]]
+name = "core"
+box = [1.0, 1.0, 9.0, 9.0]
+tap = "ptap"
+supply = "vss"

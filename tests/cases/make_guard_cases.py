@@ -30,6 +30,8 @@ TEXT = 25
 METAL1, METAL2, TOPMETAL1 = METALS[0], METALS[1], METALS[-1]
 
 CORE = (0.0, 0.0, 10.0, 10.0)
+UPPER = (0.0, 14.0, 10.0, 24.0)
+OUTER = (-2.0, -2.0, 12.0, 12.0)
 
 
 def box(x1, y1, x2, y2):
@@ -92,6 +94,16 @@ def ring(cell, inner, tap="ptap", sides=None, activ_gap=None, metal_gap=None, co
 def bottom_middle(inner, width=WIDTH):
     x1, y1, x2, _ = inner
     return (x1 + x2) / 2, y1 - width / 2
+
+
+def top_middle(inner, width=WIDTH):
+    x1, _, x2, y2 = inner
+    return (x1 + x2) / 2, y2 + width / 2
+
+
+def left_middle(inner, width=WIDTH):
+    x1, y1, _, y2 = inner
+    return x1 - width / 2, (y1 + y2) / 2
 
 
 def standard(cell, tap="ptap", net="vss", **options):
@@ -215,6 +227,75 @@ def hierarchy(cell):
     cell.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Trans.R90, db.Vector(30000, 5000))))
 
 
+def supply_twice(cell):
+    standard(cell)
+    label(cell, "vss", *top_middle(CORE))
+
+
+def foreign_label(cell):
+    standard(cell)
+    label(cell, "vdd", *top_middle(CORE))
+
+
+def foreign_labels(first, second):
+    """Return a case with two foreign labels on the ring, written in the given order"""
+    def build(cell):
+        standard(cell)
+        label(cell, first, *top_middle(CORE))
+        label(cell, second, *left_middle(CORE))
+    return build
+
+
+def two_supplies(cell):
+    standard(cell)
+    ring(cell, UPPER, tap="ntap")
+    label(cell, "vdd", *top_middle(UPPER))
+
+
+def strapped_supplies(cell):
+    two_supplies(cell)
+    draw(cell, METAL1, [box(4.8, 10.0, 5.2, 14.0)])
+
+
+def strap_island(cell, net):
+    # Strap the ring's bottom side to a Metal1 island in the core
+    standard(cell)
+    draw(cell, METAL1, [box(3.0, 3.0, 7.0, 4.0), box(4.8, -0.4, 5.2, 3.0)])
+    if net:
+        label(cell, net, 5.0, 3.5)
+
+
+def strapped_signal(cell):
+    strap_island(cell, "en")
+
+
+def strapped_unlabelled(cell):
+    strap_island(cell, None)
+
+
+def diffusion_short(cell):
+    # Run the ring's diffusion out below it to a contacted Metal1 pad labelled vdd
+    standard(cell)
+    tail = box(4.6, -3.0, 5.4, -0.8)
+    draw(cell, ACTIV, [tail])
+    draw(cell, PSD, [tail.enlarged(round(0.03 / DBU))])
+    draw(cell, METAL1, [box(4.6, -3.0, 5.4, -2.2)])
+    draw(cell, CONT, [square(5.0, -2.6, CONTACT)])
+    label(cell, "vdd", 5.0, -2.6)
+
+
+def double_ring(inner_nets, outer_nets, outer_contacts=True):
+    """Return a case with two ptap rings around the core, each labelled with the given nets"""
+    def build(cell):
+        ring(cell, CORE)
+        ring(cell, OUTER, contacts=outer_contacts)
+        for net, place in zip(inner_nets, (bottom_middle, top_middle)):
+            label(cell, net, *place(CORE))
+        for net, place in zip(outer_nets, (bottom_middle, top_middle)):
+            label(cell, net, *place(OUTER))
+    return build
+
+
 CASES = {
     "guard_intact": intact,
     "guard_unlisted": intact,
@@ -238,6 +319,22 @@ CASES = {
     "guard_partial": partial,
     "guard_pair": pair,
     "guard_hierarchy": hierarchy,
+    "guard_supply_twice": supply_twice,
+    "guard_foreign_label": foreign_label,
+    "guard_foreign_en_xi": foreign_labels("en", "xi"),
+    "guard_foreign_xi_en": foreign_labels("xi", "en"),
+    "guard_two_supplies": two_supplies,
+    "guard_strapped_supplies": strapped_supplies,
+    "guard_strapped_signal": strapped_signal,
+    "guard_strapped_unlabelled": strapped_unlabelled,
+    "guard_diffusion_short": diffusion_short,
+    "guard_double": double_ring(["vss"], ["vss"]),
+    "guard_double_inner_shorted": double_ring(["vss", "vdd"], ["vss"]),
+    "guard_double_outer_shorted": double_ring(["vss"], ["vss", "vdd"]),
+    "guard_double_outer_other": double_ring(["vss"], ["vdd"]),
+    "guard_double_outer_floating": double_ring(["vss"], []),
+    "guard_double_outer_uncontacted": double_ring(["vss"], ["vss"], outer_contacts=False),
+    "guard_double_both_floating": double_ring([], []),
 }
 
 
