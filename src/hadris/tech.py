@@ -62,6 +62,13 @@ RULE_NAMES = [
 ]
 
 
+# Rule files that the kit's DRC deck ihp-sg13g2.drc reads, technology first, then default
+DECK_RULE_FILES = (
+    "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json",
+    "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
+)
+
+
 class KitError(RuntimeError):
     """The process kit or one of its parts is missing or unknown"""
 
@@ -79,12 +86,39 @@ def kit_root(kit=KIT):
     return root
 
 
-def _rule_table(kit=KIT):
-    path = kit_root(kit) / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+def _read_rule_file(path, kit):
     if not path.is_file():
         raise KitError(f"kit '{kit}' has no DRC rule table at {path}")
-    table = json.loads(path.read_text())["drc_rules"]
-    return {key.lower(): value for key, value in table.items()}
+    try:
+        table = json.loads(path.read_text())["drc_rules"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise KitError(f"kit '{kit}' has a garbled DRC rule table at {path}: {error!r}") from error
+    if not isinstance(table, dict):
+        raise KitError(f"kit '{kit}' has a garbled DRC rule table at {path}: drc_rules is not a table")
+    return table
+
+
+def _rule_table(kit=KIT):
+    root = kit_root(kit)
+    technology, default = (_read_rule_file(root / name, kit) for name in DECK_RULE_FILES)
+
+    # Overlay the default table on the technology table, as the deck's get_drc_values
+    # does with Ruby's Hash#merge, so that a rule in both files takes its default value.
+    composed = {**technology, **default}
+
+    # Fold names to lower case, because the files spell MIM.a as Mim_a
+    table = {}
+    for key, value in composed.items():
+        if key.lower() in table:
+            raise KitError(f"kit '{kit}' spells DRC rule '{key}' twice in different case")
+        table[key.lower()] = value
+    return table
+
+
+def _number(name, value, kit):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise KitError(f"rule '{name}' of kit '{kit}' is not a number: {value!r}")
+    return float(value)
 
 
 def rule(name, kit=KIT):
@@ -93,7 +127,7 @@ def rule(name, kit=KIT):
     key = name.replace(".", "_").lower()
     if key not in table:
         raise KitError(f"rule '{name}' is not in the DRC deck of kit '{kit}'")
-    return float(table[key])
+    return _number(name, table[key], kit)
 
 
 @functools.cache
@@ -103,8 +137,9 @@ def rules(kit=KIT):
     keys = {name: name.replace(".", "_").lower() for name in RULE_NAMES}
     missing = [name for name, key in keys.items() if key not in table]
     if missing:
-        raise KitError(f"kit '{kit}' lacks rules {', '.join(missing)}")
-    return {name: float(table[key]) for name, key in keys.items()}
+        files = " nor ".join(Path(name).name for name in DECK_RULE_FILES)
+        raise KitError(f"kit '{kit}' lacks rules {', '.join(missing)}, which neither {files} holds")
+    return {name: _number(name, table[key], kit) for name, key in keys.items()}
 
 
 _library = None
