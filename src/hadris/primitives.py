@@ -132,8 +132,8 @@ def transistor(layout, name, kind, width, length, fingers, gate_side="top"):
     cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
 
     # Read stripes and gates from the PCell, whose geometry changes for narrow fingers
-    metal = _shapes(device, "Metal1")
-    gates = _shapes(device, "GatPoly")
+    metal = drawn_boxes(device, "Metal1")
+    gates = drawn_boxes(device, "GatPoly")
     active = db.Region(device.begin_shapes_rec(tech.layer(layout, "Activ"))).bbox().to_dtype(tech.DBU)
     if len(metal) != fingers + 1 or len(gates) != fingers:
         raise ValueError(f"PCell {kind} w={width} l={length} ng={fingers} drew {len(metal)} stripes "
@@ -176,7 +176,7 @@ def _draw_gate_strap(cell, gates, strap, reach):
     route.draw_rect(cell, "Metal1", strap.left, strap.bottom, strap.right, strap.top)
 
 
-def _shapes(cell, layer_name):
+def drawn_boxes(cell, layer_name):
     """Return the distinct boxes of a drawn layer in a cell, left to right, in um"""
     region = db.Region(cell.begin_shapes_rec(tech.layer(cell.layout(), layer_name))).merged()
     boxes = sorted((polygon.bbox().to_dtype(tech.DBU) for polygon in region.each()),
@@ -247,7 +247,7 @@ def mim_array(layout, name, count, columns, width, length):
         raise ValueError(f"unit area {width * length:.0f} um2 is over the kit's {largest:.0f} um2 (MIM.g)")
     cell = _new_cell(layout, name)
     unit = tech.pcell(layout, "cmim", w=f"{snap(width)}u", l=f"{snap(length)}u")
-    top_plate = _shapes(unit, "TopMetal1")[0]
+    top_plate = drawn_boxes(unit, "TopMetal1")[0]
     inset = snap(max(top_plate.left, top_plate.bottom, width - top_plate.right, length - top_plate.top))
     pitch_x = snap(width + MIM_SPACE)
     pitch_y = snap(length + MIM_SPACE)
@@ -502,7 +502,7 @@ def _matched_row(layout, name, kind, owners, finger, length, dummies, common_gat
     for fingers, nets in dummy + [(tuple(owners), tuple(stripe_nets(owners)))] + dummy:
         device = tech.pcell(layout, kind, w=f"{snap(len(fingers) * finger)}u", l=f"{snap(length)}u",
                             ng=str(len(fingers)))
-        stripes, gates = _shapes(device, "Metal1"), _shapes(device, "GatPoly")
+        stripes, gates = drawn_boxes(device, "Metal1"), drawn_boxes(device, "GatPoly")
         active = db.Region(device.begin_shapes_rec(tech.layer(layout, "Activ"))).bbox().to_dtype(tech.DBU)
         if len(stripes) != len(fingers) + 1 or len(gates) != len(fingers):
             raise ValueError(f"PCell {kind} ng={len(fingers)} drew {len(stripes)} stripes and {len(gates)} gates")

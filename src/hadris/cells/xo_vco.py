@@ -233,7 +233,7 @@ def place_resistor(layout, top, name, region, x, risers):
     box = cell.dbbox()
     x += RESISTOR_GAP
     offset = place(top, cell, x - box.left, region.bottom + ROW_INSET - box.bottom)
-    ends = primitives._shapes(cell, "Metal1")
+    ends = primitives.drawn_boxes(cell, "Metal1")
     if len(ends) != 2:
         raise ValueError(f"{NAME}: the {resistor.model} PCell drew {len(ends)} Metal1 ends, not 2")
     for end, net in zip(ends, resistor.ends):
