@@ -19,7 +19,7 @@ MOS = [
     ("MPOFF", P, "0.5u", "0.13u", 1, "vco_trim", "en", "vdd"),
     ("MNOFF", N, "0.5u", "0.13u", 1, "nbias", "enb", "vss"),
     ("MRB", N, "2u", "2u", 1, "ib_ring", "ib_ring", "vss"),
-    ("MFL", N, "3.3u", "2u", 1, "vco_trim", "ib_ring", "fls"),
+    ("MFL", N, "1u", "2u", 1, "vco_trim", "ib_ring", "fls"),
     ("MFS", N, "1u", "0.13u", 1, "fls", "en", "vss"),
     ("MVI", N, "4u", "1u", 1, "vco_trim", "vctrl", "src"),
     ("MTL", N, "2u", "0.13u", 1, "tail", "en", "vss"),
@@ -72,7 +72,7 @@ out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {
 notes = [
     "xo_vco: current-starved ring, V-to-I with floor, sweep generator and injection buffer",
     "Drawn by scripts/draw_xo_vco.py from its device table. Edit the table, not this file.",
-    "The ring's current is the floor copy MFL of ib_ring, switched by MFS, plus the V-to-I MVI with RVI, both into the diode MPD at vco_trim.",
+    "The ring's current is the floor, a copy MFL of ib_ring and the resistor RFL from vco_trim, both switched by MFS, plus the V-to-I MVI with RVI, all into the diode MPD at vco_trim.",
     "MPD and MPC feed the starving PMOS and, through MND, the starving NMOS of the five stages.",
     "C_CTRL on vctrl is precharged to vdd by MPRE while en is low. coarse discharges it through RCO, down and up switch PTAT copies of ib_sweep into it.",
     "MCL clamps vctrl from below. Its current, mirrored by MCD and MCM against the sink MLD, raises clamp through two inverters.",
@@ -112,7 +112,7 @@ for index, (name, kind, w, l, ng, d, g, s) in enumerate(MOS):
     pin(x + 20, y + 30, bottom, "right")
     pin(x - 20, y, g, "left")
 x, y = 0, 1000
-out.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name=RVI\nw=0.5e-6\nl=5.8e-6\nmodel=rppd\nbody=vss\nspiceprefix=X\nb=11\nm=1}}")
+out.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name=RVI\nw=0.5e-6\nl=5e-6\nmodel=rppd\nbody=vss\nspiceprefix=X\nb=11\nm=1}}")
 pin(x, y - 30, "src", "right")
 pin(x, y + 30, "tail", "right")
 x = 150
@@ -120,6 +120,10 @@ out.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name=RCO\nw=0.5e-6\nl=15e-6\
 pin(x, y - 30, "vctrl", "right")
 pin(x, y + 30, "cs", "right")
 x = 300
+out.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name=RFL\nw=0.5e-6\nl=14e-6\nmodel=rppd\nbody=vss\nspiceprefix=X\nb=19\nm=1}}")
+pin(x, y - 30, "vco_trim", "right")
+pin(x, y + 30, "fls", "right")
+x = 450
 out.append(f"C {{mim_array.sym}} {x} {y} 0 0 {{name=CCTRL\nw=26u\nl=26u\ncount=16\nspiceprefix=X}}")
 pin(x, y - 30, "vctrl", "right")
 pin(x, y + 30, "vss", "right")

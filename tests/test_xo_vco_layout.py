@@ -128,8 +128,10 @@ supply = "vdd"
 
 
 def test_channel_that_reaches_the_pmos_ring_is_refused(tmp_path, monkeypatch):
+    # Keep the rows of the real table and bring the pmos row down onto the channel
+    width = guards.regions("xo_vco")["nmos"].box[2]
     table = tmp_path / "guards.toml"
-    write_table(table, [0.0, 0.0, 287.0, 19.0], [0.0, 25.0, 287.0, 50.0])
+    write_table(table, [0.0, 0.0, width, 19.0], [0.0, 25.0, width, 50.0])
     monkeypatch.setattr(guards, "TABLE", table)
     with pytest.raises(ValueError, match="the channel reaches"):
         xo_vco.build(tech.new_layout())

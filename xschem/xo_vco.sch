@@ -6,7 +6,7 @@ S {}
 E {}
 T {xo_vco: current-starved ring, V-to-I with floor, sweep generator and injection buffer} -460 -900 0 0 0.5 0.5 {}
 T {Drawn by scripts/draw_xo_vco.py from its device table. Edit the table, not this file.} -460 -850 0 0 0.25 0.25 {}
-T {The ring's current is the floor copy MFL of ib_ring, switched by MFS, plus the V-to-I MVI with RVI, both into the diode MPD at vco_trim.} -460 -820 0 0 0.25 0.25 {}
+T {The ring's current is the floor, a copy MFL of ib_ring and the resistor RFL from vco_trim, both switched by MFS, plus the V-to-I MVI with RVI, all into the diode MPD at vco_trim.} -460 -820 0 0 0.25 0.25 {}
 T {MPD and MPC feed the starving PMOS and, through MND, the starving NMOS of the five stages.} -460 -790 0 0 0.25 0.25 {}
 T {C_CTRL on vctrl is precharged to vdd by MPRE while en is low. coarse discharges it through RCO, down and up switch PTAT copies of ib_sweep into it.} -460 -760 0 0 0.25 0.25 {}
 T {MCL clamps vctrl from below. Its current, mirrored by MCD and MCM against the sink MLD, raises clamp through two inverters.} -460 -730 0 0 0.25 0.25 {}
@@ -146,7 +146,7 @@ N 2080 -600 2040 -600 {lab=ib_ring}
 C {lab_pin.sym} 2040 -600 0 0 {name=l45 sig_type=std_logic lab=ib_ring}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -450 0 0 {name=MFL
 l=2u
-w=3.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -1001,7 +1001,7 @@ N -20 600 -60 600 {lab=ng}
 C {lab_pin.sym} -60 600 0 0 {name=l273 sig_type=std_logic lab=ng}
 C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RVI
 w=0.5e-6
-l=5.8e-6
+l=5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -1023,12 +1023,24 @@ N 150 970 190 970 {lab=vctrl}
 C {lab_pin.sym} 190 970 0 1 {name=l276 sig_type=std_logic lab=vctrl}
 N 150 1030 190 1030 {lab=cs}
 C {lab_pin.sym} 190 1030 0 1 {name=l277 sig_type=std_logic lab=cs}
-C {mim_array.sym} 300 1000 0 0 {name=CCTRL
+C {sg13g2_pr/rppd.sym} 300 1000 0 0 {name=RFL
+w=0.5e-6
+l=14e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=19
+m=1}
+N 300 970 340 970 {lab=vco_trim}
+C {lab_pin.sym} 340 970 0 1 {name=l278 sig_type=std_logic lab=vco_trim}
+N 300 1030 340 1030 {lab=fls}
+C {lab_pin.sym} 340 1030 0 1 {name=l279 sig_type=std_logic lab=fls}
+C {mim_array.sym} 450 1000 0 0 {name=CCTRL
 w=26u
 l=26u
 count=16
 spiceprefix=X}
-N 300 970 340 970 {lab=vctrl}
-C {lab_pin.sym} 340 970 0 1 {name=l278 sig_type=std_logic lab=vctrl}
-N 300 1030 340 1030 {lab=vss}
-C {lab_pin.sym} 340 1030 0 1 {name=l279 sig_type=std_logic lab=vss}
+N 450 970 490 970 {lab=vctrl}
+C {lab_pin.sym} 490 970 0 1 {name=l280 sig_type=std_logic lab=vctrl}
+N 450 1030 490 1030 {lab=vss}
+C {lab_pin.sym} 490 1030 0 1 {name=l281 sig_type=std_logic lab=vss}

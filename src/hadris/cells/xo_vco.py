@@ -49,8 +49,9 @@ def ring_stages():
 ORDER = [
     # Reference, floor and V-to-I
     nmos("mrb", 2.0, 2.0, "ib_ring", "ib_ring", "vss"),
-    nmos("mfl", 3.3, 2.0, "vco_trim", "ib_ring", "fls"),
+    nmos("mfl", 1.0, 2.0, "vco_trim", "ib_ring", "fls"),
     nmos("mfs", 1.0, 0.13, "fls", "en", "vss"),
+    "rfl",
     nmos("mvi", 4.0, 1.0, "vco_trim", "vctrl", "src"),
     "rvi",
     nmos("mtl", 2.0, 0.13, "tail", "en", "vss"),
@@ -119,9 +120,10 @@ class Resistor:
     ends: tuple
 
 
-# V-to-I resistor and coarse discharge resistor
+# Floor resistor, V-to-I resistor and coarse discharge resistor
 RESISTORS = {
-    "rvi": Resistor("rppd", 0.5, 5.8, 11, ("src", "tail")),
+    "rfl": Resistor("rppd", 0.5, 14.0, 19, ("vco_trim", "fls")),
+    "rvi": Resistor("rppd", 0.5, 5.0, 11, ("src", "tail")),
     "rco": Resistor("rppd", 0.5, 15.0, 63, ("vctrl", "cs")),
 }
 
