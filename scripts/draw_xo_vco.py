@@ -116,7 +116,7 @@ out.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name=RVI\nw=0.5e-6\nl=5e-6\n
 pin(x, y - 30, "src", "right")
 pin(x, y + 30, "tail", "right")
 x = 150
-out.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name=RCO\nw=0.5e-6\nl=15e-6\nmodel=rppd\nbody=vss\nspiceprefix=X\nb=63\nm=1}}")
+out.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name=RCO\nw=0.5e-6\nl=15e-6\nmodel=rppd\nbody=vss\nspiceprefix=X\nb=73\nm=1}}")
 pin(x, y - 30, "vctrl", "right")
 pin(x, y + 30, "cs", "right")
 x = 300

@@ -174,16 +174,16 @@ VCO_VDD = "xo_vco/pmos: the ntap ring's Metal1 is on net vdd and also on"
     pytest.param("xo_amp", [(1.0, 13.0, 1.3, 23.0)], [], AMP_SUPPLIES, id="amp_vss_strap_vdd"),
     pytest.param("xo_vco", [(100.0, 19.0, 100.3, 35.0)], [], VCO_SUPPLIES, id="vco_vss_strap_vdd"),
     pytest.param("xo_vco", [(48.2, 34.5, 48.5, 49.5)], [], [f"{VCO_VDD} vco_trim"], id="vco_vdd_strap_vco_trim"),
-    pytest.param("xo_vco", [(169.6, 57.5, 169.9, 60.3)], [], [f"{VCO_VDD} en"], id="vco_vdd_strap_en"),
+    pytest.param("xo_vco", [(176.4, 57.5, 176.7, 60.3)], [], [f"{VCO_VDD} en"], id="vco_vdd_strap_en"),
     pytest.param("xo_amp", [], [("xi", 24.0, -0.31)], [f"xo_amp/nmos: {SHORT} xi"], id="amp_vss_label_xi"),
     pytest.param("xo_amp", [], [("en", 21.0, 36.31)],
                  ["xo_amp/pmos: the ntap ring's Metal1 is on net vdd and also on en"], id="amp_vdd_label_en"),
     pytest.param("xo_vco", [], [("en", 143.5, 60.31)], [f"{VCO_VDD} en"], id="vco_vdd_label_en"),
     pytest.param("xo_vco", [], [("vco_trim", 143.5, -0.31)], [f"xo_vco/nmos: {SHORT} vco_trim"],
                  id="vco_vss_label_vco_trim"),
-    pytest.param("xo_vco", [], [("up", 143.5, -0.31), ("down", 305.31, 9.5)], [f"xo_vco/nmos: {SHORT} down, up"],
+    pytest.param("xo_vco", [], [("up", 143.5, -0.31), ("down", 312.31, 9.5)], [f"xo_vco/nmos: {SHORT} down, up"],
                  id="vco_vss_label_up_down"),
-    pytest.param("xo_vco", [], [("down", 143.5, -0.31), ("up", 305.31, 9.5)], [f"xo_vco/nmos: {SHORT} down, up"],
+    pytest.param("xo_vco", [], [("down", 143.5, -0.31), ("up", 312.31, 9.5)], [f"xo_vco/nmos: {SHORT} down, up"],
                  id="vco_vss_label_down_up"),
 ])
 def test_generated_cell_with_short_fails(cells, tmp_path, cell, straps, labels, failures):
@@ -193,7 +193,7 @@ def test_generated_cell_with_short_fails(cells, tmp_path, cell, straps, labels, 
 
 @pytest.mark.parametrize("cell, labels", [
     pytest.param("xo_amp", [("vss", 24.0, -0.31)], id="amp_vss"),
-    pytest.param("xo_vco", [("vdd", 143.5, 60.31), ("vss", 305.31, 9.5)], id="vco_vdd_vss"),
+    pytest.param("xo_vco", [("vdd", 143.5, 60.31), ("vss", 312.31, 9.5)], id="vco_vdd_vss"),
 ])
 def test_generated_cell_with_supply_label_twice_passes(cells, tmp_path, cell, labels):
     _fault(cells, tmp_path, cell, labels=labels)

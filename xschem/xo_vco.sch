@@ -1017,7 +1017,7 @@ l=15e-6
 model=rppd
 body=vss
 spiceprefix=X
-b=63
+b=73
 m=1}
 N 150 970 190 970 {lab=vctrl}
 C {lab_pin.sym} 190 970 0 1 {name=l276 sig_type=std_logic lab=vctrl}

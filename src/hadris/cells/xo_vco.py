@@ -124,7 +124,7 @@ class Resistor:
 RESISTORS = {
     "rfl": Resistor("rppd", 0.5, 14.0, 19, ("vco_trim", "fls")),
     "rvi": Resistor("rppd", 0.5, 5.0, 11, ("src", "tail")),
-    "rco": Resistor("rppd", 0.5, 15.0, 63, ("vctrl", "cs")),
+    "rco": Resistor("rppd", 0.5, 15.0, 73, ("vctrl", "cs")),
 }
 
 # Sweep capacitor, 4 x 4 MIM units of 26 um on vctrl
