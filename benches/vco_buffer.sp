@@ -39,7 +39,7 @@ cclamp clamp 0 5f
 .param level_a=0.375
 .param level_b=0.5
 .param t_probe=0.3u
-.param t_buffer=1u
+.param t_buffer=0.65u
 .param t_settle=0.3u
 .param edges=8
 .csparam vdd_level={vdd}

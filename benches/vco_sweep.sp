@@ -34,17 +34,22 @@ cclamp clamp 0 5f
 .param f01={crystal_f0 * sqrt(1 + crystal_cm / (crystal_c0 + cl2))}
 
 * Timing
-* The coarse run lasts t_coarse_run from en rising, long enough to pass
-* 0.9 f_01 at ss_cold. Each fine run holds vctrl at the level where the
-* coarse sweep passed f_01 until t_hold, then releases it with down or up
-* high for t_fine, and its slope is fitted from t_hold + t_skip on.
-* With coarse_run=0 the coarse run is left out and the fine runs hold vctrl
+* The coarse run lasts at most t_coarse_run from en rising, long enough to
+* pass 0.9 f_01 at every corner. It pauses every t_check from t_first on and
+* ends at the first pause after its last whole period fell below 0.9 f_01,
+* since the fit needs nothing later. The fine run holds vctrl at the level where the
+* coarse sweep passed f_01 until t_hold, then releases it with down high for
+* t_fine and then with up high for t_fine. Each slope is fitted from t_skip
+* after its switch on.
+* With coarse_run=0 the coarse run is left out and the fine run holds vctrl
 * at hold_level instead, for short checks.
 .param coarse_run=1
 .param hold_level=0.5
-.param t_coarse_run=12.5u
+.param t_coarse_run=9.5u
+.param t_first=5u
+.param t_check=0.25u
 .param t_hold=0.2u
-.param t_fine=2u
+.param t_fine=0.5u
 .param t_skip=0.2u
 .param period_limit=2000
 .csparam vdd_level={vdd}
@@ -52,6 +57,8 @@ cclamp clamp 0 5f
 .csparam coarse_run={coarse_run}
 .csparam hold_level={hold_level}
 .csparam t_coarse_run={t_coarse_run}
+.csparam t_first={t_first}
+.csparam t_check={t_check}
 .csparam t_hold={t_hold}
 .csparam t_fine={t_fine}
 .csparam t_skip={t_skip}
@@ -69,43 +76,70 @@ let band_high = 1.1 * f01_mhz
 let band_low = 0.9 * f01_mhz
 print f01_mhz
 
-* Runs: 0 coarse, 1 fine down, 2 fine up
+* Runs: 0 coarse, 1 fine down then up
 * The results live in the constant plot, since each tran starts a plot of its
 * own and destroy removes it.
 let rates = vector(3) * 0
+let vrates = vector(3) * 0
 let fitted = vector(3) * 0
 let vctrl_sweep_f01 = hold_level
 let t_coarse_us = 0
 let coarse_found = 0
 let t_stop = 0
-let fit_from = 0
+let t_down = 0
+let t_up = 0
 let run = 0
 if coarse_run eq 0
   let run = 1
   let coarse_found = 1
 end
-while run < 3
+while run < 2
 
-  * Set the controls of the run
+  * Set the controls of the fine run: hold, then down, then up
   if run eq 0
     let t_stop = t_coarse_run
-    let fit_from = 0
   else
-    let t_stop = t_hold + t_fine
-    let fit_from = (t_hold + t_skip) * 1e6
+    let t_down = t_hold + t_fine
+    let t_up = t_down + t_fine
+    let t_stop = t_up
     alter vcoarse dc = 0
     alter @vcoarse[pulse] = [ 0 0 10n 1n 1n 1 2 ]
     alter vforce dc = $&vctrl_sweep_f01
     alter @vclose[pulse] = [ 1 0 $&t_hold 1n 1n 1 2 ]
-    if run eq 1
-      alter @vdown[pulse] = [ 0 $&vdd_level $&t_hold 1n 1n 1 2 ]
-      alter @vup[pulse] = [ 0 0 $&t_hold 1n 1n 1 2 ]
-    else
-      alter @vdown[pulse] = [ 0 0 $&t_hold 1n 1n 1 2 ]
-      alter @vup[pulse] = [ 0 $&vdd_level $&t_hold 1n 1n 1 2 ]
-    end
+    alter @vdown[pulse] = [ 0 $&vdd_level $&t_hold 1n 1n $&t_fine 2 ]
+    alter @vup[pulse] = [ 0 $&vdd_level $&t_down 1n 1n 1 2 ]
+  end
+  if run eq 0
+    let t_pause = t_first
+    stop when time > $&t_pause
   end
   tran 1n $&t_stop 0 1n
+
+  * Pause the coarse run until its last whole period lies below 0.9 f_01
+  if run eq 0
+    let passed = 0
+    while passed eq 0
+      delete all
+      let points = length(time)
+      let rising = (v(ring)[0, points - 2] lt threshold) * (v(ring)[1, points - 1] ge threshold)
+      let edges = rising * time[1, points - 1]
+      let last = vecmax(edges)
+      let before_last = vecmax(edges * (edges lt last))
+      if before_last > 0
+        if 1 / (last - before_last) / 1e6 lt band_low
+          let passed = 1
+        end
+      end
+      if time[points - 1] ge t_stop - 1n
+        let passed = 1
+      end
+      if passed eq 0
+        let t_pause = t_pause + t_check
+        stop when time > $&t_pause
+        resume
+      end
+    end
+  end
 
   * Find the interpolated rising crossings of ring at vdd/2
   let points = length(time)
@@ -172,20 +206,40 @@ while run < 3
         echo "the coarse sweep ended at $&f_end MHz, inside the band of the fit"
         let mask = mask * 0
       end
-    else
-      let mask = t_period ge fit_from
     end
 
-    * Fit a line to frequency against time over the selected periods
-    let n = mean(mask) * length(mask)
-    if n > 3
-      let mean_t = mean(mask * t_period) * length(mask) / n
-      let mean_f = mean(mask * f_period) * length(mask) / n
-      let cross = mean(mask * (t_period - mean_t) * (f_period - mean_f))
-      let spread = mean(mask * (t_period - mean_t) * (t_period - mean_t))
-      let rates[run] = cross / spread
-      let fitted[run] = 1
+    * Fit a line to frequency against time over the selected periods of each sweep
+    let sweep = run
+    while sweep < 2 * run + 1
+      if sweep eq 1
+        let mask = (t_period ge (t_hold + t_skip) * 1e6) * (t_period le t_down * 1e6)
+      end
+      if sweep eq 2
+        let mask = (t_period ge (t_down + t_skip) * 1e6) * (t_period le t_up * 1e6)
+      end
+      let n = mean(mask) * length(mask)
+      if n > 3
+        let mean_t = mean(mask * t_period) * length(mask) / n
+        let mean_f = mean(mask * f_period) * length(mask) / n
+        let cross = mean(mask * (t_period - mean_t) * (f_period - mean_f))
+        let spread = mean(mask * (t_period - mean_t) * (t_period - mean_t))
+        let rates[sweep] = cross / spread
+        let fitted[sweep] = 1
+      end
+      let sweep = sweep + 1
     end
+  end
+
+  * Take the slope of vctrl itself over each fine fit window, in V/us
+  if run eq 1
+    let window_start = t_hold + t_skip
+    meas tran v_down_start find v(vctrl) at=$&window_start > vco_sweep_level.txt
+    meas tran v_down_end find v(vctrl) at=$&t_down > vco_sweep_level.txt
+    let window_start = t_down + t_skip
+    meas tran v_up_start find v(vctrl) at=$&window_start > vco_sweep_level.txt
+    meas tran v_up_end find v(vctrl) at=$&t_up > vco_sweep_level.txt
+    let vrates[1] = (v_down_start - v_down_end) / (t_fine - t_skip) * 1e-6
+    let vrates[2] = (v_up_end - v_up_start) / (t_fine - t_skip) * 1e-6
   end
 
   * Keep the level of vctrl where the coarse sweep passed f_01
@@ -198,15 +252,16 @@ while run < 3
   end
   destroy all
 
-  * Stop without fine runs when the coarse sweep never passed f_01
+  * Stop without the fine run when the coarse sweep never passed f_01
   if coarse_found eq 0
     echo "the coarse sweep did not pass f_01 within $&t_coarse_run s"
-    let run = 3
+    let run = 2
   end
   let run = run + 1
 end
 
-* Print the figures: rates as positive numbers in the direction of each sweep
+* Print the figures: rates as positive numbers in the direction of each sweep,
+* and the fine slopes of vctrl in V/us beside them
 if coarse_run
   if coarse_found
     print t_coarse_us vctrl_sweep_f01
@@ -218,11 +273,13 @@ if coarse_run
 end
 if fitted[1]
   let rate_down_mhz_us = -rates[1]
-  print rate_down_mhz_us
+  let vrate_down_v_us = vrates[1]
+  print rate_down_mhz_us vrate_down_v_us
 end
 if fitted[2]
   let rate_up_mhz_us = rates[2]
-  print rate_up_mhz_us
+  let vrate_up_v_us = vrates[2]
+  print rate_up_mhz_us vrate_up_v_us
 end
 .endc
 .end

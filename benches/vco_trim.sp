@@ -38,16 +38,17 @@ cclamp clamp 0 5f
 
 * Speed ratios, search ranges and timing
 * Each evaluation is one run of t_run from en rising, measured over whole
-* periods from t_settle on. The search halves its bracket `steps` times and
-* then runs once at the point interpolated between the bracket's ends.
+* periods from t_settle on. The search runs at the ends of its range and then
+* at most `steps` times at the point interpolated between the bracket's ends,
+* and stops at the first point within `tolerance` of its target.
 .param speed_fast=1.2
 .param speed_slow=0.8
 .param draw_max=10u
 .param push_max=6u
 .param steps=6
 .param tolerance=0.003
-.param t_run=0.3u
-.param t_settle=0.12u
+.param t_run=0.25u
+.param t_settle=0.1u
 .csparam vdd_level={vdd}
 .csparam f_target={f01}
 .csparam speed_fast={speed_fast}
@@ -72,6 +73,7 @@ print f01_mhz
 * Searches: 0 vctrl for f_01, 1 current drawn for speed_fast, 2 current pushed for speed_slow
 let found = vector(3) * 0
 let searched = vector(3) * 0
+let reached = vector(3) * 0
 let found_f01 = 0
 
 * Make the scalars that outlive each run in the constant plot, since each tran
@@ -79,7 +81,6 @@ let found_f01 = 0
 let low = 0
 let high = 0
 let target = 0
-let runs = 0
 let f_low = 0
 let f_high = 0
 let f_point = 0
@@ -88,8 +89,8 @@ let frequency = 0
 let point_valid = 0
 let bracket_valid = 0
 let converged = 0
+let kept = 0
 let f_mhz = 0
-let reached = vector(3) * 0
 let vctrl_hold = 0
 let search = 0
 while search < 3
@@ -111,31 +112,28 @@ while search < 3
     let target = speed_slow * found_f01
   end
 
-  * The trim searches start from zero trim, whose frequency the vctrl search measured last
-  let runs = steps + 3
+  * The trim searches start from zero trim, whose frequency the vctrl search reached last
   let f_low = found_f01
   let f_high = 0
   let f_point = 0
   let point_valid = 0
   let bracket_valid = 1
+  let converged = 0
+  let kept = 0
   let run = 0
   if search > 0
     let run = 1
   end
-  while run < runs
+  while run < steps + 2
 
-    * Choose the point: the two ends, then midpoints, then the interpolated point
+    * Choose the point: the two ends, then the point interpolated between the bracket's ends
     if run eq 0
       let point = low
     else
       if run eq 1
         let point = high
       else
-        if run < runs - 1
-          let point = (low + high) / 2
-        else
-          let point = low + (target - f_low) / (f_high - f_low) * (high - low)
-        end
+        let point = low + (target - f_low) / (f_high - f_low) * (high - low)
       end
     end
 
@@ -179,7 +177,7 @@ while search < 3
     let f_mhz = frequency / 1e6
     echo "search $&search run $&run: $&point gives $&f_mhz MHz"
 
-    * Keep the bracket: test the ends, then replace the end on the side of the midpoint
+    * Keep the bracket: test the ends, then stop at a point within the tolerance
     if run eq 0
       let f_low = frequency
     end
@@ -187,34 +185,45 @@ while search < 3
       let f_high = frequency
       if (f_low - target) * (f_high - target) ge 0
         let bracket_valid = 0
-        let run = runs
+        let run = steps + 2
       end
     end
     if run > 1
-      if run < runs - 1
+      let f_point = frequency
+      if point_valid
+        if abs(frequency / target - 1) le tolerance
+          let converged = 1
+          let run = steps + 2
+        end
+      end
+    end
+
+    * Replace the end on the side of the point, and halve the distance to the
+    * target of an end kept twice in a row (the Illinois rule), so that a
+    * curved tuning law cannot pin the interpolation to one side
+    if run > 1
+      if run < steps + 2
         if (frequency - target) * (f_low - target) > 0
           let low = point
           let f_low = frequency
+          if kept eq 1
+            let f_high = target + (f_high - target) / 2
+          end
+          let kept = 1
         else
           let high = point
           let f_high = frequency
+          if kept eq 2
+            let f_low = target + (f_low - target) / 2
+          end
+          let kept = 2
         end
-      else
-        let f_point = frequency
       end
     end
     let run = run + 1
   end
 
   * Accept the point only within the tolerance and inside a valid bracket
-  let converged = 0
-  if bracket_valid
-    if point_valid
-      if abs(f_point / target - 1) le tolerance
-        let converged = 1
-      end
-    end
-  end
   let f_low_mhz = f_low / 1e6
   let f_high_mhz = f_high / 1e6
   let target_mhz = target / 1e6

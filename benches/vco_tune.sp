@@ -27,11 +27,13 @@ cl1 xo 0 8p
 cring ring 0 10f
 cclamp clamp 0 5f
 
-* Levels and timing: vctrl at k vdd / 8 for k = 0 to 8, each level one run
-* of t_level from en rising, measured from t_settle on
-.param levels=9
-.param t_level=0.4u
-.param t_settle=0.15u
+* Levels and timing: vctrl at k vdd / (levels - 1) for k = 0 to levels - 1,
+* each level one run of t_level from en rising, measured from t_settle on.
+* The rows read only the ends, so the deck runs two levels unless a curve is
+* asked for with more.
+.param levels=2
+.param t_level=0.25u
+.param t_settle=0.1u
 .csparam vdd_level={vdd}
 .csparam level_count={levels}
 .csparam t_level={t_level}

@@ -69,16 +69,16 @@ BENCH_TABLE = {
     "amp_off": Bench("xo_amp", ("idd_off_na", "v_pg_off", "v_xo_off", "v_xi_off")),
     "plain_start": Bench("xo_amp", ("points",), crystal=True, params=(("tstop", 700e-6),)),
     "amp_op_fingers": Bench("xo_amp", ("v_xi", "v_xo", "v_pg", "v_ib", "idd_ua")),
-    "vco_tune": Bench("xo_vco", ("f_pre_mhz", "f_floor_mhz", *(f"f_step{level}_mhz" for level in range(9))),
-                      crystal=True),
+    "vco_tune": Bench("xo_vco", ("f_pre_mhz", "f_floor_mhz", "f_step0_mhz", "f_step1_mhz"), crystal=True),
     "vco_trim": Bench("xo_vco", ("f01_mhz", "vctrl_f01", "f_f01_mhz", "itrim_fast_ua", "f_fast_mhz",
                                  "itrim_slow_ua", "f_slow_mhz"), crystal=True),
     "vco_sweep": Bench("xo_vco", ("f01_mhz", "t_coarse_us", "vctrl_sweep_f01", "rate_coarse_mhz_us", "rate_down_mhz_us",
-                                  "rate_up_mhz_us"), crystal=True),
+                                  "vrate_down_v_us", "rate_up_mhz_us", "vrate_up_v_us"), crystal=True),
     "vco_buffer": Bench("xo_vco", ("f_buffer_mhz", "vctrl_buffer", "xo_pp", "xo_low", "xo_high", "rise_ns", "fall_ns",
                                    "r_out_rise_ohm", "r_out_fall_ohm", "r_out_ohm", "idd_buffer_ua"),
                         crystal=True),
     "vco_off": Bench("xo_vco", ("idd_off_na", "idd_off_tran_na", "vctrl_off"), crystal=True),
+    "vco_clamp": Bench("xo_vco", ("t_clamp_us", "vctrl_flag", "vctrl_clamp", "f_clamp_mhz")),
 }
 
 # Netlist edits for studies. Each replaces one device line of the cell.
