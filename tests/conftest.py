@@ -42,11 +42,6 @@ def extracted_path():
 
 
 @pytest.fixture(scope="session")
-def vco_extracted():
-    return extract("xo_vco")
-
-
-@pytest.fixture(scope="session")
 def run_corners(netlist_path):
     """Return a function that runs a bench on the schematic netlist at every corner"""
     def run(name):
