@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)/src
 
 CELLS := xo_amp xo_vco
 
-.PHONY: setup layout netlist signoff test check-guard demo pytest plain-start clean
+.PHONY: setup layout netlist signoff test check-guard demo pytest plain-start clean run-pytest run-check-guard run-signoff
 
 # Install the Python packages that the project imports
 setup:
@@ -18,18 +18,30 @@ netlist:
 	bash scripts/netlist.sh $(CELLS)
 
 check-guard: layout
-	$(PYTHON) -m hadris.checks guard --table src/hadris/cells/guards.toml --gds build/gds --cells $(CELLS)
+	$(MAKE) run-check-guard
 
 signoff: layout netlist
-	signoff run signoff/xo.toml
+	$(MAKE) run-signoff
 
 pytest: setup layout netlist
-	$(PYTHON) -m pytest -v
+	$(MAKE) run-pytest
 
-test: pytest check-guard
-	signoff run signoff/xo.toml
+# Run pytest, the guard check and the sign-off side by side on the views that
+# the prerequisites built. pytest keeps one core busy, and the sign-off spreads
+# its runs over the cores it is given, so together they fill the machine.
+test: setup layout netlist
+	$(MAKE) -j3 run-pytest run-check-guard run-signoff
 	@echo "open rows in signoff/pending:"
 	@cat signoff/pending
+
+run-pytest:
+	$(PYTHON) -m pytest -v
+
+run-check-guard:
+	$(PYTHON) -m hadris.checks guard --table src/hadris/cells/guards.toml --gds build/gds --cells $(CELLS)
+
+run-signoff:
+	signoff run signoff/xo.toml
 
 demo: setup layout netlist
 	$(PYTHON) -m hadris.bench amp_op tt

@@ -34,32 +34,36 @@ for cell in "$@"; do
         status=1
         continue
     fi
-    rm -f "$netlist"
 
     # Write into a folder of this run only, then move the checked netlist in
-    # place, so that runs started together never see each other's files
+    # place, so that runs started together never see each other's files and a
+    # reader of the last netlist never finds it missing or half written
     scratch=$(mktemp -d "$output/.run.XXXXXX")
     written="$scratch/$cell.spice"
 
     # Keep undo in memory so that runs started together do not share undo files
     echo "netlist: $cell"
+    failed=1
     if ! xschem -n -s -q -x --rcfile "$root/xschem/xschemrc" --tcl 'set undo_type memory' \
             -o "$scratch" "$schematic"; then
         echo "netlist: xschem failed on $cell" >&2
-        status=1
     elif [ ! -s "$written" ]; then
         echo "netlist: xschem wrote no netlist for $cell" >&2
-        status=1
     elif ! grep -Eq "^\.subckt $cell( |\$)" "$written"; then
         echo "netlist: the netlist of $cell has no .subckt $cell" >&2
-        status=1
     elif grep -q "IS MISSING" "$written"; then
         echo "netlist: the netlist of $cell names a missing symbol:" >&2
         grep "IS MISSING" "$written" >&2
-        status=1
     else
         mv -f "$written" "$netlist"
         echo "netlist: wrote build/netlist/$cell.spice"
+        failed=0
+    fi
+
+    # Remove the last netlist of a cell that failed, so that it cannot stay in use
+    if [ "$failed" -ne 0 ]; then
+        rm -f "$netlist"
+        status=1
     fi
     rm -rf "$scratch"
 done
