@@ -62,13 +62,23 @@ def netlist_kind(path, cell="xo_vco"):
     return kind
 
 
+def corner_run(folder, corner):
+    """Return the run folder of a corner at its own supply, plain or with the level count set by --at levels=N"""
+    benches = Path(folder) / "spec/vco_tune"
+    pattern = re.compile(rf"{re.escape(corner)}(_levels_[\d.]+)?")
+    found = sorted(path for path in benches.glob(f"{corner}*") if pattern.fullmatch(path.name))
+    if len(found) > 1:
+        raise MeasureError(f"{benches} holds {len(found)} runs of {corner}: {', '.join(path.name for path in found)}")
+    return found[0] if found else benches / corner
+
+
 def read_runs(folder):
     """Return the kind of netlist and, for each corner, its label and curve, from a signoff sim folder"""
     folder = Path(folder)
     runs = {}
     kinds = set()
     for corner, expected in PROCESSES.items():
-        run = folder / "spec/vco_tune" / corner
+        run = corner_run(folder, corner)
         process, vdd, temperature = read_corner(run / "run.sp")
         if process != expected:
             raise MeasureError(f"{run / 'run.sp'} names process {process}, not {expected} of corner {corner}")

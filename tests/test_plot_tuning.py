@@ -96,3 +96,36 @@ def test_refuses_a_run_of_another_corner(tmp_path):
     result = plot(folder, out)
     assert result.returncode != 0
     assert "names process ff, not ss of corner ss_cold" in result.stderr
+
+
+def renamed(folder, suffix):
+    """Rename each corner's run as signoff sim names a run with conditions"""
+    for corner in CORNERS:
+        run = folder / "spec/vco_tune" / corner
+        run.rename(run.with_name(corner + suffix))
+    return folder
+
+
+def test_takes_the_runs_with_a_level_count(tmp_path):
+    folder = renamed(sim_folder(tmp_path), "_levels_9.0")
+
+    # Put a run at another supply beside each, which the plot must leave out
+    for corner in CORNERS:
+        run = folder / f"spec/vco_tune/{corner}_levels_9.0"
+        other = run.with_name(run.name + "_vdd_1.08")
+        shutil.copytree(run, other)
+        (other / "vco_tune.txt").write_text("garbled\n")
+    out = tmp_path / "tuning.svg"
+    result = plot(folder, out)
+    assert result.returncode == 0
+    assert len(minidom.parse(str(out)).getElementsByTagName("polyline")) == 3
+
+
+def test_refuses_two_runs_of_one_corner(tmp_path):
+    folder = sim_folder(tmp_path)
+    shutil.copytree(folder / "spec/vco_tune/tt", folder / "spec/vco_tune/tt_levels_9.0")
+    out = tmp_path / "tuning.svg"
+    result = plot(folder, out)
+    assert result.returncode != 0
+    assert "holds 2 runs of tt: tt, tt_levels_9.0" in result.stderr
+    assert not out.exists()
