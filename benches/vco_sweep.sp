@@ -49,7 +49,7 @@ cclamp clamp 0 5f
 .param t_first=5u
 .param t_check=0.25u
 .param t_hold=0.2u
-.param t_fine=0.5u
+.param t_fine=0.8u
 .param t_skip=0.2u
 .param period_limit=2000
 .csparam vdd_level={vdd}

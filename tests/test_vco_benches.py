@@ -255,9 +255,9 @@ def vco_schematic():
 
 @pytest.fixture(scope="module")
 def fine_sweep(vco_schematic):
-    # Hold vctrl mid-range and sweep down and then up, without the coarse run
+    # Hold vctrl mid-range and sweep down and then up for 0.4 us each, without the coarse run
     print(f"running vco_sweep at {CORNER} on the schematic, fine run only")
-    return bench.run("vco_sweep", CORNER, vco_schematic, params={"coarse_run": 0, "hold_level": 0.5},
+    return bench.run("vco_sweep", CORNER, vco_schematic, params={"coarse_run": 0, "hold_level": 0.5, "t_fine": 0.4e-6},
                      expect=("rate_down_mhz_us", "vrate_down_v_us", "rate_up_mhz_us", "vrate_up_v_us"))
 
 
