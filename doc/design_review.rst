@@ -6,9 +6,13 @@ fails, its severity, the fix and what covers it. Findings R1 to R12 come from
 the first review of the plan, which is kept beside the locked specification.
 Findings S1 to S4 come from a second review of the plan and the specification.
 Findings T1 to T5 come from the review of the revised top level, read after
-the core amplifier landed. Where the covering test or run belongs to a cell that is not built yet, the
-row names that cell, and the cell's row in ``signoff/pending`` stays open until
-it is built.
+the core amplifier landed. Findings T6 to T9 come from the review of the
+injection target and the top-level budget, and T10 to T12 from the review of
+feed-through cancellation. Where a later finding replaced the fix of an
+earlier one, the earlier row gives the fix that the design has now and names
+the later finding. Where the covering test or run belongs to a cell that is
+not built yet, the row names that cell, and the cell's row in
+``signoff/pending`` stays open until it is built.
 
 Findings
 --------
@@ -55,10 +59,14 @@ Findings
      - ``vctrl`` has no floor, so a missed first crossing stops the ring
        before the timeout, and ``ready`` never rises.
      - high
-     - Clamp on ``vctrl`` with a ring floor of at least 15 MHz, timeout of
-       1024 ring periods, and a no-crystal run in which ``ready`` must rise.
-     - ``xo_vco`` (clamp, floor current, rows vco_floor and vco_precharge)
-       and ``xo_fsm``, and the no-crystal run of row ``hadris:crossings``.
+     - Clamp on ``vctrl`` with a ring floor of at least 15 MHz and a
+       no-crystal run in which ``ready`` must rise. The timeout of 1024 ring
+       periods that this row first named is gone. Since T1, T3 and T9 the
+       clamp flag starts the adapt timer, and ``ready`` follows when it ends.
+     - ``xo_vco`` (clamp, floor current, rows vco_floor, vco_clamp_frequency,
+       vco_clamp_supply and vco_precharge, and the clamp time that
+       ``benches/vco_clamp.sp`` prints), ``xo_fsm``, and the no-crystal run
+       of row ``hadris:crossings``.
    * - R5
      - The ring trim was calibrated at the precharge level, so at ff_hot with
        the ring 20% fast its floor stays above f_01.
@@ -111,9 +119,11 @@ Findings
        ratio pass, and a guard region recorded by the ring generator vanished
        with its ring.
      - medium
-     - Injection stops at 60 us, a missing crossing fails its measure, and the
-       guarded regions are a fixed table (``src/hadris/cells/guards.toml``)
-       that the generators only read.
+     - A missing crossing fails its measure, and the guarded regions are a
+       fixed table (``src/hadris/cells/guards.toml``) that the generators
+       only read. The stop at 60 us that this row first named is gone. Since
+       T2 the injection run stops at the 50-period hold or at 0.2 T_plain
+       plus 50 periods.
      - Fault ``guard_ring`` (``tests/faults/guard_ring_removed.patch``), the
        guard check's tests with a gap and a wrong tap
        (``tests/test_guard_check.py``), and later fault ``amp_size``.
@@ -229,6 +239,80 @@ Findings
        flag, and ``ready`` is set by the rising edge of its overflow.
      - The bench of ``xo_fsm`` with first detections at several counts. The
        row ``hadris:cell:xo_fsm`` stays open.
+   * - T6
+     - The trim search in ``lock_shift`` makes 25 runs of 0.3 us with the
+       ring running, about 11 minutes a corner at the top level's cost per
+       step, more than the time left for everything else in CI.
+     - high
+     - The lock runs take a fixed trim current from the cell's own trim
+       search at that corner, raised by 10%, and one short run at forced
+       ``vctrl`` checks that the ring is at least 1.2 and at most 0.8 times
+       as fast.
+     - Rows vco_trim_fast and vco_trim_slow on ``xo_vco``, whose search
+       ``benches/vco_trim.sp`` now stops at the first point within its
+       tolerance, and the ``lock_shift`` bench with ``xo_top``. The rows
+       lock_fast and lock_slow stay open.
+   * - T7
+     - A loop that never detects keeps every run at its longest. The sweep
+       reaches the clamp 15 us to 20 us after ``en`` and the adapt length
+       adds more, which takes CI past 100 minutes while the rows are
+       pending.
+     - high
+     - Every ring run has a fixed stop, and an undecided run is not locked.
+       The aided run stops at ``ready`` when the growth from there could no
+       longer meet 0.2 T_plain.
+     - The ``lock_shift`` and ``startup`` benches and a unit test of the stop
+       rule, with ``xo_top``. The time at which ``clamp`` rises is now
+       measured by ``benches/vco_clamp.sp`` and given in ``doc/xo_vco.md``.
+   * - T8
+     - At trtol=7 each ring period scatters by 7670 ppm rms, as large as the
+       delay difference on which the detector decides and the 1000 ppm lock
+       band.
+     - high
+     - The loop study runs its closed-loop case at trtol=1, 3 and 7 and takes
+       the loosest setting that agrees with trtol=1. Reversal frequencies are
+       edge counts over whole periods. The ring's decks and ``detect`` keep
+       trtol=1 wherever they measure a frequency.
+     - The loop study's closed-loop case and the lock measure's tests, not
+       built yet. The discharge run of ``benches/vco_clamp.sp`` steps at
+       trtol=7, since it measures a time and a level and no period, and
+       ``doc/xo_vco_benches.md`` compares it with trtol=1.
+   * - T9
+     - An injection of 12 us to 15 us after the first detection is 460 to
+       576 ring periods, a counter of about 100 MOSFETs, which takes the
+       state machine past its budget.
+     - medium
+     - The adapt length is a timer, a PTAT current into a MIM with a
+       comparator, started by the first detection or the clamp flag.
+       ``xo_fsm`` has at most 120 MOSFETs and ``xo_top`` at most 320.
+     - The count table before ``xo_fsm`` is drawn and the timer's length at
+       three corners. The row ``hadris:cell:xo_fsm`` stays open.
+   * - T10
+     - A fixed C_c cannot serve all corners, since the MIM moves by about
+       10% while C_0 does not, and the amplifier adds 0.15 pF to 0.21 pF of
+       coupling from ``xo`` to ``xi``.
+     - high
+     - The cancellation is trimmed at every start in a calibration state CAL
+       and held with about 10% over-cancellation.
+     - The loop model's corner cases, the closed-loop study and ``detect`` at
+       three corners, none built yet.
+   * - T11
+     - The ``detect`` figure as first defined is set by the chirp's lag, the
+       sampling phase and the residual, not by mismatch.
+     - high
+     - Each chirp starts at least 60 000 ppm from f_01, the detection is the
+       first change that the confirmation accepts, and the deck prints the
+       figure with mismatch off beside it.
+     - The ``detect`` bench and row detect_mismatch, which stays open.
+   * - T12
+     - During injection the twin holds the far end of C_c at a low
+       impedance, so a passive copy without C_c reads f_01 50 ppm to 54 ppm
+       high.
+     - medium
+     - Equation (5) and every passive copy used during injection include
+       C_c.
+     - The passive copy's test, ``detect`` and ``lock_shift``, none built
+       yet.
 
 Second review, case by case
 ---------------------------

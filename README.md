@@ -15,9 +15,9 @@ Two commands do all the work:
 | command | what it does |
 |---|---|
 | `make demo` | builds the layout and the netlist of every cell and runs the core amplifier's benches at the typical corner, printing the figures |
-| `make test` | runs pytest, builds every layout and netlist from source, runs the guard-ring check and `signoff run signoff/xo.toml` whole, and prints `signoff/pending` |
+| `make test` | builds every layout and netlist from source, then runs pytest, the guard-ring check and `signoff run signoff/xo.toml` whole side by side, and prints `signoff/pending` |
 
-Other targets are `make layout` (GDS into `build/gds`), `make netlist` (SPICE into `build/netlist`), `make check-guard`, which builds the layout first, and `make signoff`. `make plain-start` extracts `xo_amp` and runs its full plain start at tt and ss_cold, which takes about a quarter of an hour and is not part of CI. `doc/xo_amp.md` gives its figures.
+Other targets are `make layout` (GDS into `build/gds`), `make netlist` (SPICE into `build/netlist`), and `make pytest`, `make check-guard` and `make signoff`, each of which builds what it needs first. `make test` runs the three side by side because pytest keeps one core busy while the sign-off spreads its simulations over the cores it is given, so their lines interleave in its output. `make plain-start` extracts `xo_amp` and runs its full plain start at tt and ss_cold, which takes about a quarter of an hour and is not part of CI. `doc/xo_amp.md` gives its figures.
 
 Every bench run writes its deck, log and `.spiceinit` into a fresh folder under `build/bench`, named after the bench and corner with a random ending, for example `build/bench/amp_op-tt-k2x9f1ab`. `python3 -m hadris.bench` prints that folder after the figures, and a failed run names it in its error. Two runs of one bench at one corner can thus run at once. `hadris.cost` keeps its runs the same way under `build/cost`. The folders stay until `make clean`.
 
