@@ -189,11 +189,13 @@ while search < 3
       end
     end
     if run > 1
-      let f_point = frequency
-      if point_valid
-        if abs(frequency / target - 1) le tolerance
-          let converged = 1
-          let run = steps + 2
+      if bracket_valid
+        let f_point = frequency
+        if point_valid
+          if abs(frequency / target - 1) le tolerance
+            let converged = 1
+            let run = steps + 2
+          end
         end
       end
     end

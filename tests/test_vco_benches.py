@@ -141,6 +141,17 @@ def test_trim_search_out_of_reach_prints_no_figure(tmp_path):
         assert name in figures
 
 
+def test_trim_search_with_an_end_just_short_of_its_target_has_no_bracket(tmp_path):
+    # Put the target 0.2% beyond the frequency at the largest drawn current, inside the tolerance
+    # but on the same side as the zero-trim end, so that no point may be taken
+    high = F01 + SLOPE * TRIM_GAIN * 10e-6
+    with pytest.raises(SimulationError, match="no figure itrim_fast_ua, f_fast_mhz"):
+        run_standin("vco_trim", tmp_path, speed_fast=high / F01 * 1.002)
+    log = (tmp_path / "vco_trim/vco_trim.out").read_text()
+    assert "trim search 1 has no bracket" in log
+    assert "itrim_fast_ua" not in spice.figures(log)
+
+
 def test_trim_search_without_steps_does_not_converge(tmp_path):
     # With no interpolated point, the search has only the ends of its range
     with pytest.raises(SimulationError, match="no figure vctrl_f01"):
