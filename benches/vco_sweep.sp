@@ -37,10 +37,10 @@ cclamp clamp 0 5f
 * The coarse run lasts at most t_coarse_run from en rising, long enough to
 * pass 0.9 f_01 at every corner. It pauses every t_check from t_first on and
 * ends at the first pause after its last whole period fell below 0.9 f_01,
-* since the fit needs nothing later. The fine run holds vctrl at the level where the
-* coarse sweep passed f_01 until t_hold, then releases it with down high for
-* t_fine and then with up high for t_fine. Each slope is fitted from t_skip
-* after its switch on.
+* since the fit needs nothing later. The fine run holds vctrl at the level
+* where the coarse sweep passed f_01 until t_hold, then releases it with down
+* high for t_fine and then with up high for t_fine. Each slope is fitted from
+* t_skip after its switch on.
 * With coarse_run=0 the coarse run is left out and the fine run holds vctrl
 * at hold_level instead, for short checks.
 .param coarse_run=1
@@ -95,9 +95,11 @@ if coarse_run eq 0
 end
 while run < 2
 
-  * Set the controls of the fine run: hold, then down, then up
+  * Set the pause of the coarse run, or the controls of the fine run: hold, then down, then up
   if run eq 0
     let t_stop = t_coarse_run
+    let t_pause = t_first
+    stop when time > $&t_pause
   else
     let t_down = t_hold + t_fine
     let t_up = t_down + t_fine
@@ -108,10 +110,6 @@ while run < 2
     alter @vclose[pulse] = [ 1 0 $&t_hold 1n 1n 1 2 ]
     alter @vdown[pulse] = [ 0 $&vdd_level $&t_hold 1n 1n $&t_fine 2 ]
     alter @vup[pulse] = [ 0 $&vdd_level $&t_down 1n 1n 1 2 ]
-  end
-  if run eq 0
-    let t_pause = t_first
-    stop when time > $&t_pause
   end
   tran 1n $&t_stop 0 1n
 
