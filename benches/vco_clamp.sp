@@ -37,22 +37,21 @@ cclamp clamp 0 5f
 * from the operating point alone, as it always does.
 .param discharge=1
 .param t_discharge=40u
-.param t_step_discharge=1n
 .param trtol_discharge=7
 .param t_level=0.25u
 .param t_settle=0.1u
 .csparam vdd_level={vdd}
 .csparam discharge={discharge}
 .csparam t_discharge={t_discharge}
-.csparam t_step_discharge={t_step_discharge}
 .csparam trtol_discharge={trtol_discharge}
 .csparam t_level={t_level}
 .csparam t_settle={t_settle}
 .csparam t_enable=10n
 
-* The discharge run steps at trtol=7, since its figures are the time and the
-* level at which clamp rises, which RCO, C_CTRL and the clamp set, and not the
-* ring's period. The frequency run keeps the trtol=1 of the ring's decks.
+* The discharge run steps at trtol_discharge, 7 by default, since its figures
+* are the time and the level at which clamp rises, which RCO, C_CTRL and the
+* clamp set, and not the ring's period. The frequency run keeps the trtol=1 of
+* the ring's decks.
 .options method=trap trtol=1 noinit
 
 .control
@@ -72,7 +71,7 @@ let frequency = 0
 if discharge
   option trtol=$&trtol_discharge
   stop when v(clamp) > $&threshold
-  tran 1n $&t_discharge 0 $&t_step_discharge
+  tran 1n $&t_discharge 0 1n
   delete all
   let points = length(time)
   let discharge_points = points
