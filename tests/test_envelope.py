@@ -131,6 +131,50 @@ def test_peaks_of_garbled_record_fail(garble):
     print(f"{garble}: {error.value}")
 
 
+@pytest.mark.parametrize("garble, message", [
+    ("nan time", "time in the record is not a finite number"),
+    ("infinite time", "time in the record is not a finite number"),
+    ("time repeated", "does not rise"),
+    ("time back", "does not rise"),
+    ("infinite current", "current in the record is not a finite number"),
+    ("current one short", "differ in shape"),
+    ("time in two columns", "at least two times"),
+    ("one point", "at least two times"),
+    ("text time", "not numbers"),
+])
+def test_check_record_of_garbled_record_fails(garble, message):
+    time = sampled(2 * PERIOD)
+    current = carrier(time, 1.0)
+    if garble == "nan time":
+        time[20] = np.nan
+    elif garble == "infinite time":
+        time[-1] = np.inf
+    elif garble == "time repeated":
+        time[21] = time[20]
+    elif garble == "time back":
+        time[20], time[21] = time[21], time[20]
+    elif garble == "infinite current":
+        current[0] = -np.inf
+    elif garble == "current one short":
+        current = current[1:]
+    elif garble == "time in two columns":
+        time, current = time.reshape(2, -1), current.reshape(2, -1)
+    elif garble == "one point":
+        time, current = time[:1], current[:1]
+    else:
+        time = ["1n"] * time.size
+    with pytest.raises(MeasureError, match=message) as error:
+        envelope.check_record(time, current)
+    print(f"{garble}: {error.value}")
+
+
+def test_check_record_of_two_points_passes():
+    time, current = envelope.check_record([0, 1e-9], [0, 1e-9])
+    print(f"two points: time {time}, current {current}")
+    assert time.dtype == current.dtype == np.float64
+    assert time.size == current.size == 2
+
+
 # Growth rate
 
 @pytest.mark.parametrize("jitter", [0.0, 0.2])

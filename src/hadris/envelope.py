@@ -27,10 +27,11 @@ def peaks(time, current, spread=HALF_PERIOD_SPREAD):
     vertex of a parabola through the largest |i| in it and the sample on
     either side. At 26 points a period the vertex is within 0.01% of the
     true peak, where the largest sample alone may be 0.7% low. The record
-    fails when it holds fewer than two crossings, or when a half period
-    differs from the median by more than the fraction `spread`.
+    fails when it is garbled, when it holds fewer than two crossings, or
+    when a half period differs from the median by more than the fraction
+    `spread`.
     """
-    time, current = _array(time, "time"), _array(current, "current")
+    time, current = check_record(time, current)
     rising = ringdown.crossings(time, current, "rising")
     falling = ringdown.crossings(time, current, "falling")
     edges = np.sort(np.concatenate([rising, falling]))
@@ -83,7 +84,36 @@ def _array(values, name):
         raise MeasureError(f"the {name} values are not numbers: {error}") from error
 
 
-def _checked(times, amplitudes):
+def check_time(time):
+    """Return the time of a record as a float array, or raise MeasureError unless it is finite and rises"""
+    time = _array(time, "time")
+    if time.ndim != 1 or time.size < 2:
+        raise MeasureError(f"a record needs a column of at least two times, got a time of shape {time.shape}")
+    if not np.all(np.isfinite(time)):
+        raise MeasureError(f"a time in the record is not a finite number, the first at point "
+                           f"{_first(~np.isfinite(time))}")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"the record's time does not rise at point {_first(np.diff(time) <= 0) + 1}")
+    return time
+
+
+def check_record(time, current):
+    """Return the time and current of a whole record as float arrays, or raise MeasureError when it is garbled"""
+    time, current = check_time(time), _array(current, "current")
+    if current.shape != time.shape:
+        raise MeasureError(f"time and current differ in shape: {time.shape} and {current.shape}")
+    if not np.all(np.isfinite(current)):
+        raise MeasureError(f"a current in the record is not a finite number, the first at point "
+                           f"{_first(~np.isfinite(current))}")
+    return time, current
+
+
+def _first(flags):
+    """Return the index of the first true flag"""
+    return int(np.argmax(flags))
+
+
+def check_peaks(times, amplitudes):
     """Return peak times and amplitudes as float arrays, or raise MeasureError when they are garbled"""
     times, amplitudes = _array(times, "peak time"), _array(amplitudes, "amplitude")
     if times.ndim != 1 or amplitudes.shape != times.shape:
@@ -103,7 +133,7 @@ def growth_rate(times, amplitudes, start, stop, minimum=MINIMUM_PEAKS):
     The window must lie within the first and last peak, hold at least
     `minimum` peaks, and every amplitude in it must be positive.
     """
-    times, amplitudes = _checked(times, amplitudes)
+    times, amplitudes = check_peaks(times, amplitudes)
     minimum = whole(minimum, "minimum")
     if minimum < 2:
         raise MeasureError(f"a slope needs at least 2 peaks, got minimum {minimum}")
@@ -137,7 +167,7 @@ def steady_amplitude(times, amplitudes, periods, spread=SETTLED):
     the span differs from that of the second half by more than the fraction
     `spread` of the first.
     """
-    times, amplitudes = _checked(times, amplitudes)
+    times, amplitudes = check_peaks(times, amplitudes)
     periods = whole(periods, "periods")
     count = 2 * periods
     if amplitudes.size < count:
@@ -166,7 +196,7 @@ def hold_start(times, amplitudes, level, periods=HOLD_PERIODS):
     begins with the record's first peak, since the record then does not
     show when the amplitude reached the level.
     """
-    times, amplitudes = _checked(times, amplitudes)
+    times, amplitudes = check_peaks(times, amplitudes)
     periods = whole(periods, "periods")
     level = finite(level, "the level")
     if level <= 0:

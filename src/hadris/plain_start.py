@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, crystal, envelope, ringdown, spice
-from .measure import MeasureError, figure, is_number
+from .measure import MeasureError, figure, finite, is_number, positive
 
 # Windows of the growth fits, in s from the start of the run. The long one
 # ends while the amplitude is still under a thousandth of I_ss. The short one
@@ -71,21 +71,67 @@ def mean_step(time, start, stop):
 
 
 def regrowth(times, amplitudes, hold, levels=REGROWTH_LEVELS):
-    """Return (level, time) pairs: the time from the first peak at or above each level to the hold"""
+    """Return (level, time) pairs: the time from the first peak at or above each level to the hold
+
+    The peaks must be finite with rising times, the hold must be a finite
+    instant no later than the last peak, and each level a positive number
+    that a peak before the hold reaches.
+    """
+    times, amplitudes = envelope.check_peaks(times, amplitudes)
+    hold = finite(hold, "the hold")
+    if hold > times[-1]:
+        raise MeasureError(f"the hold at {hold:g} s is after the last peak at {times[-1]:g} s")
+
+    # Find the first peak at or above each level
     pairs = []
     for level in levels:
-        reached = np.nonzero(np.asarray(amplitudes) >= level)[0]
+        level = positive(level, "a regrowth level")
+        reached = np.nonzero(amplitudes >= level)[0]
         if reached.size == 0 or times[reached[0]] >= hold:
             raise MeasureError(f"the amplitude does not reach {level:g} A before the hold at {hold:g} s")
         pairs.append((level, float(hold - times[reached[0]])))
     return tuple(pairs)
 
 
+def growth_factor(time, times, start, stop, frequency):
+    """Return the trapezoidal growth factor of a growth fit, weighted over the steps of the record
+
+    Each step h of the trapezoidal rule multiplies the amplitude by
+    |(1 + z/2) / (1 - z/2)| with z = (alpha + j omega) h, which for small
+    alpha h is a growth of alpha h / (1 + (omega h / 2)^2). The fit of
+    `envelope.growth_rate` is a least-squares slope over the peaks t_k in
+    the window, and it takes the growth at instant t with the weight
+    W(t), the sum of t_k - mean(t_k) over the peaks after t. The factor
+    is therefore the mean of each step's factor, weighted by the integral
+    of W over the step. W is largest at the middle of the window and zero
+    at its ends. Where the mix of steps is the same throughout the window,
+    weighting each step by its length alone gives the same factor.
+    """
+    time, times = envelope.check_time(time), envelope.check_time(times)
+    start, stop = finite(start, "the window's start"), finite(stop, "the window's stop")
+    peaks = times[(times >= start) & (times <= stop)]
+    if peaks.size < 2:
+        raise MeasureError(f"{peaks.size} peaks from {start:g} s to {stop:g} s, at least 2 needed for a slope")
+    if peaks[0] < time[0] or peaks[-1] > time[-1]:
+        raise MeasureError(f"the record from {time[0]:g} s to {time[-1]:g} s does not cover "
+                           f"the peaks from {peaks[0]:g} s to {peaks[-1]:g} s")
+
+    # Integrate the fit's weight up to each peak
+    centred = peaks - peaks.mean()
+    later = np.cumsum(centred[::-1])[::-1][1:]
+    integral = np.concatenate([[0.0], np.cumsum(later * np.diff(peaks))])
+
+    # Share it among the steps of the record
+    weights = np.diff(np.interp(time, peaks, integral))
+    factors = ringdown.trapezoid_growth_factor(frequency, np.diff(time))
+    return float(np.sum(weights * factors) / np.sum(weights))
+
+
 def corrected_growth(time, times, amplitudes, window):
-    """Return the growth rate fitted over a window, raw and corrected for the trapezoidal rule"""
+    """Return the growth rate fitted over a window, the rate corrected for the trapezoidal rule and the mean step"""
     fitted = envelope.growth_rate(times, amplitudes, *window)
-    step = mean_step(time, *window)
-    return fitted, fitted / ringdown.trapezoid_growth_factor(crystal.series_resonance(), step), step
+    factor = growth_factor(time, times, *window, crystal.series_resonance())
+    return fitted, fitted / factor, mean_step(time, *window)
 
 
 def analyse(time, current, negative_resistance, growth_window=GROWTH_WINDOW, short_window=SHORT_WINDOW,
@@ -94,16 +140,22 @@ def analyse(time, current, negative_resistance, growth_window=GROWTH_WINDOW, sho
 
     The plain time runs from the kick to the first instant from which the
     amplitude holds 0.9 I_ss for 50 periods, with I_ss the mean amplitude
-    over the last 100 periods of the same record.
+    over the last 100 periods of the same record. The whole record must be
+    free of garbled samples, before the kick too, and begin by the kick.
     """
     if not is_number(negative_resistance):
         raise MeasureError(f"R_n is not a finite number: {negative_resistance!r}")
 
+    # Check the whole record before cutting it at the kick
+    time, current = envelope.check_record(time, current)
+    if time[0] > crystal.KICK_DELAY:
+        raise MeasureError(f"the record begins at {time[0]:g} s, after the kick at {crystal.KICK_DELAY:g} s")
+
     # Take the envelope from the end of the kick and the steady amplitude
     # Before the kick the current is zero to within the solver's noise, which
     # can cross zero and give a short half period.
-    after = np.asarray(time, dtype=float) >= crystal.KICK_DELAY + crystal.KICK_AREA_TIME
-    times, amplitudes = envelope.peaks(np.asarray(time)[after], np.asarray(current)[after])
+    after = time >= crystal.KICK_DELAY + crystal.KICK_AREA_TIME
+    times, amplitudes = envelope.peaks(time[after], current[after])
     steady = envelope.steady_amplitude(times, amplitudes, STEADY_PERIODS)
 
     # Find the hold of 0.9 I_ss

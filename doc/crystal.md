@@ -77,12 +77,14 @@ which is the plain exponential growth of equation (1) solved for the time. `star
 
 ### Equation (3) against ngspice
 
-`tests/test_plain_start.py` runs the schematic `xo_amp` with the crystal at tt, with the bench reference of 10 uA, from I_0 = 1 nA to 700 us (`benches/plain_start.sp`). It takes R_n from `amp_negres` on the same netlist, and I_ss as the mean amplitude over the last 100 periods of the same run. `hadris.plain_start` measures the record with `hadris.envelope`. The small-signal growth is fitted from 20 us to 200 us, where the amplitude stays under a thousandth of I_ss, and divided by the trapezoidal factor at the run's mean step. These figures come from `python3 -m hadris.plain_start build/netlist/xo_amp.spice tt --stop 700u`, which makes the same run as the test.
+`tests/test_plain_start.py` runs the schematic `xo_amp` with the crystal at tt, with the bench reference of 10 uA, from I_0 = 1 nA to 700 us (`benches/plain_start.sp`). It takes R_n from `amp_negres` on the same netlist, and I_ss as the mean amplitude over the last 100 periods of the same run. `hadris.plain_start` measures the record with `hadris.envelope`. The small-signal growth is fitted from 20 us to 200 us, where the amplitude stays under a thousandth of I_ss, and divided by the trapezoidal factor of the run's steps, weighted as the fit weighs them (see Growth under the trapezoidal rule). These figures come from `python3 -m hadris.plain_start build/netlist/xo_amp.spice tt --stop 700u`, which makes the same run as the test.
 
 | figure | ngspice | equation | difference | bound |
 |---|---|---|---|---|
 | growth rate alpha | 40.806 per ms, fitted 40.221 per ms at a mean step of 1.000 ns | 40.864 per ms from R_n = 294.15 ohm | -0.14% | 5% |
 | time to hold 0.9 I_ss for 50 periods, I_ss = 1.018 mA | 443.6 us | 335.9 us | +32.0% | 15% |
+
+The table was made when the factor was taken at the mean step. The bench holds every step to 1 ns at most, and with their mean at 1.000 ns the two factors can differ by no more than about 0.002%, so the growth figures stand.
 
 The growth rate agrees. The start-up time does not. The linear model grows at alpha until it meets 0.9 I_ss, but the amplifier's transconductance falls gradually as the swing grows, so the last decade of growth slows well before I_ss, and the hold comes about a third later than equation (3). The test of the time therefore stays in as a listed miss, marked `xfail` so that it does not fail CI, and row `hadris:model:eq3` stays in `signoff/pending` with this figure. Equation (3) is an underestimate of the plain time of this amplifier, so the `startup` bench, which extrapolates T_plain from 5 us of growth in the same way, makes the ratio pessimistic by the same third. `doc/xo_amp.md` gives the same comparison for the extracted cell.
 
@@ -158,9 +160,12 @@ A half period runs from one zero crossing to the next, taken from `ringdown.cros
 | `peaks(time, current, spread=0.25)` | time and amplitude of the peak of each whole half period | the record is empty or garbled, holds fewer than two zero crossings, or has a half period more than `spread` from the median |
 | `growth_rate(times, amplitudes, start, stop, minimum=100)` | the least-squares slope of ln(amplitude) against time in the window, in 1/s | the window is empty, reaches before the first peak or after the last, holds fewer than `minimum` peaks, or holds an amplitude that is not positive |
 | `steady_amplitude(times, amplitudes, periods, spread=0.01)` | the mean of the last 2 `periods` peaks | the record holds fewer peaks, or the mean of the second half of them differs from that of the first half by more than `spread` of it |
+| `check_record(time, current)` | time and current as float arrays | the record is garbled |
 | `hold_start(times, amplitudes, level, periods=50)` | the first instant from which the amplitude stays at or above `level` for `periods` periods | no run of 2 `periods` peaks in a row reaches the level, or the first such run begins with the record's first peak |
 
-A record is garbled when it holds a value that is not a finite number, a time that does not rise, or time and value arrays of unequal length. The last three functions reject peak arrays with the same faults.
+A record is garbled when it holds a value that is not a finite number, a time that does not rise, fewer than two points, or time and value arrays of unequal length. The growth, steady and hold functions reject peak arrays with the same faults.
+
+`plain_start.analyse` checks the whole record before it cuts away the samples up to the end of the kick, so a bad sample before the kick fails the analysis rather than vanishing with the cut. It also fails a record that begins after the kick, since the plain time is counted from it. `plain_start.regrowth` checks its peaks in the same way, and fails a hold that is not a finite instant by the last peak and a level that is not a positive number.
 
 The hold counts periods as peaks, two to a period, so it needs no estimate of the period's length. Its instant is where the straight line from the last peak below the level to the first peak of the run meets the level, up to a half period before that peak. A record that ends before the run reaches 2 `periods` peaks fails. A single peak below the level inside the run ends it, and the hold can then only begin after that dip. The instant is where the simulated amplitude reaches the level, so it includes the knee into saturation that equation (3) leaves out.
 
@@ -170,4 +175,8 @@ Choose the growth window inside the exponential part of the record, after any st
 
 The trapezoidal rule lowers a growth rate as it lowers the resonance. It maps an eigenvalue sigma + j omega to a growth of sigma / (1 + (omega h / 2)^2) per unit time for small sigma. `ringdown.trapezoid_growth_factor(frequency, step)` returns that factor, 0.98566 at 38.4 MHz and 1 ns, so a start-up run at the benches' step grows 1.4% slower than the circuit it simulates. Divide a measured rate by the factor before you compare it with (|R_n| - R_M) / (2 L_M).
 
+ngspice varies its step, and each step loses growth at its own factor, so the factor at the mean step is not the right one. The fitted rate is a least-squares slope over the peaks, which weighs the growth in each step by the step's length and by a weight that is largest in the middle of the window and zero at its ends. `plain_start.growth_factor(time, times, start, stop, frequency)` averages the steps' factors with that weight, and `plain_start.corrected_growth` divides by it. At a constant step it equals the factor at that step. The long steps lose the most growth, so the factor at the mean step is too close to 1 and leaves the corrected rate low. On a record whose steps were drawn evenly from 0.1 ns to 1 ns it left the rate 0.29% low, where the weighted factor gives it within 0.001%.
+
 `tests/test_envelope.py` integrates dx/dt = (sigma + j omega) x with the trapezoidal rule at 1 ns and finds the growth of |x|, and of the peaks of its real part, within 0.1% of the factor. Its other tests build sampled records in numpy at about 26 points a period and check each measure and each way it fails.
+
+`tests/test_plain_start.py` integrates the same equation over varying steps, with each step's exact gain, and holds the corrected rate within 0.02% of the true one. One of its records has steps from 0.75 ns to 1 ns, for which the factor at the mean step leaves the rate 0.022% low, just past that bound.
