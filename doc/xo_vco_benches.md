@@ -35,7 +35,7 @@ Each deck measures the ring's frequency from the rising crossings of `ring` at v
 
 `t_coarse_us` is the time from `en` rising to the middle of the first ring period below f_01, interpolated with the period before. `rate_coarse_mhz_us` is the least-squares slope of the period frequencies between 1.1 f_01 and 0.9 f_01, and the deck prints it only when the sweep crossed that whole band. The coarse run pauses every 0.25 us from 5 us on and ends at the first pause after its last whole period fell below 0.9 f_01, since nothing later enters a figure. The fine rates are fitted from 0.2 us after each switch. All rates print as positive numbers in the direction of their sweep, so a sweep that moves the wrong way prints a negative rate. `vrate_down_v_us` and `vrate_up_v_us` are the slopes of `vctrl` itself over the same windows, the fine currents over C_CTRL.
 
-`t_clamp_us` is the time from `en` rising to the rising crossing of `clamp` at vdd/2, and `vctrl_flag` is `vctrl` at that instant. `vctrl_clamp` is the level at which the clamp's current balances the coarse discharge, and `f_clamp_mhz` is the ring's frequency there. The discharge run steps at `trtol=7`, since it measures a time and a level and no period. On the extracted cell of commit cdff473, before the floor resistor RFL, discharge runs of 24 us at trtol=1 and at trtol=7 at tt, ss_cold and ff_hot with 1.08 V and 1.32 V (scratch runs that are not committed) gave the same time of `clamp` within 0.4 ns in the five runs where it rose, and the same final `vctrl` within 0.02 mV in all six, while the ring's frequency read up to 0.4% lower at trtol=7. The frequency run therefore keeps `trtol=1`. With `discharge=0` the deck leaves out the discharge run and prints only `vctrl_clamp` and `f_clamp_mhz`, which it finds the same way. A clamp that does not rise within the run prints a line that says so and no figure.
+`t_clamp_us` is the time from `en` rising to the rising crossing of `clamp` at vdd/2, and `vctrl_flag` is `vctrl` at that instant. `vctrl_clamp` is the level at which the clamp's current balances the coarse discharge, and `f_clamp_mhz` is the ring's frequency there. The discharge run steps at `trtol=7` (`trtol_discharge`), since it measures a time and a level and no period. On the extracted cell of commit 2030a76, the deck with its discharge run at trtol=1 and at trtol=7 at tt, ss_cold and ff_hot (scratch runs that are not committed) gave the time of `clamp` within 1.8 ns, `vctrl_flag` within 0.13 mV and the same `vctrl_clamp` and `f_clamp_mhz`, while the discharge at trtol=1 took 2.5 to 3.1 times the steps. On an earlier extraction, runs that measured the ring's frequency at the end of the discharge read it up to 0.4% lower at trtol=7, so the frequency run keeps `trtol=1`. With `discharge=0` the deck leaves out the discharge run and prints only `vctrl_clamp` and `f_clamp_mhz`, which it finds the same way. A clamp that does not rise within the run prints a line that says so and no figure.
 
 `r_out_ohm` is the larger of the rise and fall estimates. Each is the mean 10% to 90% edge time of `xo` over eight periods divided by 2.2 times the 8 pF load, the resistance of the RC edge that has the same edge time. The buffer's devices are not linear and its own drain capacitance is left out, so the figure is an equivalent, not a small-signal resistance. `idd_buffer_ua` is the mean supply current over the same whole periods.
 
