@@ -71,31 +71,28 @@ def test_names_an_extracted_run(tmp_path):
     (None, ("ff_hot",), "vco_cells_schematic", "no run deck"),
     (None, (), "vco_cells_other", "has no .subckt xo_vco"),
 ])
-def test_refuses_a_bad_run(tmp_path, curves, skip, cells, text):
-    out = tmp_path / "tuning.svg"
-    result = plot(sim_folder(tmp_path, curves, cells, skip), out)
+def refused(folder, out, text):
+    """Plot a folder that must be refused with text in the error and no SVG written"""
+    result = plot(folder, out)
     assert result.returncode != 0
     assert text in result.stderr
     assert not out.exists()
 
 
+def test_refuses_a_bad_run(tmp_path, curves, skip, cells, text):
+    refused(sim_folder(tmp_path, curves, cells, skip), tmp_path / "tuning.svg", text)
+
+
 def test_refuses_mixed_netlists(tmp_path):
     folder = sim_folder(tmp_path)
     shutil.copy(CASES / "vco_cells_extracted.spice", folder / "spec/vco_tune/ff_hot/cells.spice")
-    out = tmp_path / "tuning.svg"
-    result = plot(folder, out)
-    assert result.returncode != 0
-    assert "different netlists" in result.stderr
-    assert not out.exists()
+    refused(folder, tmp_path / "tuning.svg", "different netlists")
 
 
 def test_refuses_a_run_of_another_corner(tmp_path):
     folder = sim_folder(tmp_path)
     shutil.copy(CASES / "vco_run_ff_hot.sp", folder / "spec/vco_tune/ss_cold/run.sp")
-    out = tmp_path / "tuning.svg"
-    result = plot(folder, out)
-    assert result.returncode != 0
-    assert "names process ff, not ss of corner ss_cold" in result.stderr
+    refused(folder, tmp_path / "tuning.svg", "names process ff, not ss of corner ss_cold")
 
 
 def renamed(folder, suffix):
@@ -124,8 +121,4 @@ def test_takes_the_runs_with_a_level_count(tmp_path):
 def test_refuses_two_runs_of_one_corner(tmp_path):
     folder = sim_folder(tmp_path)
     shutil.copytree(folder / "spec/vco_tune/tt", folder / "spec/vco_tune/tt_levels_9.0")
-    out = tmp_path / "tuning.svg"
-    result = plot(folder, out)
-    assert result.returncode != 0
-    assert "holds 2 runs of tt: tt, tt_levels_9.0" in result.stderr
-    assert not out.exists()
+    refused(folder, tmp_path / "tuning.svg", "holds 2 runs of tt: tt, tt_levels_9.0")
