@@ -62,6 +62,14 @@ def test_names_an_extracted_run(tmp_path):
     assert "xo_vco tuning, extracted netlist" in out.read_text()
 
 
+def refused(folder, out, text):
+    """Plot a folder that must be refused with text in the error and no SVG written"""
+    result = plot(folder, out)
+    assert result.returncode != 0
+    assert text in result.stderr
+    assert not out.exists()
+
+
 @pytest.mark.parametrize("curves, skip, cells, text", [
     ({"ss_cold": "vco_tune_garbled"}, (), "vco_cells_schematic", "expected vctrl and frequency"),
     ({"ff_hot": "vco_tune_one_point"}, (), "vco_cells_schematic", "holds 1 points"),
@@ -71,14 +79,6 @@ def test_names_an_extracted_run(tmp_path):
     (None, ("ff_hot",), "vco_cells_schematic", "no run deck"),
     (None, (), "vco_cells_other", "has no .subckt xo_vco"),
 ])
-def refused(folder, out, text):
-    """Plot a folder that must be refused with text in the error and no SVG written"""
-    result = plot(folder, out)
-    assert result.returncode != 0
-    assert text in result.stderr
-    assert not out.exists()
-
-
 def test_refuses_a_bad_run(tmp_path, curves, skip, cells, text):
     refused(sim_folder(tmp_path, curves, cells, skip), tmp_path / "tuning.svg", text)
 
