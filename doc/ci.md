@@ -1,29 +1,32 @@
 # CI cost
 
-CI must end within 60 minutes on a machine of two cores, and the project aims at 45. Most of that time goes into the transients that `signoff run` makes on the extracted `xo_top` at three corners. The project therefore budgets CI in ngspice time steps and in MOSFETs, since the cost of a step grows with the count of transistors that ngspice evaluates. This page gives the budget, the cost per step measured on the project's own netlists, and the measured time of a whole CI run.
+CI must end within 60 minutes on a machine of two cores. Most of that time will go into the transients that `signoff run` makes on the extracted `xo_top` at three corners, so everything else must fit in about 15 minutes. The project therefore budgets CI in ngspice time steps and in MOSFETs, since the cost of a step grows with the count of transistors that ngspice evaluates. This page gives the budget, the cost per step measured on the project's own netlists, what the cells' benches take, and the measured time of a whole CI run.
 
 ## Budget
 
+The architecture's section Repository and CI sets the budget below, from the cost per step of the extracted cells with one ngspice thread.
+
 | item | budget |
 |---|---|
-| MOSFETs in the extracted `xo_top` | at most 400 |
-| MOSFETs in `xo_fsm` | at most 200 of those |
-| cost of a step, PSP MOSFET in a steady circuit | about 17 us for each MOSFET |
-| cost of a step, MOSFET in a switching ring | about 55 us for each MOSFET |
-| cost of a step of `xo_top` with its logic switching | about 16 ms |
-| accepted steps at a maximum step of 1 ns | about 1000 per simulated microsecond |
-| whole CI run under `taskset -c 0,1` | at most 60 minutes, aim 45 |
+| MOSFETs in the extracted `xo_top` | at most 320 |
+| MOSFETs in `xo_fsm` | at most 120 of those |
+| cost of a step, MOSFET in a quiet circuit | about 17 us |
+| cost of a step, MOSFET in the switching ring | 32 us to 37 us |
+| cost of a step of `xo_top` | about 10 ms |
+| accepted points per microsecond without the ring, at a maximum step of 1 ns | about 1000 |
+| the same with the ring running, at trtol=7, 3 and 1 | about 1800, 3200 and 6300 |
+| everything but the top level's runs: DRC, LVS, extraction, pytest and the cell benches | about 15 minutes on two cores |
+| whole CI run under `taskset -c 0,1` | at most 60 minutes |
 
-| top-level run at one corner | simulated time | ring running |
-|---|---|---|
-| steady (I_ss search, current with `aid` low and in RUN) | 8 us | no |
-| startup (I_ss search, plain growth, injection to the 50-period hold) | 4 us + 5 us + at most 0.2 T_plain | to the hold |
-| lock_shift (trim search at forced `vctrl`, two locks) | 5 us + 2 x 20 us | 45 us |
-| amplifier fault (plain growth only) | 5 us | no |
+| top-level run at one corner | simulated time | ring running | one core, trtol=3 |
+|---|---|---|---|
+| steady (I_ss search, current with `aid` low and in RUN) | 8 us | no | 1.5 min |
+| startup, plain part (I_ss search, 5 us of growth) | 9 us | no | 1.5 min |
+| startup, aided part to the 50-period hold | 25 us with the ring, 5 us after `ready` | to `ready` | 14 min |
+| lock_shift (check of the trim currents, a lock run with the ring fast and one slow) | 1 us + at most 20 us + at most 12 us | all | 18 min |
+| amplifier fault (plain growth only) | 5 us | no | 1 min |
 
-A design that starts in the stretch time of 30 us needs about 92 us of simulated time a corner, about 100 000 steps and 25 minutes of one core. signoff runs the runs of all benches and corners in parallel, one on each core, so three corners on two cores take about 40 minutes before DRC, LVS and pytest. When a measurement shows the budget broken, you cut steps with shorter runs, runs that stop once their figure is decided, or fewer MOSFETs. You never drop a corner, a row or a sample.
-
-Each cell's issue measures its MOSFET count, its cost per step and its steps per microsecond, and records them below with the core count of the machine.
+A design that reaches `ready` 25 us after `en` thus needs about 36 minutes of one core a corner at trtol=3, and about 23 minutes at trtol=7. Three corners at trtol=7 take about 35 minutes of CI on two cores. The budget rests on a closed-loop time-step control looser than trtol=1 and on a `ready` well under 25 us, which the loop study and the state machine must deliver. When a measurement shows the budget broken, you cut steps with shorter runs, runs that stop once their figure is decided, or fewer MOSFETs. You never drop a corner, a row or a sample.
 
 ## Cost per time step
 
@@ -48,7 +51,7 @@ python3 -m hadris.cost build/netlist/xo_amp.spice
 | `points` | accepted points of the longer run less those of the shorter |
 | `points_short`, `points_long` | accepted points of each run |
 | `points_per_us` | `points` over the difference of the stop times |
-| `mosfets`, `mims`, `capacitors`, `resistors` | devices that ngspice evaluates in one `xo_amp` |
+| `mosfets`, `mims`, `capacitors`, `resistors` | devices that ngspice evaluates in one cell |
 | `devices` | their sum |
 
 A device with several fingers or with m above 1 counts once, since ngspice evaluates it once. The schematic's MP is one MOSFET of 23 fingers, and the extracted netlist has one MOSFET for each finger.
@@ -62,26 +65,61 @@ These figures come from the two commands above on a machine with 8 cores by `npr
 | schematic, `build/netlist/xo_amp.spice` | 10 | 4 | 0 | 14 | 1041 | 0.169 ms | 0.173 ms |
 | extracted, `build/extracted/xo_amp.spice` | 48 | 27 | 27 | 102 | 1033 | 0.794 ms | 0.813 ms |
 
-Three runs of the command on the extracted netlist gave 0.779 ms to 0.826 ms a step. Both netlists come to 17 us a step for each MOSFET, the figure of the budget. The PSP transistors thus set the cost, and the MIMs and wiring capacitors add little that these runs can resolve. The amplifier took 1033 steps per us between 1 us and 3 us. No switching cell is built yet, so the 55 us figure for a ring is not yet measured here. The cost per step has not been measured on a machine of two cores either.
+Three runs of the command on the extracted netlist gave 0.779 ms to 0.826 ms a step. Both netlists come to 17 us a step for each MOSFET. The PSP transistors thus set the cost, and the MIMs and wiring capacitors add little that these runs can resolve.
 
 ### The ring of xo_vco
 
-`python3 -m hadris.cost NETLIST --cell xo_vco` runs the cell in the circuit of `benches/vco_tune.sp`, whose bench switch holds `vctrl` at vdd. The ring then runs at its precharge frequency, near 67 MHz at tt, and the buffer drives 8 pF. The body's own options stay, so the run keeps the decks' `trtol=1`. These figures come from that command on the extracted netlist of commit d0a1d8d, on the same machine of 8 cores, with one thread for each ngspice run.
+`python3 -m hadris.cost NETLIST --cell xo_vco` runs the cell in the circuit of `benches/vco_tune.sp`, whose bench switch holds `vctrl` at vdd. The ring then runs at its precharge frequency, near 67 MHz at tt, and the buffer drives 8 pF. The body's own options stay, so the run keeps the decks' `trtol=1`. These figures come from that command on the extracted cell of commit 2030a76, on the same machine of 8 cores while a CI run held two others, with one thread for each ngspice run.
 
 | netlist | MOSFETs | MIMs | wiring capacitors | devices | points per us | cost per step | ngspice's figure |
 |---|---|---|---|---|---|---|---|
-| extracted, `build/extracted/xo_vco.spice` | 79 | 16 | 348 | 447 | 6764 | 2.49 ms | 2.53 ms |
+| extracted, `build/extracted/xo_vco.spice` | 79 | 16 | 354 | 455 | 6787 | 2.04 ms | 2.05 ms |
 
-A step thus costs 32 us for each MOSFET of the switching ring, under the 55 us of the budget, but the ring takes 6.8 times the 1000 points per us that the budget assumes, because the solver cuts its step at every sharp edge of the ring and the buffer, and `trtol=1` holds the ring's period to 0.01 ns. The cost of a simulated microsecond is therefore about 17 s of one core for this cell alone.
+A step thus costs 26 us for each MOSFET of the switching ring, and at `trtol=1` the ring takes 6.8 times the 1000 points per us of a quiet circuit, because the solver cuts its step at every sharp edge of the ring and the buffer. A simulated microsecond of this cell alone costs about 14 s of one core. The cell of commit d0a1d8d, before the floor resistor, gave 2.49 ms and 6764 points per us on a machine with no other load, so the two cost figures are not from equal conditions.
 
-The five decks of `xo_vco` took about 25 minutes of one core for their three corners on the extracted cell (`xo_vco_benches.md`), about 12 minutes of CI on two cores.
+## What pytest runs
 
-## Against the budget
+pytest holds no figure that a row of `signoff/xo.toml` holds. It tests the decks' own measurement on short runs and on small cases in `tests/cases/`, and it keeps the hand comparisons on the cheapest netlist that shows what they compare.
 
-The extracted `xo_amp` holds 48 of the 400 MOSFETs that `xo_top` may have, 12%, and the extracted `xo_vco` 79, another 20%. The architecture's budget of 400 MOSFETs is followed here, not the 250 devices that the ring's issue named. Their steps cost 0.794 ms and 2.49 ms.
+| test before | now | why |
+|---|---|---|
+| precharge and floor of the extracted ring at tt | removed | rows `vco_precharge` and `vco_floor` |
+| the tuning curve of the extracted ring at nine levels | five levels of the stand-in `tests/cases/vco_standin.spice`, against its known law | the crossing finder and the curve file are the deck's code, and the stand-in's answers are exact |
+| the trim search on the extracted ring, and its two failures | the stand-in's search, its two failures and its count of runs | rows `vco_trim_fast` and `vco_trim_slow` hold the cell's trim currents |
+| the fine rates of the extracted ring against I / C times the tuning slope | the stand-in's fine rates, and the drift of `vctrl` on the schematic against a quarter of `ib_sweep` over C_CTRL | the drift compares the current itself and needs no tuning curve, and the schematic holds the same mirror and C_CTRL |
+| the buffer's swing and resistance on the extracted ring | the stand-in's edge resistance with unequal edges either way, and the buffer's supply current on the schematic against C V f | rows `vco_buffer_resistance` and `vco_buffer_swing` |
+| the disabled cell's current and `vctrl` on the extracted ring | the stand-in's leakage, and `vctrl` and the two current readings on the schematic | row `vco_off_current` |
+| none | the stand-in's coarse crossing time and fitted rate against the RC discharge, its clamp time, level and frequency, and runs that print no figure for what they missed | the coarse and clamp decks are new or changed |
 
-The ring breaks the budget's assumption of 1000 points per us. At the 6764 points per us measured on `xo_vco` with `trtol=1`, the lock_shift row's 45 us with the ring running would need about 300 000 steps, against the 45 000 of the table above, and the 150 us of top-level transient (finding R7) about a million. At the 16 ms a step of the whole block that is far beyond an hour. The top level will therefore need a looser trtol for its long runs, a ring whose edges cost fewer steps, or shorter runs, and the trim and lock benches will have to hold their frequency accuracy some other way. This is for the top level's issue to settle, and its budget is not met as it stands.
+The plain start of the schematic `xo_amp` (`tests/test_plain_start.py`) stays. It is the comparison of equation (3) with ngspice, which no row holds, and it is a listed miss.
+
+## The ring's decks
+
+The five decks of `xo_vco` took about 19 minutes of one core at three corners on the extracted cell of commit cdff473 in a clean-clone CI run. Each cut below was run before and after on the same extracted cell at three corners, in two steps on the cells of commits 6d3454f and 225185c (scratch runs that are not committed), and each figure that a row reads moved by less than a tenth of that row's margin. The figures of the cell are in `xo_vco.md`.
+
+| deck | cut | largest change of a row's figure | a tenth of the row's margin |
+|---|---|---|---|
+| `vco_tune` | two levels instead of nine, runs of 0.25 us measured from 0.1 us instead of 0.4 us from 0.15 us | 0.02 MHz in precharge and floor | 0.34 MHz (precharge), 0.23 MHz (floor) |
+| `vco_sweep` | the coarse run ends at the first pause after its last period fell below 0.9 f_01, at most 9.5 us instead of 12.5 us, and one fine run of 1.8 us instead of two of 2.2 us | 0.007 MHz/us in the coarse rate, 1.4 ns in the coarse time | 0.079 MHz/us, 0.24 us |
+| `vco_trim` | a search that interpolates and stops within its tolerance instead of six halvings, runs of 0.25 us from 0.1 us instead of 0.3 us from 0.12 us | 0.035 uA in the trim currents | 0.25 uA |
+| `vco_buffer` | a measured run of 0.65 us instead of 1 us | 0.003 ohm, 0 V | 3.5 ohm, 0.008 V |
+| `vco_off` | none | | |
+
+The fine rates are read by no row. With 0.8 us in each direction and fits from 0.2 us after each switch, they lie within 1.6% of a run of 2 us in each direction, held at the same level. Windows of 0.5 us moved them by up to 13% at ss_cold, where the slowest rate changes the frequency least in its window, so the deck keeps 0.8 us.
 
 ## Whole CI time
 
-`.ci/run` on a fresh clone of main at commit eef4d35, with `HOME` empty and `taskset -c 0,1` holding it to two of the machine's 8 cores, took 20 min 28 s of wall time. pytest took 8 min 29 s for its 682 passing tests and the two listed misses. The largest parts are the plain start of the schematic `xo_amp` at tt in `tests/test_plain_start.py`, about 100 s of one core, and the benches of the extracted `xo_vco` at tt in `tests/test_vco_benches.py`, about four minutes. The sign-off's spec group took 707 s, nearly all of it the five `xo_vco` decks at three corners, and drc took 18 s. The full plain start of the extracted amplifier (`make plain-start`) is not part of CI. No top-level transient runs yet, so these times say nothing yet of the top level's budget above.
+`.ci/run` on a fresh clone of main with `HOME` empty and `taskset -c 0,1` holding it to two of the machine's 8 cores:
+
+| part | commit cdff473 | commit 2030a76 | commit 6623c0f |
+|---|---|---|---|
+| whole run | 18 min 42 s | 8 min 48 s | 10 min 14 s |
+| pytest | 8 min 17 s, alone | 4 min 47 s, beside the sign-off | 4 min 11 s, beside the sign-off |
+| DRC | 14 s | 23 s | 16 s |
+| LVS and extraction | 4 s | 5 s | 3 s |
+| spec | 614 s | 521 s, beside pytest | 607 s, beside pytest |
+| other load on the machine | none | none | a sign-off of the spec group on two other cores |
+
+At commit cdff473, `make test` ran pytest and then the sign-off, so one core stood idle while pytest ran. Since commit 2030a76, `make test` runs pytest, the guard check and the sign-off side by side, which is why their times overlap and add up to more than the whole run. Commit 6623c0f runs each fine sweep for 0.8 us instead of 0.5 us and added test cases. The sign-off's spec group runs 33 simulations.
+
+The sign-off's spec group alone on two cores (`taskset -c 0,1 signoff run signoff/xo.toml --only spec` on a clean clone of commit 6623c0f, nothing else running) took 468 s. Its runs took 895 s of one core in all: 446 s for `vco_sweep`, 74 s for `vco_trim`, 52 s each for `vco_tune` and `vco_buffer`, 3 s for `vco_off`, 264 s for `vco_clamp` and 4 s for the amplifier's deck. The five decks of `xo_vco` thus take 627 s, 10.5 minutes of one core, against the 25 minutes of commit d0a1d8d and the 19 minutes of cdff473. Most of it is the coarse run of `vco_sweep`, which must simulate the ring at `trtol=1` from `en` until it passes 0.9 f_01, 6 us to 9 us at the three corners. The three discharge runs of `vco_clamp` take about 80 s each. No top-level transient runs yet, so these times say nothing of the top level's runs above.

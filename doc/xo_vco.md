@@ -52,13 +52,13 @@ The bias currents enter as ports that a bench feeds until the PTAT bias `xo_bias
 
 ## Ring corner table
 
-These figures come from the clean-clone CI run of commit 2030a76, whose `signoff run` simulated the extracted `xo_vco` with the PTAT-like bench reference of the decks. f_01 is 38.398 MHz, equation (5) with CL2 = 8 pF.
+These figures come from the clean-clone CI run of commit 6623c0f, whose `signoff run` simulated the extracted `xo_vco` with the PTAT-like bench reference of the decks. f_01 is 38.398 MHz, equation (5) with CL2 = 8 pF.
 
 | corner | precharge | floor | coarse sweep to f_01 | coarse rate | fine down rate | fine up rate |
 |---|---|---|---|---|---|---|
 | tt | 66.9 MHz | 20.5 MHz | 7.19 us | 3.12 MHz/us | 0.95 MHz/us | 1.04 MHz/us |
-| ss_cold | 53.8 MHz | 17.6 MHz | 5.08 us | 3.21 MHz/us | 0.68 MHz/us | 0.66 MHz/us |
-| ff_hot | 74.6 MHz | 21.8 MHz | 7.56 us | 3.03 MHz/us | 1.19 MHz/us | 1.36 MHz/us |
+| ss_cold | 53.8 MHz | 17.6 MHz | 5.08 us | 3.21 MHz/us | 0.65 MHz/us | 0.64 MHz/us |
+| ff_hot | 74.6 MHz | 21.8 MHz | 7.56 us | 3.03 MHz/us | 1.19 MHz/us | 1.35 MHz/us |
 
 The precharge frequency spreads 1.39 times over the corners, under the 1.5 times that the architecture asks. The floor is read with `vctrl` at 0 V. The lock, adapt length, regrowth and injection time of the architecture's table are the loop study's.
 
@@ -150,8 +150,8 @@ The architecture budgets `xo_top` at 320 MOSFETs after extraction, of which the 
 ## Known limits
 
 - After `en` rises, the bias nodes take a few hundred nanoseconds to settle, and the ring's first periods run slow, within the band around f_01 at ss_cold in a scratch run of an earlier extraction. A detection in that time says nothing of the crystal, and the state machine or the loop study must leave it out.
-- The fine rates at ss_cold are near 0.67 MHz/us, about two thirds of the 1 MHz/us that the architecture names until the loop study sets them, because the fine currents are PTAT.
-- The fine up current runs about 25% above its ratio at tt (weak inversion at L = 4 um, drain voltages far from those of the diodes), and up and down rates differ by up to 14% at ff_hot, which shifts a lock's centre.
+- The fine rates at ss_cold are near 0.65 MHz/us, about two thirds of the 1 MHz/us that the architecture names until the loop study sets them, because the fine currents are PTAT.
+- The fine up current runs about 25% above its ratio at tt (weak inversion at L = 4 um, drain voltages far from those of the diodes), and up and down rates differ by up to 13% at ff_hot, which shifts a lock's centre.
 - The precharge frequency at ss_cold, 53.8 MHz, stands 6.8% above its limit of 50.4 MHz.
 - `clamp` rises 28.3 us after `en` at ss_cold, so a start without a detection takes at least about 40 us there before `ready`.
 - `r_out_ohm` is the resistance of an RC edge with the same 10% to 90% time into 8 pF. The output devices are not linear, so it is an equivalent, not a small-signal resistance.
