@@ -334,3 +334,14 @@ def test_short_form_is_pessimistic(schematic_start):
     print(f"extrapolated from 5 us of growth {result.short_time * 1e6:.1f} us, "
           f"held from {result.plain_time * 1e6:.1f} us")
     assert result.short_time < result.plain_time
+
+
+@pytest.mark.parametrize("time", [
+    np.array([0.0, 1e-9, np.nan, 3e-9]),
+    np.array([0.0, 2e-9, 1e-9, 3e-9]),
+    np.array([0.0]),
+], ids=["nan", "falling", "one_point"])
+def test_mean_step_refuses_a_garbled_time(time):
+    print(f"mean step of {time}")
+    with pytest.raises(MeasureError):
+        plain_start.mean_step(time, 0.0, 3e-9)

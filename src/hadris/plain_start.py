@@ -62,8 +62,8 @@ class PlainStart:
 
 
 def mean_step(time, start, stop):
-    """Return the mean time step of a record between start and stop"""
-    time = np.asarray(time, dtype=float)
+    """Return the mean time step of a record between start and stop, from a time that is finite and rises"""
+    time = envelope.check_time(time)
     inside = time[(time >= start) & (time <= stop)]
     if inside.size < 2:
         raise MeasureError(f"the record has {inside.size} points from {start:g} s to {stop:g} s")
