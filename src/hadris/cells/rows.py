@@ -1,0 +1,176 @@
+"""Two device rows about a rail channel"""
+
+from dataclasses import dataclass
+
+from .. import primitives, route
+from . import common
+from .common import place, region_box
+
+# Row placement: room left of each device for its gate riser, and between devices
+ROW_START = 1.5
+ROW_INSET = 1.0
+GATE_ROOM = 0.9
+DEVICE_GAP = 0.6
+RING_CLEARANCE = 0.5
+
+# Terminal pads and Metal3 risers, just over the 0.29 um that a Via1 or Via2
+# needs. Pads are drawn longer than wide to keep the Metal2 area over M2.d.
+PAD = 0.3
+PAD_LENGTH = 0.5
+PAD_DROP = 0.05
+GATE_PAD = 0.42
+GATE_SETBACK = 0.1
+TIE_PAD = 0.4
+
+# Channel of Metal2 rails between the rings
+CHANNEL_GAP = 1.0
+RAIL_WIDTH = 0.4
+RAIL_SPACE = 0.35
+RAIL_OVERHANG = 0.5
+
+
+@dataclass(frozen=True)
+class Device:
+    """A transistor of a cell's schematic with its drain, gate and source nets"""
+
+    name: str
+    kind: str
+    width: float
+    length: float
+    fingers: int
+    drain: str
+    gate: str
+    source: str
+
+
+def nmos(name, width, length, drain, gate, source, fingers=1):
+    return Device(name, "nmos", width, length, fingers, drain, gate, source)
+
+
+def pmos(name, width, length, drain, gate, source, fingers=1):
+    return Device(name, "pmos", width, length, fingers, drain, gate, source)
+
+
+@dataclass
+class Riser:
+    """A Metal3 column at x from a pad at height y to the rail of its net"""
+
+    net: str
+    x: float
+    y: float | None
+
+
+def stripe_nets(device):
+    """Return the net of each stripe, sources and drains alternating from a source on the left"""
+    return [device.source if index % 2 == 0 else device.drain for index in range(device.fingers + 1)]
+
+
+def inner(region):
+    """Return the part of a guarded region that devices may take, clear of its ring"""
+    return region.enlarged(-RING_CLEARANCE, -RING_CLEARANCE)
+
+
+def pad_stripe(top, stripe, facing):
+    """Stack a Metal1 pad at the channel end of a stripe up to Metal3 and return its centre"""
+    x = stripe.center().x
+    if facing == "up":
+        y_far = stripe.top - PAD_DROP
+        y_near = y_far - PAD_LENGTH
+    else:
+        y_near = stripe.bottom + PAD_DROP
+        y_far = y_near + PAD_LENGTH
+    route.draw_via_stack(top, "Metal1", "Metal3", x - PAD / 2, y_near, x + PAD / 2, y_far)
+    return x, (y_near + y_far) / 2
+
+
+def pad_gate(top, gate, active):
+    """Reach left from a gate strap with Metal1, stack up to Metal3 there and return the stack's centre"""
+    x = active.left - GATE_ROOM + GATE_PAD / 2 + GATE_SETBACK
+    route.draw_rect(top, "Metal1", x - GATE_PAD / 2, gate.bottom, gate.right, gate.top)
+    route.draw_via_stack(top, "Metal1", "Metal3", x - GATE_PAD / 2, gate.bottom, x + GATE_PAD / 2, gate.top)
+    return x, gate.center().y
+
+
+def place_transistor(layout, top, cell_name, device, region, x, risers):
+    """Draw one transistor in the slot from x, facing the channel, and return the slot's end"""
+    facing = "up" if device.kind == "nmos" else "down"
+    gate_side = "top" if facing == "up" else "bottom"
+    cell, local = primitives.transistor(layout, f"{cell_name}_{device.name}", device.kind, device.width,
+                                        device.length, device.fingers, gate_side)
+    active = local["active"].box
+    x += GATE_ROOM
+    y = region.bottom + ROW_INSET if facing == "up" else region.top - ROW_INSET - active.height()
+    ports = local.moved(place(top, cell, x - active.left, y - active.bottom))
+    common.fits(cell_name, inner(region), ports, device.name)
+    active = ports["active"].box
+
+    # Pads on every stripe and on the gate
+    for index, net in enumerate(stripe_nets(device)):
+        risers.append(Riser(net, *pad_stripe(top, ports[f"s{index}"].box, facing)))
+    risers.append(Riser(device.gate, *pad_gate(top, ports["g"].box, active)))
+    return active.right + DEVICE_GAP
+
+
+def tie_rings(top, regions, risers):
+    """Stack up from a corner of each ring that faces the channel, and collect its riser to the supply rail"""
+    for guard in regions.values():
+        region = region_box(guard)
+        half = primitives.RING_WIDTH / 2
+        if guard.tap == "ptap":
+            x, y = region.left - half, region.top + half
+        else:
+            x, y = region.right + half, region.bottom - half
+        route.draw_via_stack(top, "Metal1", "Metal3", x - TIE_PAD / 2, y - TIE_PAD / 2, x + TIE_PAD / 2,
+                             y + TIE_PAD / 2)
+        risers.append(Riser(guard.supply, x, y))
+
+
+def assign_tracks(risers, wide):
+    """Pack each net's rail into the lowest track free over its span, and return the tracks by net
+
+    wide maps a net to the width of its rail, where it is not RAIL_WIDTH.
+    """
+    spans = {}
+    for riser in risers:
+        low, high = spans.get(riser.net, (riser.x, riser.x))
+        spans[riser.net] = (min(low, riser.x), max(high, riser.x))
+
+    # Left edge first, each rail in the lowest free track
+    tracks = []
+    for net in sorted(spans, key=lambda name: (spans[name][0], name)):
+        low, high = spans[net]
+        width = wide.get(net, RAIL_WIDTH)
+        for track in tracks:
+            if track["width"] == width and all(high + RAIL_OVERHANG * 2 + RAIL_SPACE < other_low or
+                                               low - RAIL_OVERHANG * 2 - RAIL_SPACE > other_high
+                                               for other_low, other_high in track["spans"]):
+                track["spans"].append((low, high))
+                track["nets"].append(net)
+                break
+        else:
+            tracks.append({"width": width, "spans": [(low, high)], "nets": [net]})
+    return spans, tracks
+
+
+def draw_rails(top, risers, channel_bottom, wide):
+    """Draw the rail of every net in the channel, and return the rails and the channel's top"""
+    spans, tracks = assign_tracks(risers, wide)
+    rails = {}
+    y = channel_bottom
+    for track in tracks:
+        for net, (low, high) in zip(track["nets"], track["spans"]):
+            rails[net] = route.draw_strap(top, "Metal2", low - RAIL_OVERHANG, y, high + RAIL_OVERHANG,
+                                          y + track["width"], net, net)
+        y += track["width"] + RAIL_SPACE
+    return rails, y
+
+
+def draw_risers(top, risers, rails):
+    """Rise from each pad to its rail on Metal3 and land with a Via2"""
+    for riser in risers:
+        rail = rails[riser.net].box
+        middle = rail.center().y
+        low, high = sorted((riser.y, middle))
+        route.draw_strap(top, "Metal3", riser.x - PAD / 2, low - PAD / 2, riser.x + PAD / 2, high + PAD / 2)
+        route.draw_via_stack(top, "Metal2", "Metal3", riser.x - PAD / 2, middle - PAD / 2, riser.x + PAD / 2,
+                             middle + PAD / 2)
