@@ -153,7 +153,7 @@ def test_count_devices_follows_subcircuits(tmp_path):
     path.write_text(NETLIST)
     counts = cost.count_devices(path)
     print(f"devices: {counts}")
-    assert counts == {"mosfets": 5, "mims": 1, "capacitors": 2, "resistors": 0, "devices": 8}
+    assert counts == {"mosfets": 5, "bipolars": 0, "mims": 1, "capacitors": 2, "resistors": 0, "devices": 8}
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -179,7 +179,7 @@ def test_count_devices_refuses_a_missing_netlist(tmp_path):
 def test_count_devices_of_the_schematic(netlist_path):
     counts = cost.count_devices(netlist_path)
     print(f"devices in the schematic netlist: {counts}")
-    assert counts == {"mosfets": 10, "mims": 4, "capacitors": 0, "resistors": 0, "devices": 14}
+    assert counts == {"mosfets": 10, "bipolars": 0, "mims": 4, "capacitors": 0, "resistors": 0, "devices": 14}
 
 
 def test_deck_keeps_the_circuit_of_amp_swing(netlist_path):

@@ -47,6 +47,7 @@ class Bench:
     figures: tuple
     crystal: bool = False
     params: tuple = ()
+    hbt: bool = False
 
 
 OP_DEVICES = ("mn", "men", "mp", "mr", "moff", "mrb", "mrf1", "mrf2", "dn", "dp")
@@ -79,6 +80,15 @@ BENCH_TABLE = {
                         crystal=True),
     "vco_off": Bench("xo_vco", ("idd_off_na", "idd_off_tran_na", "vctrl_off"), crystal=True),
     "vco_clamp": Bench("xo_vco", ("t_clamp_us", "vctrl_flag", "vctrl_clamp", "f_clamp_mhz")),
+    "bias_op": Bench("xo_bias", ("iref_ua", "ib_amp_ua", "ib_ring_ua", "ib_sweep_ua", "ib_zpd_ua", "ib_clk_ua",
+                                 "ib_timer_ua", "idd_ua", "ib_amp_ratio", "ib_ring_ratio", "ib_sweep_ratio",
+                                 "ib_zpd_ratio", "ib_clk_ratio", "ib_timer_ratio", "ib_amp_low", "ib_amp_high",
+                                 "ib_supply_pct", "idd_off_na", "ib_amp_off_na", "ib_ring_off_na"), hbt=True),
+    "bias_temp": Bench("xo_bias", ("ib_cold_ua", "ib_room_ua", "ib_hot_ua", "t_room", "ptat_slope_na_k",
+                                   "r_room_kohm", "hand_slope_na_k", "slope_ratio", "hand_room_ua",
+                                   "model_slope_na_k"), hbt=True),
+    "bias_start": Bench("xo_bias", ("iref_ua", "t_fast_us", "t_slow_us", "t_late_us", "ratio_fast", "ratio_slow",
+                                    "ratio_late", "ratio_low", "ratio_high"), hbt=True),
 }
 
 # Netlist edits for studies. Each replaces one device line of the cell.
@@ -192,7 +202,7 @@ def deck(bench, corner, netlists, params=None, probes=None):
             rest = deck_parameter(rest, name, value)
         else:
             merged[name] = value
-    text = title + "\n" + header(corner, netlists, crystal_model=model, params=merged) + rest
+    text = title + "\n" + header(corner, netlists, hbt=spec.hbt, crystal_model=model, params=merged) + rest
     return add_probes(text, probes) if probes else text
 
 

@@ -34,13 +34,14 @@ KIT_DEVICES = {
     "rsil": "resistors",
     "rppd": "resistors",
     "rhigh": "resistors",
+    "npn13g2": "bipolars",
 }
-CATEGORIES = ("mosfets", "mims", "capacitors", "resistors")
+CATEGORIES = ("mosfets", "bipolars", "mims", "capacitors", "resistors")
 
 NUMBER = spice.NUMBER
 
 # Bench whose circuit each cell's cost runs in
-COST_BENCHES = {"xo_amp": "amp_swing", "xo_vco": "vco_tune"}
+COST_BENCHES = {"xo_amp": "amp_swing", "xo_vco": "vco_tune", "xo_bias": "bias_op"}
 TRANSIENT_TIME = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", re.MULTILINE)
 ACCEPTED = re.compile(r"^\s*Accepted timepoints\s*=\s*(\S+)\s*$", re.MULTILINE)
 
@@ -85,8 +86,10 @@ def deck(netlist, stop, corner="tt", cell="xo_amp"):
     reference at `ib` and a sine source of vkick in series with the crystal
     for the first 3 us. For xo_vco they come from benches/vco_tune.sp, whose
     bench switch holds vctrl at vdd, so that the ring runs at its precharge
-    frequency and the buffer drives 8 pF. The control sets trapezoidal
-    integration itself, so that the cost does not rest on the body's method.
+    frequency and the buffer drives 8 pF. For xo_bias they come from
+    benches/bias_op.sp, with every output on its load, a quiet circuit. The
+    control sets trapezoidal integration itself, so that the cost does not
+    rest on the body's method.
     The run folder's .spiceinit holds ngspice to one thread.
     """
     if cell not in COST_BENCHES:
@@ -322,7 +325,7 @@ def main(argv=None):
                                      description="Measure the ngspice cost per time step of a cell in its bench")
     parser.add_argument("netlist", type=Path, help="netlist holding the cell's subcircuit")
     parser.add_argument("--cell", default="xo_amp", choices=sorted(COST_BENCHES),
-                        help="cell to run, xo_amp in amp_swing or xo_vco in vco_tune")
+                        help="cell to run, xo_amp in amp_swing, xo_vco in vco_tune or xo_bias in bias_op")
     parser.add_argument("--stops", nargs=2, type=spice.time_argument, default=list(STOPS), metavar=("SHORT", "LONG"),
                         help="stop times of the two runs, default 1u 3u")
     parser.add_argument("--repeats", type=int, default=REPEATS, help="runs of each stop time, the fastest counts")

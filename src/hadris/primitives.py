@@ -702,3 +702,400 @@ def centroids(fingers):
             array += finger.channel
     result["centre"] = array.center()
     return result
+
+
+# The kit draws npn13G2 with one emitter of 0.07 um by 0.9 um only. Its PCell
+# table gives 0.9 um as both the least and the greatest emitter length, as
+# npn13G2_minWE and npn13G2_maxWE, since the table calls the PCell's le WE.
+NPN_EMITTER_WIDTH = 0.07
+NPN_EMITTER_LENGTHS = (0.9, 0.9)
+
+# Metal2 tracks of an npn array, and the width of its risers and via pads
+TRACK = 0.3
+
+# Collector risers stand this far left of a unit's centre and base risers as
+# far right, so that the two never meet. Emitter risers on Metal3 stand at the centre.
+RISER_OFFSET = 0.5
+
+# Tracks of a gap between rows, from the row below upwards and from the row above downwards
+LOWER_TRACKS = ("c_a", "c_b", "e_a", "e_b", "dummy")
+UPPER_TRACKS = ("b_a", "b_b", "dummy")
+
+# Metal3 columns of an npn array at each side, from the array outwards
+NPN_COLUMNS = {"left": ("c_a", "b_a", "e_a", "dummy"), "right": ("c_b", "b_b", "e_b")}
+
+
+def npn_grid(ratio):
+    """Return the rows and columns of a common-centroid npn array of 1:ratio
+
+    The ratio + 1 units fill odd rows and odd columns with A's unit in the
+    middle, rows no more than columns, as square as the count allows.
+    """
+    _check_count("ratio", ratio)
+    units = ratio + 1
+    if units % 2 == 0:
+        raise ValueError(f"ratio = {ratio} cannot be centred: its {units} units fill no grid of odd rows "
+                         f"and odd columns, so ratio must be even")
+    rows = max(count for count in range(1, math.isqrt(units) + 1, 2) if units % count == 0)
+    return rows, units // rows
+
+
+def check_centroid(a, b):
+    """Raise ValueError where the centroids a and b, points in um, lie more than one grid step apart"""
+    distance = a.distance(b)
+    if distance > tech.GRID + 1e-6:
+        raise ValueError(f"centroids of A at ({a.x:.4f}, {a.y:.4f}) and B at ({b.x:.4f}, {b.y:.4f}) um lie "
+                         f"{distance * 1000:.1f} nm apart, over the {tech.GRID * 1000:.0f} nm grid step")
+
+
+def _check_emitter(length):
+    least, most = NPN_EMITTER_LENGTHS
+    _check_size("emitter_length", length, least)
+    if length > most + 1e-9:
+        raise ValueError(f"emitter_length = {length} um is over the kit's maximum of {most:g} um")
+
+
+def _npn_terminals(unit):
+    """Return the collector and base on Metal1 and the emitter on Metal2 of an npn13G2 unit"""
+    metal1 = sorted(drawn_boxes(unit, "Metal1"), key=lambda box: box.bottom)
+    metal2 = drawn_boxes(unit, "Metal2")
+    if len(metal1) != 3 or len(metal2) != 1:
+        raise ValueError(f"PCell npn13G2 drew {len(metal1)} Metal1 and {len(metal2)} Metal2 shapes, not 3 and 1")
+    return {"c": metal1[-1], "b": metal1[0], "e": metal2[0]}
+
+
+def _npn_pitch(unit):
+    """Return the unit pitch in x and y at which neighbouring units share one substrate ring
+
+    This is the least pitch that keeps every unit's shapes out of its
+    neighbours' TRANS. The deck also passes some smaller pitches, at which a
+    unit's ring runs inside its neighbour's TRANS, since it checks only that
+    a ring encloses TRANS.
+    """
+    activ = db.Region(unit.begin_shapes_rec(tech.layer(unit.layout(), "Activ"))).merged()
+    rings = [polygon for polygon in activ.each() if polygon.holes() == 1]
+    if len(rings) != 1:
+        raise ValueError(f"PCell npn13G2 drew {len(rings)} substrate rings, not 1")
+    outer = rings[0].bbox().to_dtype(tech.DBU)
+    inner = db.Polygon(list(rings[0].each_point_hole(0))).bbox().to_dtype(tech.DBU)
+    return snap((outer.width() + inner.width()) / 2), snap((outer.height() + inner.height()) / 2)
+
+
+def _npn_net(owner, terminal):
+    return "dummy" if owner == "dummy" else f"{terminal}_{owner}"
+
+
+def npn_array(layout, name, ratio, emitter_length=0.9, dummies=True):
+    """Draw a common-centroid array of npn13G2 units for a 1:ratio pair of devices A and B
+
+    A is one unit at the middle of the grid that npn_grid gives, and B is
+    ratio units in every other place. With dummies, a ring of dummy units
+    surrounds the grid, each with its collector, base and emitter on one
+    net. Metal2 tracks run between the rows, and each terminal rises to its
+    net's track, collector and base on Metal1, emitter on Metal3. Ports:
+    'c_a', 'b_a', 'e_a' and 'dummy' Metal3 columns left of the array,
+    'c_b', 'b_b' and 'e_b' Metal3 columns right of it, and 'array' the box
+    of the units' substrate rings on Activ. The origin is the centre of A's
+    emitter.
+    """
+    rows, columns = npn_grid(ratio)
+    _check_emitter(emitter_length)
+    _check_flag("dummies", dummies)
+    space = tech.rules()["Mn.e"]
+    cell = _new_cell(layout, name)
+    unit = tech.pcell(layout, "npn13G2", Nx="1", le=f"{snap(emitter_length)}u", we=f"{NPN_EMITTER_WIDTH}u")
+    terminals = _npn_terminals(unit)
+    pitch_x, pitch_y = _npn_pitch(unit)
+    outline = db.Region(unit.begin_shapes_rec(tech.layer(layout, "Activ"))).bbox().to_dtype(tech.DBU)
+
+    # Give the middle unit to A, the grid round it to B and the ring outside to the dummies
+    border = 1 if dummies else 0
+    total_rows, total_columns = rows + 2 * border, columns + 2 * border
+    owners = {}
+    for row in range(total_rows):
+        for column in range(total_columns):
+            inside = border <= row < total_rows - border and border <= column < total_columns - border
+            owners[row, column] = "b" if inside else "dummy"
+    owners[total_rows // 2, total_columns // 2] = "a"
+
+    # Place the units about A's emitter
+    places = {}
+    for row, column in owners:
+        offset = db.DVector(snap((column - total_columns // 2) * pitch_x), snap((row - total_rows // 2) * pitch_y))
+        cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(offset)))
+        places[row, column] = offset
+    corner = places[total_rows - 1, total_columns - 1]
+    array = route.dbox(places[0, 0].x + outline.left, places[0, 0].y + outline.bottom,
+                       corner.x + outline.right, corner.y + outline.top)
+
+    # Stand the Metal3 columns outside the array, the Mn.e space apart
+    present = {_npn_net(owner, terminal) for owner in owners.values() for terminal in "cbe"}
+    sides = {side: [net for net in nets if net in present] for side, nets in NPN_COLUMNS.items()}
+    spans = {}
+    for index, net in enumerate(sides["left"]):
+        right = array.left - space - index * (COLUMN + space)
+        spans[net] = (snap(right - COLUMN), snap(right))
+    for index, net in enumerate(sides["right"]):
+        left = array.right + space + index * (COLUMN + space)
+        spans[net] = (snap(left), snap(left + COLUMN))
+    left = min(low for low, _ in spans.values())
+    right = max(high for _, high in spans.values())
+
+    # Lay the tracks of each gap, the row below's from its emitters up and the row above's from its emitters down
+    tracks = {}
+    for gap in range(total_rows + 1):
+        below = {_npn_net(owners[gap - 1, column], terminal) for column in range(total_columns)
+                 for terminal in "ce"} if gap > 0 else set()
+        above = {_npn_net(owners[gap, column], "b") for column in range(total_columns)} if gap < total_rows else set()
+        lower = [net for net in LOWER_TRACKS if net in below]
+        upper = [net for net in UPPER_TRACKS if net in above and net not in lower]
+        bottom = snap(places[gap - 1, 0].y + terminals["e"].top + space) if gap > 0 else None
+        top = snap(places[gap, 0].y + terminals["e"].bottom - space) if gap < total_rows else None
+        if lower and upper and bottom + (len(lower) + len(upper)) * (TRACK + space) - space > top:
+            raise ValueError(f"the {len(lower) + len(upper)} tracks between rows {gap - 1} and {gap} do not fit "
+                             f"in the {top - bottom:.3f} um between their emitters")
+        for index, net in enumerate(lower):
+            low = bottom + index * (TRACK + space)
+            tracks[gap, net] = route.draw_strap(cell, "Metal2", left, low, right, low + TRACK)
+        for index, net in enumerate(upper):
+            high = top - index * (TRACK + space)
+            tracks[gap, net] = route.draw_strap(cell, "Metal2", left, high - TRACK, right, high)
+
+    # Raise each collector and base on Metal1 and each emitter on Metal3 to its net's track
+    for (row, column), owner in owners.items():
+        offset = places[row, column]
+        middle = offset.x
+        collector, base, emitter = (terminals[key].moved(offset) for key in "cbe")
+        track = tracks[row + 1, _npn_net(owner, "c")].box
+        x = middle - RISER_OFFSET
+        route.draw_rect(cell, "Metal1", x - TRACK / 2, collector.bottom, x + TRACK / 2, track.top)
+        route.draw_via_stack(cell, "Metal1", "Metal2", x - TRACK / 2, track.bottom, x + TRACK / 2, track.top)
+        track = tracks[row, _npn_net(owner, "b")].box
+        x = middle + RISER_OFFSET
+        route.draw_rect(cell, "Metal1", x - TRACK / 2, track.bottom, x + TRACK / 2, base.top)
+        route.draw_via_stack(cell, "Metal1", "Metal2", x - TRACK / 2, track.bottom, x + TRACK / 2, track.top)
+        track = tracks[row + 1, _npn_net(owner, "e")].box
+        centre = snap(emitter.center().y)
+        route.draw_via_stack(cell, "Metal2", "Metal3", middle - TRACK / 2, centre - TRACK / 2,
+                             middle + TRACK / 2, centre + TRACK / 2)
+        route.draw_rect(cell, "Metal3", middle - TRACK / 2, centre, middle + TRACK / 2, track.top)
+        route.draw_via_stack(cell, "Metal2", "Metal3", middle - TRACK / 2, track.bottom, middle + TRACK / 2, track.top)
+
+    # Drop each net's column over all its tracks
+    low = min(track.box.bottom for track in tracks.values())
+    high = max(track.box.top for track in tracks.values())
+    ports = Ports()
+    for net, (x1, x2) in spans.items():
+        ports[net] = route.draw_strap(cell, "Metal3", x1, low, x2, high, net, net)
+        for (_, track_net), track in tracks.items():
+            if track_net == net:
+                route.draw_via_stack(cell, "Metal2", "Metal3", x1, track.box.bottom, x2, track.box.top)
+    ports.add("array", "Activ", array)
+
+    # Check the centroids of the drawn emitters
+    centres = emitter_centroids(drawn_npns(cell, ports))
+    check_centroid(centres["a"], centres["b"])
+    return cell, ports
+
+
+@dataclass(frozen=True)
+class Npn:
+    """An npn unit found in a drawn cell, its emitter window and the ports that its terminals reach"""
+
+    window: db.DBox
+    collector: str | None
+    base: str | None
+    emitter: str | None
+
+    @property
+    def device(self):
+        """Return 'a' or 'b' for a unit on the emitter of A or B, otherwise the port of its emitter"""
+        return {"e_a": "a", "e_b": "b"}.get(self.emitter, self.emitter)
+
+
+def _trace(cell, layers, ports):
+    """Extract the nets of a drawn cell over a stack of layers and return its merged layers and a probe
+
+    layers lists the stack from the bottom, each joined to the next. The
+    probe names the port of the net under a point on a layer. Raises where
+    two ports are one net or a port lies on no shape of its layer.
+    """
+    layout = cell.layout()
+    flat = {name: db.Region(cell.begin_shapes_rec(tech.layer(layout, name))).merged() for name in layers}
+    l2n = db.LayoutToNetlist(cell.name, layout.dbu)
+    for name, region in flat.items():
+        l2n.register(region, name)
+        l2n.connect(region)
+    for lower, upper in zip(layers, layers[1:]):
+        l2n.connect(flat[lower], flat[upper])
+    l2n.extract_netlist()
+
+    # Name each net after its port
+    names = {}
+    for name, port in ports.items():
+        if port.layer not in flat:
+            continue
+        net = l2n.probe_net(flat[port.layer], port.box.center())
+        if net is None:
+            raise ValueError(f"port {name} has no {port.layer} at {port.box.center()}")
+        if net.cluster_id in names:
+            raise ValueError(f"ports {names[net.cluster_id]} and {name} are one net")
+        names[net.cluster_id] = name
+
+    def reach(layer_name, point):
+        """Return the port of the net under a point, the net's number where it has no port, or None"""
+        net = l2n.probe_net(flat[layer_name], point)
+        if net is None:
+            return None
+        return names.get(net.cluster_id, f"net{net.cluster_id}")
+    return flat, reach
+
+
+def drawn_npns(cell, ports):
+    """Return every npn unit of a drawn cell with the ports that its collector, base and emitter reach
+
+    Each emitter window is a unit. Its emitter is the Metal2 over the
+    window, and its collector and base are the Metal1 over the nearest
+    contact above and below the window, as the PCell draws them. Nets are
+    traced through the vias up to Metal3.
+    """
+    flat, reach = _trace(cell, ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"], ports)
+    windows = db.Region(cell.begin_shapes_rec(tech.layer(cell.layout(), "EmWind"))).merged()
+    contacts = [polygon.bbox().to_dtype(tech.DBU) for polygon in flat["Cont"].each()]
+    npns = []
+    for polygon in windows.each():
+        window = polygon.bbox().to_dtype(tech.DBU)
+        middle = window.center()
+        over = [box for box in contacts if box.left <= middle.x <= box.right]
+        above = [box for box in over if box.bottom >= window.top]
+        below = [box for box in over if box.top <= window.bottom]
+        if not above or not below:
+            raise ValueError(f"emitter window {window} has no contact above or below it")
+        collector = min(above, key=lambda box: box.bottom).center()
+        base = max(below, key=lambda box: box.top).center()
+        npns.append(Npn(window, reach("Metal1", collector), reach("Metal1", base), reach("Metal2", middle)))
+    return sorted(npns, key=lambda npn: (-npn.window.bottom, npn.window.left))
+
+
+def emitter_centroids(npns):
+    """Return the area centroids of the emitter windows of devices A and B"""
+    result = {}
+    for device in ("a", "b"):
+        boxes = [npn.window for npn in npns if npn.device == device]
+        if not boxes:
+            raise ValueError(f"no emitter of device {device.upper()} in the drawing")
+        area = sum(box.area() for box in boxes)
+        result[device] = db.DPoint(sum(box.center().x * box.area() for box in boxes) / area,
+                                   sum(box.center().y * box.area() for box in boxes) / area)
+    return result
+
+
+def resistor(layout, name, segments, width, length, dummies=True):
+    """Draw an rppd resistor of equal segments side by side, joined in series by Metal1 links
+
+    Each segment is an rppd PCell of width and length in um with no bend.
+    Segment i is linked to segment i + 1 at the top for even i and at the
+    bottom for odd i, so that the resistor runs from the bottom of the first
+    segment to the bottom of the last for an even count and to its top for
+    an odd one. With dummies, a dummy segment stands at each end of the row,
+    its two ends joined on Metal1. Ports: 'a' and 'dummy' Metal2 straps below
+    the row, 'b' a Metal2 strap below it for an even count and above it for
+    an odd one, and 'body' the box of the segments' poly, dummies included.
+    The origin is the bottom left corner of the first segment's body.
+    """
+    _check_count("segments", segments)
+    rules = tech.rules()
+    _check_size("width", width, rules["Rppd.a"])
+    _check_size("length", length, rules["Rppd.e"])
+    _check_flag("dummies", dummies)
+    space = rules["Mn.e"]
+    cell = _new_cell(layout, name)
+    unit = tech.pcell(layout, "rppd", w=f"{snap(width)}u", l=f"{snap(length)}u", b="0")
+    ends = sorted(drawn_boxes(unit, "Metal1"), key=lambda box: box.bottom)
+    if len(ends) != 2:
+        raise ValueError(f"PCell rppd drew {len(ends)} Metal1 ends, not 2")
+    poly = db.Region(unit.begin_shapes_rec(tech.layer(layout, "GatPoly"))).bbox().to_dtype(tech.DBU)
+
+    # Stand the segments the Gat.b poly space apart, close enough that their
+    # pSD, EXTBlock and SalBlock merge. Gaps of 0.38 um to 0.8 um leave
+    # slits in those layers that pSD.b, EXTB.b and Sal.b refuse.
+    pitch = snap(poly.width() + rules["Gat.b"])
+
+    # Place the segments and the dummies at their ends
+    first = -1 if dummies else 0
+    last = segments if dummies else segments - 1
+    pads = {}
+    for index in range(first, last + 1):
+        offset = db.DVector(snap(index * pitch), 0)
+        cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(offset)))
+        pads[index] = tuple(box.moved(offset) for box in ends)
+    body = route.dbox(first * pitch + poly.left, poly.bottom, last * pitch + poly.right, poly.top)
+
+    # Link neighbouring segments at the top after an even segment and at the bottom after an odd one
+    for index in range(segments - 1):
+        side = 1 if index % 2 == 0 else 0
+        near, far = pads[index][side], pads[index + 1][side]
+        route.draw_rect(cell, "Metal1", near.left, near.bottom, far.right, far.top)
+
+    # Start a riser at each end of the resistor, and one over the outer side of each dummy that joins its ends
+    end = pads[segments - 1][segments % 2]
+    risers = [("a", pads[0][0], pads[0][0].center().x), ("b", end, end.center().x)]
+    if dummies:
+        for index, outer in ((first, "left"), (last, "right")):
+            bottom, top = pads[index]
+            x = bottom.left if outer == "left" else bottom.right
+            risers.append(("dummy", route.dbox(x, bottom.bottom, x, top.top), x))
+
+    # Draw the straps below the row, and above it for the top end of an odd count
+    below = ["a"] + (["b"] if segments % 2 == 0 else []) + (["dummy"] if dummies else [])
+    straps = {}
+    for index, net in enumerate(below):
+        high = ends[0].bottom - BAND_GAP - index * (MATCH_STRAP + space)
+        straps[net] = (high - MATCH_STRAP, high)
+    if segments % 2:
+        low = ends[1].top + BAND_GAP
+        straps["b"] = (low, low + MATCH_STRAP)
+    ports = Ports()
+    for net, (low, high) in straps.items():
+        ports[net] = route.draw_strap(cell, "Metal2", body.left - PAD, low, body.right + PAD, high, net, net)
+
+    # Run each riser on Metal1 to its strap and land it with a Via1
+    for net, start, middle in risers:
+        strap = ports[net].box
+        route.draw_rect(cell, "Metal1", middle - PAD / 2, min(start.bottom, strap.bottom),
+                        middle + PAD / 2, max(start.top, strap.top))
+        route.draw_via_stack(cell, "Metal1", "Metal2", middle - PAD / 2, strap.bottom, middle + PAD / 2, strap.top)
+    ports.add("body", "GatPoly", body)
+    return cell, ports
+
+
+@dataclass(frozen=True)
+class Segment:
+    """A resistor segment found in a drawn cell, its two poly heads and the nets that they reach"""
+
+    bottom: db.DBox
+    top: db.DBox
+    ends: tuple
+
+
+def drawn_segments(cell, ports):
+    """Return every resistor segment of a drawn cell, left to right, with the nets of its bottom and top ends
+
+    A segment is a pair of GatPoly heads one above the other, since the
+    PCell draws the body between them on a layer of its own. Nets are traced
+    from the heads through the contacts and vias up to Metal2 and named after
+    the metal ports, or by number where they reach none.
+    """
+    metal = Ports({name: port for name, port in ports.items() if port.layer in tech.METALS})
+    flat, reach = _trace(cell, ["GatPoly", "Cont", "Metal1", "Via1", "Metal2"], metal)
+    heads = {}
+    for polygon in flat["GatPoly"].each():
+        box = polygon.bbox().to_dtype(tech.DBU)
+        heads.setdefault((box.left, box.right), []).append(box)
+    segments = []
+    for (left, right), boxes in sorted(heads.items()):
+        if len(boxes) != 2:
+            raise ValueError(f"the poly from x = {left} to {right} um has {len(boxes)} heads, not 2")
+        bottom, top = sorted(boxes, key=lambda box: box.bottom)
+        segments.append(Segment(bottom, top, (reach("GatPoly", bottom.center()), reach("GatPoly", top.center()))))
+    return segments

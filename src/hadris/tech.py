@@ -29,6 +29,7 @@ LAYERS = {
     "MIM": (36, 0),
     "Substrate": (40, 0),
     "ThickGateOx": (44, 0),
+    "EmWind": (33, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "Via4": (66, 0),
@@ -58,6 +59,7 @@ RULE_NAMES = [
     "NW.a", "NW.b", "NW.c", "NW.c1", "NW.d", "NW.e", "NW.e1", "NW.f", "NW.f1",
     "pSD.c", "pSD.d", "pSD.e",
     "MIM.a", "MIM.b", "MIM.c", "MIM.d", "MIM.e", "MIM.g",
+    "Rppd.a", "Rppd.e",
     "LU.a", "LU.b",
 ]
 
