@@ -34,11 +34,11 @@ vsense sense 0 0
 .csparam vdd_start={vdd_start}
 .csparam en_start={en_start}
 
-* Gear integration and a tight reltol: with trapezoidal steps, or the
-* default reltol, the npn's model stopped some ramps at low supply with a
-* time step too small, on the schematic or the extracted cell at one corner
-* or another. The deck holds no crystal, so Gear's damping costs nothing.
-.options method=gear reltol=1e-4
+* Use Gear integration with a tight reltol and abstol. Looser settings let
+* the npn's model stop some ramps at low supply with a time step too small,
+* on the schematic or the extracted cell at one corner or another. The deck
+* holds no crystal, so Gear's damping costs nothing.
+.options method=gear reltol=1e-4 abstol=1e-14
 
 .control
 * Reference current of the corner

@@ -57,7 +57,7 @@ INSTANCES = [
     # Compensation, enable and start-up
     mos("MC", P, "10u", "10u", 2, "vdd", "vpg", "vdd"),
     mos("MOFF", P, "0.5u", "0.13u", 1, "vpg", "en", "vdd"),
-    mos("MSP", P, "0.15u", "20u", 1, "st", "vss", "vdd"),
+    mos("MSP", P, "0.15u", "20u", 1, "st", "va", "vdd"),
     mos("MSD", N, "1u", "1u", 1, "st", "vn", "vss"),
     mos("MST", N, "0.5u", "1u", 1, "vpg", "st", "sx"),
     mos("MSE", N, "0.5u", "0.13u", 1, "sx", "en", "vss"),

@@ -290,8 +290,8 @@ model=sg13_lv_pmos
 spiceprefix=X}
 N 20 180 60 180 {lab=st}
 C {lab_pin.sym} 60 180 0 1 {name=l84 sig_type=std_logic lab=st}
-N -20 150 -60 150 {lab=vss}
-C {lab_pin.sym} -60 150 0 0 {name=l85 sig_type=std_logic lab=vss}
+N -20 150 -60 150 {lab=va}
+C {lab_pin.sym} -60 150 0 0 {name=l85 sig_type=std_logic lab=va}
 N 20 120 60 120 {lab=vdd}
 C {lab_pin.sym} 60 120 0 1 {name=l86 sig_type=std_logic lab=vdd}
 N 20 150 60 150 {lab=vdd}

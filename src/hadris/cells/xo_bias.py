@@ -68,7 +68,7 @@ ORDER = [
     # Compensation, enable and start-up
     pmos("mc", 10.0, 10.0, "vdd", "vpg", "vdd", fingers=2),
     pmos("moff", 0.5, 0.13, "vpg", "en", "vdd"),
-    pmos("msp", 0.15, 20.0, "st", "vss", "vdd"),
+    pmos("msp", 0.15, 20.0, "st", "va", "vdd"),
     nmos("msd", 1.0, 1.0, "st", "vn", "vss"),
     nmos("mst", 0.5, 1.0, "vpg", "st", "sx"),
     nmos("mse", 0.5, 0.13, "sx", "en", "vss"),
