@@ -47,6 +47,7 @@ demo: setup layout netlist
 	$(PYTHON) -m hadris.bench amp_op tt
 	$(PYTHON) -m hadris.bench amp_negres tt
 	$(PYTHON) -m hadris.bench amp_swing tt
+	$(PYTHON) -m hadris.bench bias_op tt
 
 # Run the full plain start of the extracted amplifier, outside CI
 plain-start: setup layout

@@ -105,7 +105,10 @@ Findings
      - medium
      - The squarer's first stage is starved from a PTAT mirror, and the budget
        is given per consumer and corner.
-     - ``xo_clk`` and the ``steady`` bench at three corners.
+     - ``xo_clk`` and the ``steady`` bench at three corners. ``xo_bias``
+       offers the squarer its PTAT copy on ``ib_clk``, 2 uA at tt, and rows
+       bias_ib_amp, bias_ib_ring and bias_ib_sweep hold its other outputs
+       within 20% of their budget's figure at three corners.
    * - R10
      - A 5 us run cannot settle the steady amplitude, and a 90% crossing can
        come before ``ready``.

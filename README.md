@@ -2,7 +2,7 @@
 
 HADRIS is a Python library of analog layout primitives for IHP SG13G2. It draws devices through the kit's SG13_dev PCells with klayout.db and adds its own geometry between them: via stacks, straps, tap rings and MIM capacitor arrays. Every primitive and cell has an xschem schematic, and the netlist from that schematic is the LVS reference.
 
-The library is proven on one block, a 38.4 MHz Pierce crystal oscillator at 1.2 V with zero-phase adaptive chirp start-up. Its cells so far are the core amplifier `xo_amp`, described in [doc/xo_amp.md](doc/xo_amp.md), and the ring oscillator with its sweep generator and injection buffer `xo_vco`, described in [doc/xo_vco.md](doc/xo_vco.md).
+The library is proven on one block, a 38.4 MHz Pierce crystal oscillator at 1.2 V with zero-phase adaptive chirp start-up. Its cells so far are the core amplifier `xo_amp`, described in [doc/xo_amp.md](doc/xo_amp.md), the ring oscillator with its sweep generator and injection buffer `xo_vco`, described in [doc/xo_vco.md](doc/xo_vco.md), and the PTAT bias `xo_bias`, described in [doc/xo_bias.md](doc/xo_bias.md).
 
 ## Set-up
 
@@ -14,7 +14,7 @@ Two commands do all the work:
 
 | command | what it does |
 |---|---|
-| `make demo` | builds the layout and the netlist of every cell and runs the core amplifier's benches at the typical corner, printing the figures |
+| `make demo` | builds the layout and the netlist of every cell and runs the core amplifier's benches and the bias's operating point at the typical corner, printing the figures |
 | `make test` | builds every layout and netlist from source, then runs pytest, the guard-ring check and `signoff run signoff/xo.toml` whole side by side, and prints `signoff/pending` |
 
 Other targets are `make layout` (GDS into `build/gds`), `make netlist` (SPICE into `build/netlist`), and `make pytest`, `make check-guard` and `make signoff`, each of which builds what it needs first. `make test` runs the three side by side because pytest keeps one core busy while the sign-off spreads its simulations over the cores it is given, so their lines interleave in its output. `make plain-start` extracts `xo_amp` and runs its full plain start at tt and ss_cold, which takes about a quarter of an hour and is not part of CI. `doc/xo_amp.md` gives its figures.
@@ -28,7 +28,7 @@ Every bench run writes its deck, log and `.spiceinit` into a fresh folder under 
 | `src/hadris/` | the library, with the cell generators under `cells/` |
 | `xschem/` | symbols and schematics of the primitives and cells |
 | `benches/` | ngspice decks and the crystal model |
-| `scripts/` | the netlist script, the layout snapshot, the shifted resonance that sign-off prints after the `amp` bench, the plot of the ring's tuning curves, and the drawing of `xschem/xo_vco.sch` from its device table |
+| `scripts/` | the netlist script, the layout snapshot, the shifted resonance that sign-off prints after the `amp` bench, the plot of the ring's tuning curves, and the drawings of `xschem/xo_vco.sch` and `xschem/xo_bias.sch` from their device tables |
 | `signoff/` | `xo.toml`, the locked `xo.limits.toml` and `pending` |
 | `tests/` | pytest, with `cases/` for inputs the project writes and `faults/` for planted faults |
 | `doc/` | datasheets, the cost of CI and the design review |
@@ -37,16 +37,16 @@ Every bench run writes its deck, log and `.spiceinit` into a fresh folder under 
 |---|---|
 | `hadris.tech` | layer table, the kit's design rules by name, PCell access |
 | `hadris.route` | the port type, via stacks, straps and labels, each drawn into the caller's cell |
-| `hadris.primitives` | transistors, dummies, guard rings, MIM arrays, current mirrors and matched pairs over the PCells, and the fingers and centroids read back from a drawn mirror or pair |
+| `hadris.primitives` | transistors, dummies, guard rings, MIM arrays, current mirrors, matched pairs, common-centroid npn arrays and segmented rppd resistors over the PCells, and the fingers, units and centroids read back from a drawn cell |
 | `hadris.guards` | the fixed table of guarded regions, read and validated for generators and the check |
 | `hadris.checks` | the guard-ring check |
-| `hadris.cells` | one generator per oscillator cell |
+| `hadris.cells` | one generator per oscillator cell, with the two-row placement of `xo_vco` and `xo_bias` in `cells/rows.py` |
 | `hadris.crystal` | the crystal model, the shifted resonance of equation (5) and the start-up time of equation (3) |
 | `hadris.bench`, `hadris.spice` | deck assembly and ngspice runs |
 | `hadris.fingers` | the map of extracted fingers to schematic devices, and the headroom check on the extracted netlist |
 | `hadris.measure`, `hadris.limits`, `hadris.hand` | figures read from a run, the amplifier's limits, and the hand calculations the tests compare with |
-| `hadris.ringdown`, `hadris.cost` | the trapezoidal shift of the crystal copy, and the cost of a simulation step of `xo_amp` or `xo_vco` |
+| `hadris.ringdown`, `hadris.cost` | the trapezoidal shift of the crystal copy, and the cost of a simulation step of `xo_amp`, `xo_vco` or `xo_bias` |
 | `hadris.envelope` | peaks, growth rate, steady amplitude and hold of a start-up record |
 | `hadris.plain_start` | the plain start of `xo_amp` from 1 nA, against equations (2) and (3) |
 
-The documents in `doc/` are the amplifier's datasheet (`xo_amp.md`), the guide to the mirror and pair primitives (`primitives.md`), the crystal model, its simulated resonance shift and the start-up measures (`crystal.md`), the ring oscillator's datasheet (`xo_vco.md`) and its benches (`xo_vco_benches.md`), the cost of CI and of a simulation step (`ci.md`), and the project's review table (`design_review.rst`).
+The documents in `doc/` are the amplifier's datasheet (`xo_amp.md`), the guide to the mirror, pair, npn array and resistor primitives (`primitives.md`), the crystal model, its simulated resonance shift and the start-up measures (`crystal.md`), the ring oscillator's datasheet (`xo_vco.md`) and its benches (`xo_vco_benches.md`), the PTAT bias's datasheet (`xo_bias.md`), the cost of CI and of a simulation step (`ci.md`), and the project's review table (`design_review.rst`).

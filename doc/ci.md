@@ -77,6 +77,19 @@ Three runs of the command on the extracted netlist gave 0.779 ms to 0.826 ms a s
 
 A step thus costs 26 us for each MOSFET of the switching ring, and at `trtol=1` the ring takes 6.8 times the 1000 points per us of a quiet circuit, because the solver cuts its step at every sharp edge of the ring and the buffer. A simulated microsecond of this cell alone costs about 14 s of one core. The cell of commit d0a1d8d, before the floor resistor, gave 2.49 ms and 6764 points per us on a machine with no other load, so the two cost figures are not from equal conditions.
 
+### The PTAT bias xo_bias
+
+`python3 -m hadris.cost NETLIST --cell xo_bias` runs the cell in the circuit of `benches/bias_op.sp`, with every output on its load, a quiet circuit at its operating point. These figures come from that command on the cell of commit 4aab647, on the machine of 8 cores with nothing else running, with one thread for each ngspice run.
+
+| netlist | MOSFETs | npn13G2 | wiring capacitors | resistors | devices | points per us | cost per step | ngspice's figure |
+|---|---|---|---|---|---|---|---|---|
+| schematic, `build/netlist/xo_bias.spice` | 23 | 2 | 0 | 10 | 35 | 1000 | 0.321 ms | 0.315 ms |
+| extracted, `build/extracted/xo_bias.spice` | 70 | 25 | 187 | 24 | 306 | 1000 | 0.873 ms to 1.17 ms | 0.93 ms to 1.05 ms |
+
+The extracted cell counts each finger as a MOSFET, dummies included, and 16 of its npn13G2 are the dummies of the array. Three runs of the extracted cell spread from 0.873 ms to 1.17 ms a step, and two runs of a copy without the dummy npns gave 1.26 ms and 1.35 ms, so these runs do not resolve what the dummies cost. A step of the extracted cell costs 12 us to 17 us for each MOSFET, as for `xo_amp`.
+
+The top level's budget allows 320 MOSFETs after extraction. `xo_amp` holds 48, `xo_vco` 79 and `xo_bias` 70, which leaves 123 for `xo_fsm` (at most 120), `xo_zpd` (about 40) and `xo_clk`. The three cells to come thus need about 40 more than the budget leaves, unless the state machine comes in well under its 120.
+
 ## What pytest runs
 
 pytest holds no figure that a row of `signoff/xo.toml` holds. It tests the decks' own measurement on short runs and on small cases in `tests/cases/`, and it keeps the hand comparisons on the cheapest netlist that shows what they compare.
@@ -111,15 +124,15 @@ The fine rates are read by no row. With 0.8 us in each direction and fits from 0
 
 `.ci/run` on a fresh clone of main with `HOME` empty and `taskset -c 0,1` holding it to two of the machine's 8 cores:
 
-| part | commit cdff473 | commit 2030a76 | commit 6623c0f |
-|---|---|---|---|
-| whole run | 18 min 42 s | 8 min 48 s | 10 min 14 s |
-| pytest | 8 min 17 s, alone | 4 min 47 s, beside the sign-off | 4 min 11 s, beside the sign-off |
-| DRC | 14 s | 23 s | 16 s |
-| LVS and extraction | 4 s | 5 s | 3 s |
-| spec | 614 s | 521 s, beside pytest | 607 s, beside pytest |
-| other load on the machine | none | none | a sign-off of the spec group on two other cores |
+| part | commit cdff473 | commit 2030a76 | commit 6623c0f | commit 9d35552 |
+|---|---|---|---|---|
+| whole run | 18 min 42 s | 8 min 48 s | 10 min 14 s | 9 min 53 s |
+| pytest | 8 min 17 s, alone | 4 min 47 s, beside the sign-off | 4 min 11 s, beside the sign-off | 4 min 37 s, beside the sign-off |
+| DRC | 14 s | 23 s | 16 s | 26 s |
+| LVS and extraction | 4 s | 5 s | 3 s | 16 s |
+| spec | 614 s | 521 s, beside pytest | 607 s, beside pytest | 584 s, beside pytest |
+| other load on the machine | none | none | a sign-off of the spec group on two other cores | scratch runs of one ngspice each on other cores |
 
-At commit cdff473, `make test` ran pytest and then the sign-off, so one core stood idle while pytest ran. Since commit 2030a76, `make test` runs pytest, the guard check and the sign-off side by side, which is why their times overlap and add up to more than the whole run. Commit 6623c0f runs each fine sweep for 0.8 us instead of 0.5 us and added test cases. The sign-off's spec group runs 33 simulations.
+At commit cdff473, `make test` ran pytest and then the sign-off, so one core stood idle while pytest ran. Since commit 2030a76, `make test` runs pytest, the guard check and the sign-off side by side, which is why their times overlap and add up to more than the whole run. Commit 6623c0f runs each fine sweep for 0.8 us instead of 0.5 us and added test cases. The sign-off's spec group runs 33 simulations. Commit 9d35552 added `xo_bias`, whose three decks make 29 runs, 23 of them the operating points of `bias_op` at three corners and in 20 mismatch samples. They took 65 s of one core in that run: 22 s for `bias_op`, 36 s for `bias_start` and 7 s for `bias_temp`.
 
 The sign-off's spec group alone on two cores (`taskset -c 0,1 signoff run signoff/xo.toml --only spec` on a clean clone of commit 6623c0f, nothing else running) took 468 s. Its runs took 895 s of one core in all: 446 s for `vco_sweep`, 74 s for `vco_trim`, 52 s each for `vco_tune` and `vco_buffer`, 3 s for `vco_off`, 264 s for `vco_clamp` and 4 s for the amplifier's deck. The five decks of `xo_vco` thus take 627 s, 10.5 minutes of one core, against the 25 minutes of commit d0a1d8d and the 19 minutes of cdff473. Most of it is the coarse run of `vco_sweep`, which must simulate the ring at `trtol=1` from `en` until it passes 0.9 f_01, 6 us to 9 us at the three corners. The three discharge runs of `vco_clamp` take about 80 s each. No top-level transient runs yet, so these times say nothing of the top level's runs above.
