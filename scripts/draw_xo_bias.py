@@ -1,28 +1,14 @@
 """Draw xschem/xo_bias.sch from its device table"""
 
-import os
-import re
 import sys
-from pathlib import Path
+
+from schematic import N, P, draw, mos
 
 # The schematic is written from the tables below, every terminal on a
 # labelled stub. Edit the tables and run
 # python3 scripts/draw_xo_bias.py xschem/xo_bias.sch, never the .sch itself.
-ROOT = Path(__file__).resolve().parents[1]
-KIT_SYMBOLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/xschem"
-
 PORTS = [("vdd", "iopin"), ("vss", "iopin"), ("en", "ipin"), ("ib_amp", "iopin"), ("ib_ring", "iopin"),
          ("ib_sweep", "iopin"), ("ib_zpd", "iopin"), ("ib_clk", "iopin"), ("ib_timer", "iopin")]
-
-N, P = "sg13g2_pr/sg13_lv_nmos.sym", "sg13g2_pr/sg13_lv_pmos.sym"
-
-
-def mos(name, symbol, w, l, ng, d, g, s):
-    body = "vdd" if symbol == P else "vss"
-    kind = "pmos" if symbol == P else "nmos"
-    return (name, symbol, {"D": d, "G": g, "S": s, "B": body},
-            f"l={l}\nw={w}\nng={ng}\nm=1\nmodel=sg13_lv_{kind}\nspiceprefix=X")
-
 
 # Instances as name, symbol, pin to net, and parameters
 INSTANCES = [
@@ -74,58 +60,8 @@ NOTES = [
 ]
 
 
-def symbol_pins(symbol):
-    """Return each pin's centre on a symbol, by pin name"""
-    for folder in (ROOT / "xschem", KIT_SYMBOLS):
-        path = folder / symbol
-        if path.is_file():
-            break
-    else:
-        raise SystemExit(f"draw_xo_bias: no symbol {symbol}")
-    pins = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", line)
-        if match:
-            x1, y1, x2, y2 = (float(value) for value in match.groups()[:4])
-            pins[match.group(5)] = ((x1 + x2) / 2, (y1 + y2) / 2)
-    return pins
-
-
 def main():
-    out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-    label = [0]
-
-    # Write the notes
-    y = -900
-    for index, text in enumerate(NOTES):
-        size = "0.5 0.5" if index == 0 else "0.25 0.25"
-        out.append(f"T {{{text}}} -460 {y} 0 0 {size} {{}}")
-        y += 50 if index == 0 else 30
-
-    # Place the ports
-    for index, (net, kind) in enumerate(PORTS):
-        label[0] += 1
-        out.append(f"C {{{kind}.sym}} -400 {-600 + 50 * index} 0 0 {{name=p{label[0]} lab={net}}}")
-
-    # Place each instance with a labelled stub on every pin
-    for index, (name, symbol, nets, params) in enumerate(INSTANCES):
-        x = (index % 6) * 400
-        y = -600 + (index // 6) * 250
-        pins = symbol_pins(symbol)
-        unknown = set(nets) ^ set(pins)
-        if unknown:
-            raise SystemExit(f"draw_xo_bias: {name} pins {sorted(nets)} differ from {symbol} {sorted(pins)}")
-        out.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={name}\n{params}}}")
-        for pin, (px, py) in pins.items():
-            label[0] += 1
-            tip = 40 if px >= 0 else -40
-            flip = 1 if px >= 0 else 0
-            px, py = x + px, y + py
-            out.append(f"N {px:g} {py:g} {px + tip:g} {py:g} {{lab={nets[pin]}}}")
-            out.append(f"C {{lab_pin.sym}} {px + tip:g} {py:g} 0 {flip} "
-                       f"{{name=l{label[0]} sig_type=std_logic lab={nets[pin]}}}")
-
-    Path(sys.argv[1]).write_text("\n".join(out) + "\n")
+    draw(sys.argv[1], PORTS, INSTANCES, NOTES)
     print(f"draw_xo_bias: wrote {sys.argv[1]} with {len(INSTANCES)} instances")
 
 

@@ -39,4 +39,4 @@ L 4 -100 160 -80 160 {}
 B 5 -102.5 157.5 -97.5 162.5 {name=vss dir=inout}
 T {vss} -75 154 0 0 0.15 0.15 {}
 T {@name} 85 -215 0 0 0.2 0.2 {}
-T {xo_bias} 85 205 0 0 0.2 0.2 {}
+T {@symname} 85 205 0 0 0.2 0.2 {}

@@ -41,7 +41,7 @@ CATEGORIES = ("mosfets", "bipolars", "mims", "capacitors", "resistors")
 NUMBER = spice.NUMBER
 
 # Bench whose circuit each cell's cost runs in
-COST_BENCHES = {"xo_amp": "amp_swing", "xo_vco": "vco_tune", "xo_bias": "bias_op"}
+COST_BENCHES = {"xo_amp": "amp_swing", "xo_vco": "vco_tune", "xo_bias": "bias_op", "xo_clk": "clk"}
 TRANSIENT_TIME = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", re.MULTILINE)
 ACCEPTED = re.compile(r"^\s*Accepted timepoints\s*=\s*(\S+)\s*$", re.MULTILINE)
 
@@ -87,7 +87,8 @@ def deck(netlist, stop, corner="tt", cell="xo_amp"):
     for the first 3 us. For xo_vco they come from benches/vco_tune.sp, whose
     bench switch holds vctrl at vdd, so that the ring runs at its precharge
     frequency and the buffer drives 8 pF. For xo_bias they come from
-    benches/bias_op.sp, with every output on its load, a quiet circuit. The
+    benches/bias_op.sp, with every output on its load, a quiet circuit, and
+    for xo_clk from benches/clk.sp, squaring a sine on xi into 50 fF. The
     control sets trapezoidal integration itself, so that the cost does not
     rest on the body's method.
     The run folder's .spiceinit holds ngspice to one thread.
@@ -325,7 +326,7 @@ def main(argv=None):
                                      description="Measure the ngspice cost per time step of a cell in its bench")
     parser.add_argument("netlist", type=Path, help="netlist holding the cell's subcircuit")
     parser.add_argument("--cell", default="xo_amp", choices=sorted(COST_BENCHES),
-                        help="cell to run, xo_amp in amp_swing, xo_vco in vco_tune or xo_bias in bias_op")
+                        help="cell to run: xo_amp in amp_swing, xo_vco in vco_tune, xo_bias in bias_op, xo_clk in clk")
     parser.add_argument("--stops", nargs=2, type=spice.time_argument, default=list(STOPS), metavar=("SHORT", "LONG"),
                         help="stop times of the two runs, default 1u 3u")
     parser.add_argument("--repeats", type=int, default=REPEATS, help="runs of each stop time, the fastest counts")

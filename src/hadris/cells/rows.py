@@ -28,6 +28,11 @@ RAIL_WIDTH = 0.4
 RAIL_SPACE = 0.35
 RAIL_OVERHANG = 0.5
 
+# Capacitor above the channel, with its plate tabs
+CAP_GAP = 3.0
+STACK = 1.7
+TAB_INSET = 2.0
+
 
 @dataclass(frozen=True)
 class Device:
@@ -174,3 +179,30 @@ def draw_risers(top, risers, rails):
         route.draw_strap(top, "Metal3", riser.x - PAD / 2, low - PAD / 2, riser.x + PAD / 2, high + PAD / 2)
         route.draw_via_stack(top, "Metal2", "Metal3", riser.x - PAD / 2, middle - PAD / 2, riser.x + PAD / 2,
                              middle + PAD / 2)
+
+
+def plan_tabs(left, width, top_net, bottom_net):
+    """Return the risers of a capacitor's two plate tabs, at their x, to be placed above the channel"""
+    half = STACK / 2
+    return [Riser(top_net, route.snap(left + TAB_INSET + half), None),
+            Riser(bottom_net, route.snap(left + width - TAB_INSET - half), None)]
+
+
+def draw_tabs(top, caps, tabs):
+    """Reach the top plate through a TopMetal1 landing and the bottom plate through a Metal5 tab"""
+    plate, upper = caps["bottom"].box, caps["top"].box
+    y = plate.bottom - CAP_GAP / 2
+    half = STACK / 2
+    upper_tab, lower_tab = tabs
+
+    # Top plate
+    landing = route.draw_via_stack(top, "Metal3", "TopMetal1", upper_tab.x - half, y - half, upper_tab.x + half,
+                                   y + half)["TopMetal1"].box
+    route.draw_rect(top, "TopMetal1", landing.left, landing.center().y, landing.right, upper.bottom)
+
+    # Bottom plate
+    tab = route.draw_via_stack(top, "Metal3", "Metal5", lower_tab.x - half, y - half, lower_tab.x + half,
+                               y + half)["Metal5"].box
+    route.draw_rect(top, "Metal5", tab.left, tab.center().y, tab.right, plate.bottom)
+    for riser in tabs:
+        riser.y = y

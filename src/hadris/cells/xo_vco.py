@@ -5,8 +5,8 @@ from dataclasses import dataclass
 from .. import guards, primitives, route, tech
 from . import common, rows
 from .common import draw_rings, place, region_box
-from .rows import (CHANNEL_GAP, PAD, PAD_LENGTH, RAIL_OVERHANG, RAIL_SPACE, RAIL_WIDTH, ROW_INSET, ROW_START,
-                   Device, Riser, draw_risers, inner, nmos, pmos, tie_rings)
+from .rows import (CAP_GAP, CHANNEL_GAP, PAD, PAD_LENGTH, RAIL_OVERHANG, RAIL_SPACE, RAIL_WIDTH, ROW_INSET, ROW_START,
+                   STACK, Device, Riser, draw_risers, inner, nmos, pmos, tie_rings)
 
 NAME = "xo_vco"
 
@@ -119,10 +119,6 @@ WIDE = {"vdd": 1.5, "vss": 1.5, "xo": 1.5}
 # Room between a resistor and its neighbours
 RESISTOR_GAP = 2.0
 
-# Capacitor above the channel, with its plate tabs
-CAP_GAP = 3.0
-STACK = 1.7
-TAB_INSET = 2.0
 
 
 def place_transistor(layout, top, device, region, x, risers):
@@ -166,29 +162,7 @@ def place_devices(layout, top, regions, risers):
 
 def plan_tabs(left, width):
     """Return the risers of the capacitor's two plate tabs, at their x, to be placed above the channel"""
-    half = STACK / 2
-    return [Riser(CAPACITOR["top"], route.snap(left + TAB_INSET + half), None),
-            Riser(CAPACITOR["bottom"], route.snap(left + width - TAB_INSET - half), None)]
-
-
-def draw_tabs(top, caps, tabs):
-    """Reach the top plate through a TopMetal1 landing and the bottom plate through a Metal5 tab"""
-    plate, upper = caps["bottom"].box, caps["top"].box
-    y = plate.bottom - CAP_GAP / 2
-    half = STACK / 2
-    upper_tab, lower_tab = tabs
-
-    # Top plate
-    landing = route.draw_via_stack(top, "Metal3", "TopMetal1", upper_tab.x - half, y - half, upper_tab.x + half,
-                                   y + half)["TopMetal1"].box
-    route.draw_rect(top, "TopMetal1", landing.left, landing.center().y, landing.right, upper.bottom)
-
-    # Bottom plate
-    tab = route.draw_via_stack(top, "Metal3", "Metal5", lower_tab.x - half, y - half, lower_tab.x + half,
-                               y + half)["Metal5"].box
-    route.draw_rect(top, "Metal5", tab.left, tab.center().y, tab.right, plate.bottom)
-    for riser in tabs:
-        riser.y = y
+    return rows.plan_tabs(left, width, CAPACITOR["top"], CAPACITOR["bottom"])
 
 
 def assign_tracks(risers):
@@ -230,7 +204,7 @@ def build(layout):
                          "the pmos ring")
     caps = cap_ports.moved(place(top, cap_cell, cap_left - plate.left,
                                  channel_top + CAP_GAP + STACK - plate.bottom))
-    draw_tabs(top, caps, tabs)
+    rows.draw_tabs(top, caps, tabs)
     draw_risers(top, risers, rails)
     common.label_ports(top, PORTS, rails)
     return top

@@ -1,0 +1,73 @@
+"""Draw an xschem schematic from a table of ports and instances"""
+
+import os
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_SYMBOLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/xschem"
+
+N, P = "sg13g2_pr/sg13_lv_nmos.sym", "sg13g2_pr/sg13_lv_pmos.sym"
+
+
+def mos(name, symbol, w, l, ng, d, g, s):
+    """Return a kit MOSFET instance with its body on the rail of its kind"""
+    body = "vdd" if symbol == P else "vss"
+    kind = "pmos" if symbol == P else "nmos"
+    return (name, symbol, {"D": d, "G": g, "S": s, "B": body},
+            f"l={l}\nw={w}\nng={ng}\nm=1\nmodel=sg13_lv_{kind}\nspiceprefix=X")
+
+
+def symbol_pins(symbol):
+    """Return each pin's centre on a symbol, by pin name"""
+    for folder in (ROOT / "xschem", KIT_SYMBOLS):
+        path = folder / symbol
+        if path.is_file():
+            break
+    else:
+        raise SystemExit(f"schematic: no symbol {symbol}")
+    pins = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", line)
+        if match:
+            x1, y1, x2, y2 = (float(value) for value in match.groups()[:4])
+            pins[match.group(5)] = ((x1 + x2) / 2, (y1 + y2) / 2)
+    return pins
+
+
+def draw(path, ports, instances, notes):
+    """Write the schematic with the notes, the ports and every instance, each pin on a labelled stub"""
+    out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    label = [0]
+
+    # Write the notes
+    y = -900
+    for index, text in enumerate(notes):
+        size = "0.5 0.5" if index == 0 else "0.25 0.25"
+        out.append(f"T {{{text}}} -460 {y} 0 0 {size} {{}}")
+        y += 50 if index == 0 else 30
+
+    # Place the ports
+    for index, (net, kind) in enumerate(ports):
+        label[0] += 1
+        out.append(f"C {{{kind}.sym}} -400 {-600 + 50 * index} 0 0 {{name=p{label[0]} lab={net}}}")
+
+    # Place each instance with a labelled stub on every pin
+    for index, (name, symbol, nets, params) in enumerate(instances):
+        x = (index % 6) * 400
+        y = -600 + (index // 6) * 250
+        pins = symbol_pins(symbol)
+        unknown = set(nets) ^ set(pins)
+        if unknown:
+            raise SystemExit(f"schematic: {name} pins {sorted(nets)} differ from {symbol} {sorted(pins)}")
+        out.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={name}\n{params}}}")
+        for pin, (px, py) in pins.items():
+            label[0] += 1
+            tip = 40 if px >= 0 else -40
+            flip = 1 if px >= 0 else 0
+            px, py = x + px, y + py
+            out.append(f"N {px:g} {py:g} {px + tip:g} {py:g} {{lab={nets[pin]}}}")
+            out.append(f"C {{lab_pin.sym}} {px + tip:g} {py:g} 0 {flip} "
+                       f"{{name=l{label[0]} sig_type=std_logic lab={nets[pin]}}}")
+
+    Path(path).write_text("\n".join(out) + "\n")

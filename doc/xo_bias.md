@@ -38,28 +38,28 @@ The budget's figure of an output is the bench reference that its consumer's own 
 
 ## Figures
 
-These figures come from `signoff run signoff/xo.toml` on the extracted cell, on a machine of 8 cores with four given to the run, at commit 9d35552 with the layout of that commit. Each ratio is the output over its budget's figure.
+These figures come from the clean-clone CI run of commit 6204df3, whose `signoff run signoff/xo.toml` simulated the extracted cell. Each ratio is the output over its budget's figure.
 
 | figure | tt | ss_cold | ff_hot | row |
 |---|---|---|---|---|
-| `ib_amp` over its figure | 1.009 | 0.992 | 1.024 | 0.8 to 1.2 |
+| `ib_amp` over its figure | 1.009 | 0.992 | 1.023 | 0.8 to 1.2 |
 | `ib_ring` over its figure | 0.982 | 0.980 | 0.991 | 0.8 to 1.2 |
 | `ib_sweep` over its figure | 0.985 | 0.983 | 0.993 | 0.8 to 1.2 |
-| supply current of the cell with `ib_ring` and `ib_sweep` | 14.0 uA | 9.9 uA | 18.5 uA | |
-| supply current with `en` low | 1.7 nA | 0.05 nA | 51 nA | at most 1000 nA |
-| change of `ib_amp` from 1.08 V to 1.32 V | 1.8% | 2.2% | 1.5% | |
+| supply current of the cell with `ib_ring` and `ib_sweep` | 13.7 uA | 9.7 uA | 18.2 uA | |
+| supply current with `en` low | 1.5 nA | 0.02 nA | 50 nA | at most 1000 nA |
+| change of `ib_amp` from 1.08 V to 1.32 V | 1.8% | 2.2% | 1.6% | |
 | slope of `ib_amp` from -40 C to 85 C | 31.9 nA/K | 28.8 nA/K | 35.7 nA/K | |
-| the slope over 5 ln(8) k/q / R | 1.004 | 0.993 | 1.013 | 0.9 to 1.1 |
+| the slope over 5 ln(8) k/q / R | 1.003 | 0.993 | 1.012 | 0.9 to 1.1 |
 | least `ib_amp` over its figure at the end of the start-up runs | 1.009 | 0.992 | 1.023 | at least 0.8 |
-| time from `en` to 0.8 of the figure | 0.061 us | 0.071 us | 0.063 us | at most 0.5 us |
+| time from `en` to 0.8 of the figure | 0.062 us | 0.078 us | 0.057 us | at most 0.5 us |
 
 The supply current counts the core, the amplifier, the NMOS line and the two outputs that the cell sources. The budget gives 15 uA, 11 uA and 20 uA for the PTAT core and its mirrors. The outputs that sink draw from their consumers' supply and count with them.
 
-In 20 mismatch samples at tt, `ib_amp` over its figure ran from 0.888 to 1.162, a standard deviation of 7.1% of the mean. Every sample holds the 20% window (row `bias_ib_mismatch`), but the spread misses the 5% that would keep that window at four standard deviations (stretch row `bias_ib_spread`). The kit's mismatch model of the npn13G2 varies the area of each device by 10%. With one unit in QA, that alone moves VT ln 8 by about 2.7 mV in 55 mV, about 5%. Scratch runs of the schematic with four times the area in the input pair, the core pair, the amplifier's load and the resistor left the spread between 6.2% and 7.4%. More units in QA, at the same ratio, would cut the npn's share, and a larger ratio would raise VT ln 8 against it. Both change the array that the architecture names.
+In 20 mismatch samples at tt, `ib_amp` over its figure ran from 0.891 to 1.169, a standard deviation of 8.2% of the mean. A scratch run with the same seeds on an earlier layout, whose amplifier load still had dummies, gave 7.1%. The worst sample lies 3% inside the window. Every sample holds the 20% window (row `bias_ib_mismatch`), but the spread misses the 5% that would keep that window at four standard deviations (stretch row `bias_ib_spread`). The kit's mismatch model of the npn13G2 varies the area of each device by 10%. With one unit in QA, that alone moves VT ln 8 by about 2.7 mV in 55 mV, about 5%. Scratch runs of the schematic with four times the area in the input pair, the core pair, the amplifier's load and the resistor left the spread between 6.2% and 7.4%. More units in QA, at the same ratio, would cut the npn's share, and a larger ratio would raise VT ln 8 against it. Both change the array that the architecture names.
 
 ## Start-up
 
-`bias_start` runs three copies of the cell in one transient, each with `ib_amp` into the diode MR of `xo_amp`. In the first, the supply and `en` rise together in 10 us, in the second together in 1 ms, and in the third the supply rises in 10 us and `en` 10 us after it. At tt and ff_hot the core reaches 0.8 of its figure before the supply reaches 0.9 of its end value. At ss_cold it does so 0.45 us after the supply. A copy whose `ib_amp` never reaches 0.8 of its figure fails its measure, and the run then gives no figure at all.
+`bias_start` runs three copies of the cell in one transient, each with `ib_amp` into the diode MR of `xo_amp`. In the first, the supply and `en` rise together in 10 us, in the second together in 1 ms, and in the third the supply rises in 10 us and `en` 10 us after it. With the supply in 1 ms, the core reaches 0.8 of its figure 181 us, 53 us and 279 us before the supply reaches 0.9 of its end value, at tt, ss_cold and ff_hot. With the supply in 10 us, it does so 0.07 us after, 0.07 us before and 0.81 us after it. A copy whose `ib_amp` never reaches 0.8 of its figure fails its measure, and the run then gives no figure at all.
 
 With the gate of MST on `vss`, the schematic cell stays at zero current through the whole run at ss_cold, and the deck fails its measure (`tests/test_bias_benches.py`). At tt and ff_hot the same cell starts by leakage alone, after about 250 us and 5 us. The start-up time row catches the first of these.
 
