@@ -105,10 +105,11 @@ Findings
      - medium
      - The squarer's first stage is starved from a PTAT mirror, and the budget
        is given per consumer and corner.
-     - ``xo_clk`` and the ``steady`` bench at three corners. ``xo_bias``
-       offers the squarer its PTAT copy on ``ib_clk``, 2 uA at tt, and rows
-       bias_ib_amp, bias_ib_ring and bias_ib_sweep hold its other outputs
-       within 20% of their budget's figure at three corners.
+     - Rows clk_idd_typical, clk_idd_cold and clk_idd_hot hold ``xo_clk``,
+       starved from the ``ib_clk`` copy of ``xo_bias``, to 15 uA, 10 uA and
+       20 uA, and rows bias_ib_amp, bias_ib_ring and bias_ib_sweep hold the
+       bias's other outputs within 20% of their budget's figure. The
+       ``steady`` bench at three corners is still to come.
    * - R10
      - A 5 us run cannot settle the steady amplitude, and a 90% crossing can
        come before ``ready``.

@@ -5,7 +5,6 @@ import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT_SYMBOLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/xschem"
 
 N, P = "sg13g2_pr/sg13_lv_nmos.sym", "sg13g2_pr/sg13_lv_pmos.sym"
 
@@ -18,9 +17,16 @@ def mos(name, symbol, w, l, ng, d, g, s):
             f"l={l}\nw={w}\nng={ng}\nm=1\nmodel=sg13_lv_{kind}\nspiceprefix=X")
 
 
+def kit_symbols():
+    """Return the kit's xschem folder under PDK_ROOT"""
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("schematic: PDK_ROOT is not set, so the kit's symbols cannot be read")
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/xschem"
+
+
 def symbol_pins(symbol):
     """Return each pin's centre on a symbol, by pin name"""
-    for folder in (ROOT / "xschem", KIT_SYMBOLS):
+    for folder in (ROOT / "xschem", kit_symbols()):
         path = folder / symbol
         if path.is_file():
             break

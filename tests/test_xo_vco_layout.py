@@ -1,23 +1,10 @@
 """Ring oscillator layout"""
 
-import re
-
-import klayout.db as db
 import pytest
 
 from hadris import bench, checks, guards, tech
 from hadris.cells import xo_vco
-
-
-def labels(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.cell(xo_vco.NAME)
-    texts = set()
-    for index in layout.layer_indexes():
-        if layout.get_info(index).datatype == tech.TEXT_DATATYPE:
-            texts |= {shape.text_string for shape in top.shapes(index).each() if shape.is_text()}
-    return texts
+from layout_views import labels, micro
 
 
 def schematic_devices():
@@ -33,15 +20,6 @@ def schematic_devices():
     return devices
 
 
-def micro(text):
-    """Return a length such as 4u or 6.2e-6 in um"""
-    match = re.fullmatch(r"([-+0-9.eE]+)(u?)", text)
-    if not match:
-        raise ValueError(f"garbled length '{text}'")
-    value = float(match.group(1))
-    return round(value if match.group(2) else value * 1e6, 6)
-
-
 def test_guard_rings_enclose_the_table_regions(tmp_path):
     path = xo_vco.write(tmp_path)
     failures = checks.check_guard(guards.TABLE, path, xo_vco.NAME)
@@ -50,7 +28,7 @@ def test_guard_rings_enclose_the_table_regions(tmp_path):
 
 
 def test_ports_are_labelled_in_the_top_cell(tmp_path):
-    texts = labels(xo_vco.write(tmp_path))
+    texts = labels(xo_vco.write(tmp_path), xo_vco.NAME)
     print(f"xo_vco: labels {sorted(texts)}")
     assert texts == set(xo_vco.PORTS)
 

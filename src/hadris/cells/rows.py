@@ -170,6 +170,17 @@ def draw_rails(top, risers, channel_bottom, wide):
     return rails, y
 
 
+def draw_channel(top, name, risers, nmos_region, pmos_region, wide):
+    """Draw the rails above the nmos ring, and return them and the channel's top, or raise where they reach the pmos ring"""
+    channel_bottom = nmos_region.top + primitives.RING_WIDTH + CHANNEL_GAP
+    rails, channel_top = draw_rails(top, risers, channel_bottom, wide)
+    room = pmos_region.bottom - primitives.RING_WIDTH - CHANNEL_GAP
+    if channel_top > room:
+        raise ValueError(f"{name}: the channel reaches {channel_top:.2f} um, over the {room:.2f} um below "
+                         "the pmos ring")
+    return rails, channel_top
+
+
 def draw_risers(top, risers, rails):
     """Rise from each pad to its rail on Metal3 and land with a Via2"""
     for riser in risers:

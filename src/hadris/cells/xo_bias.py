@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .. import guards, primitives, route, tech
+from .. import guards, primitives, route
 from . import common, rows
 from .common import draw_rings, region_box
 from .rows import PAD, Riser, inner, nmos, pmos
@@ -205,12 +205,7 @@ def build(layout):
     rows.tie_rings(top, {key: guard for key, guard in regions.items() if key != "npn"}, risers)
 
     # Channel between the rows
-    channel_bottom = nmos_region.top + primitives.RING_WIDTH + rows.CHANNEL_GAP
-    rails, channel_top = rows.draw_rails(top, risers, channel_bottom, WIDE)
-    room = pmos_region.bottom - primitives.RING_WIDTH - rows.CHANNEL_GAP
-    if channel_top > room:
-        raise ValueError(f"{NAME}: the channel reaches {channel_top:.2f} um, over the {room:.2f} um below "
-                         "the pmos ring")
+    rails, channel_top = rows.draw_channel(top, NAME, risers, nmos_region, pmos_region, WIDE)
     rows.draw_risers(top, risers, rails)
     common.label_ports(top, PORTS, rails)
     return top

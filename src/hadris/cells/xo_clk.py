@@ -1,6 +1,6 @@
 """Clock squarer layout"""
 
-from .. import guards, primitives, route
+from .. import guards, primitives
 from . import common, rows
 from .common import draw_rings, place, region_box
 from .rows import nmos, pmos
@@ -73,7 +73,6 @@ def build(layout):
     rows.tie_rings(top, regions, risers)
 
     # Plan the capacitor right of the rows, so that its tabs take part in the channel
-    channel_bottom = nmos_region.top + primitives.RING_WIDTH + rows.CHANNEL_GAP
     cap_left = max(nmos_region.right, pmos_region.right) + primitives.RING_WIDTH + rows.CAP_GAP
     cap_cell, cap_ports = primitives.mim_array(layout, f"{NAME}_{CAPACITOR['name']}", 1, 1, CAPACITOR["width"],
                                                CAPACITOR["length"])
@@ -82,11 +81,7 @@ def build(layout):
     risers += tabs
 
     # Channel between the rows, then the capacitor above it
-    rails, channel_top = rows.draw_rails(top, risers, channel_bottom, WIDE)
-    room = pmos_region.bottom - primitives.RING_WIDTH - rows.CHANNEL_GAP
-    if channel_top > room:
-        raise ValueError(f"{NAME}: the channel reaches {channel_top:.2f} um, over the {room:.2f} um below "
-                         "the pmos ring")
+    rails, channel_top = rows.draw_channel(top, NAME, risers, nmos_region, pmos_region, WIDE)
     caps = cap_ports.moved(place(top, cap_cell, cap_left - plate.left,
                                  channel_top + rows.CAP_GAP + rows.STACK - plate.bottom))
     rows.draw_tabs(top, caps, tabs)

@@ -5,8 +5,8 @@ from dataclasses import dataclass
 from .. import guards, primitives, route, tech
 from . import common, rows
 from .common import draw_rings, place, region_box
-from .rows import (CAP_GAP, CHANNEL_GAP, PAD, PAD_LENGTH, RAIL_OVERHANG, RAIL_SPACE, RAIL_WIDTH, ROW_INSET, ROW_START,
-                   STACK, Device, Riser, draw_risers, inner, nmos, pmos, tie_rings)
+from .rows import (CAP_GAP, PAD, PAD_LENGTH, RAIL_OVERHANG, RAIL_SPACE, ROW_INSET, ROW_START,
+                   STACK, Riser, draw_risers, inner, nmos, pmos, tie_rings)
 
 NAME = "xo_vco"
 
@@ -170,11 +170,6 @@ def assign_tracks(risers):
     return rows.assign_tracks(risers, WIDE)
 
 
-def draw_rails(top, risers, channel_bottom):
-    """Draw the rail of every net in the channel, and return the rails and the channel's top"""
-    return rows.draw_rails(top, risers, channel_bottom, WIDE)
-
-
 def build(layout):
     """Draw xo_vco into layout and return the top cell"""
     top = layout.create_cell(NAME)
@@ -188,7 +183,6 @@ def build(layout):
     tie_rings(top, regions, risers)
 
     # Plan the capacitor right of the rows, so that its tabs take part in the channel
-    channel_bottom = nmos_region.top + primitives.RING_WIDTH + CHANNEL_GAP
     cap_left = max(nmos_region.right, pmos_region.right) + primitives.RING_WIDTH + CAP_GAP
     cap_cell, cap_ports = primitives.mim_array(layout, f"{NAME}_{CAPACITOR['name']}", CAPACITOR["units"],
                                                CAPACITOR["columns"], CAPACITOR["side"], CAPACITOR["side"])
@@ -197,11 +191,7 @@ def build(layout):
     risers += tabs
 
     # Channel between the rows, then the capacitor above it
-    rails, channel_top = draw_rails(top, risers, channel_bottom)
-    room = pmos_region.bottom - primitives.RING_WIDTH - CHANNEL_GAP
-    if channel_top > room:
-        raise ValueError(f"{NAME}: the channel reaches {channel_top:.2f} um, over the {room:.2f} um below "
-                         "the pmos ring")
+    rails, channel_top = rows.draw_channel(top, NAME, risers, nmos_region, pmos_region, WIDE)
     caps = cap_ports.moved(place(top, cap_cell, cap_left - plate.left,
                                  channel_top + CAP_GAP + STACK - plate.bottom))
     rows.draw_tabs(top, caps, tabs)

@@ -88,7 +88,20 @@ A step thus costs 26 us for each MOSFET of the switching ring, and at `trtol=1` 
 
 The extracted cell counts each finger as a MOSFET, dummies included, and 16 of its npn13G2 are the dummies of the array. Three runs of the extracted cell spread from 0.873 ms to 1.17 ms a step, and two runs of a copy without the dummy npns gave 1.26 ms and 1.35 ms, so these runs do not resolve what the dummies cost. A step of the extracted cell costs 12 us to 17 us for each MOSFET, as for `xo_amp`.
 
-The top level's budget allows 320 MOSFETs after extraction. `xo_amp` holds 48, `xo_vco` 79 and `xo_bias` 70, which leaves 123 for `xo_fsm` (at most 120), `xo_zpd` (about 40) and `xo_clk`. The three cells to come thus need about 40 more than the budget leaves, unless the state machine comes in well under its 120.
+### The clock squarer xo_clk
+
+`python3 -m hadris.cost NETLIST --cell xo_clk` runs the cell in the circuit of `benches/clk.sp`, squaring a sine of 0.35 V on `xi` at 38.4 MHz into 50 fF. These figures come from that command on the cell of commit c969ce0, on the machine of 8 cores while a CI run held two others, with one thread for each ngspice run. Three runs of each netlist spread as the table shows.
+
+| netlist | MOSFETs | MIMs | wiring capacitors | devices | points per us | cost per step | ngspice's figure |
+|---|---|---|---|---|---|---|---|
+| schematic, `build/netlist/xo_clk.spice` | 23 | 1 | 0 | 24 | 1108 | 0.696 ms to 0.911 ms | 0.731 ms to 0.805 ms |
+| extracted, `build/extracted/xo_clk.spice` | 25 | 1 | 78 | 104 | 1261 | 0.615 ms to 0.689 ms | 0.624 ms to 0.716 ms |
+
+The squarer switches once a period of the crystal, 26 ns, so it takes only about a quarter more points per microsecond than a quiet circuit. These runs spread too widely to give a cost for each MOSFET.
+
+### The top level's count
+
+The top level's budget allows 320 MOSFETs after extraction. `xo_amp` holds 48, `xo_vco` 79, `xo_bias` 70 and `xo_clk` 25, 222 in all, which leaves 98 for `xo_fsm` (at most 120) and `xo_zpd` (about 40). The two cells to come thus need about 60 more than the budget leaves, unless the state machine comes in well under its 120.
 
 ## What pytest runs
 
