@@ -137,15 +137,15 @@ The fine rates are read by no row. With 0.8 us in each direction and fits from 0
 
 `.ci/run` on a fresh clone of main with `HOME` empty and `taskset -c 0,1` holding it to two of the machine's 8 cores:
 
-| part | commit cdff473 | commit 2030a76 | commit 6623c0f | commit 9d35552 |
-|---|---|---|---|---|
-| whole run | 18 min 42 s | 8 min 48 s | 10 min 14 s | 9 min 53 s |
-| pytest | 8 min 17 s, alone | 4 min 47 s, beside the sign-off | 4 min 11 s, beside the sign-off | 4 min 37 s, beside the sign-off |
-| DRC | 14 s | 23 s | 16 s | 26 s |
-| LVS and extraction | 4 s | 5 s | 3 s | 16 s |
-| spec | 614 s | 521 s, beside pytest | 607 s, beside pytest | 584 s, beside pytest |
-| other load on the machine | none | none | a sign-off of the spec group on two other cores | scratch runs of one ngspice each on other cores |
+| part | commit cdff473 | commit 2030a76 | commit 6623c0f | commit 9d35552 | commit c969ce0 |
+|---|---|---|---|---|---|
+| whole run | 18 min 42 s | 8 min 48 s | 10 min 14 s | 9 min 53 s | 13 min 25 s |
+| pytest | 8 min 17 s, alone | 4 min 47 s, beside the sign-off | 4 min 11 s, beside the sign-off | 4 min 37 s, beside the sign-off | 10 min 25 s, beside the sign-off |
+| DRC | 14 s | 23 s | 16 s | 26 s | 27 s |
+| LVS and extraction | 4 s | 5 s | 3 s | 16 s | 14 s |
+| spec | 614 s | 521 s, beside pytest | 607 s, beside pytest | 584 s, beside pytest | 794 s, beside pytest |
+| other load on the machine | none | none | a sign-off of the spec group on two other cores | scratch runs of one ngspice each on other cores | scratch runs of one ngspice each on other cores |
 
-At commit cdff473, `make test` ran pytest and then the sign-off, so one core stood idle while pytest ran. Since commit 2030a76, `make test` runs pytest, the guard check and the sign-off side by side, which is why their times overlap and add up to more than the whole run. Commit 6623c0f runs each fine sweep for 0.8 us instead of 0.5 us and added test cases. The sign-off's spec group runs 33 simulations. Commit 9d35552 added `xo_bias`, whose three decks make 29 runs, 23 of them the operating points of `bias_op` at three corners and in 20 mismatch samples. They took 65 s of one core in that run: 22 s for `bias_op`, 36 s for `bias_start` and 7 s for `bias_temp`.
+At commit cdff473, `make test` ran pytest and then the sign-off, so one core stood idle while pytest ran. Since commit 2030a76, `make test` runs pytest, the guard check and the sign-off side by side, which is why their times overlap and add up to more than the whole run. Commit 6623c0f runs each fine sweep for 0.8 us instead of 0.5 us and added test cases. The sign-off's spec group runs 33 simulations. Commit 9d35552 added `xo_bias`, whose three decks make 29 runs, 23 of them the operating points of `bias_op` at three corners and in 20 mismatch samples. They took 65 s of one core in that run: 22 s for `bias_op`, 36 s for `bias_start` and 7 s for `bias_temp`. Commit c969ce0 added `xo_clk`, whose deck took 82 s of one core at three corners, most of it in the six runs that find the least swing, and pytest's cases of the squarer and its stand-in about 80 s alone. pytest took twice as long as at commit 9d35552, more than its new cases alone explain. It shares the two cores with the sign-off, and the run did not record how the two divided them. The whole run grew by 3.5 minutes. The cells' work outside the top level now takes about 13.5 of the 15 minutes that the architecture leaves it.
 
 The sign-off's spec group alone on two cores (`taskset -c 0,1 signoff run signoff/xo.toml --only spec` on a clean clone of commit 6623c0f, nothing else running) took 468 s. Its runs took 895 s of one core in all: 446 s for `vco_sweep`, 74 s for `vco_trim`, 52 s each for `vco_tune` and `vco_buffer`, 3 s for `vco_off`, 264 s for `vco_clamp` and 4 s for the amplifier's deck. The five decks of `xo_vco` thus take 627 s, 10.5 minutes of one core, against the 25 minutes of commit d0a1d8d and the 19 minutes of cdff473. Most of it is the coarse run of `vco_sweep`, which must simulate the ring at `trtol=1` from `en` until it passes 0.9 f_01, 6 us to 9 us at the three corners. The three discharge runs of `vco_clamp` take about 80 s each. No top-level transient runs yet, so these times say nothing of the top level's runs above.
