@@ -87,3 +87,23 @@ def test_start_without_the_start_up_branch_fails_its_measure(schematic, tmp_path
     assert re.search(r"^t_supply_f\s*=\s*9", log, re.MULTILINE)
     assert "meas tran t_ib_f when ia_f=8.000000e-01 rise=1 failed" in log
 
+
+
+STANDIN = bench.ROOT / "tests/cases/bias_standin.spice"
+STANDIN_PARAMS = ".param gain=-1.5 weight=0"
+
+
+@pytest.mark.parametrize("gain, weight, lowest", [(-1.5, 0, "slow"), (1, 2.2, "fast")],
+                         ids=["slow copy lowest", "slow copy highest"])
+def test_start_up_ratios_pick_the_least_and_greatest_copy(tmp_path, gain, weight, lowest):
+    # The stand-in's ib_amp remembers how fast its supply rose, so the copies end unequal
+    text = STANDIN.read_text()
+    assert text.count(STANDIN_PARAMS) == 1
+    standin = tmp_path / "bias_standin.spice"
+    standin.write_text(text.replace(STANDIN_PARAMS, f".param gain={gain} weight={weight}"))
+    figures = run("bias_start", standin, tmp_path)
+    ends = {copy: figures[f"ratio_{copy}"] for copy in ("fast", "slow", "late")}
+    assert min(ends, key=ends.get) == lowest
+    assert figures["ratio_low"] == pytest.approx(min(ends.values()))
+    assert figures["ratio_high"] == pytest.approx(max(ends.values()))
+    assert figures["ratio_low"] < figures["ratio_high"]

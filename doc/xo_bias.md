@@ -79,7 +79,7 @@ The deck uses Gear integration with a tight `reltol`. With trapezoidal steps or 
 
 Each deck loads `ib_amp` with the diode MR of `xo_amp` (30 um by 0.5 um), `ib_ring` and `ib_sweep` with the diodes MRB and MSB of `xo_vco`, and the other outputs with PMOS diodes of 2 um by 1 um, all kit devices of the bench.
 
-`tests/test_bias_benches.py` holds the decks' own arithmetic and measures on the schematic at tt. The hand slope must equal 5 ln(8) k/q over the deck's resistor, the measured slope must lie within 10% of it, and `ib_amp` at 27 C within 10% below and 15% above the hand current. The deck's change with the supply must agree with two runs at 1.08 V and 1.32 V within 0.1%, and the cell without its start-up branch must fail the measure of `bias_start` at ss_cold.
+`tests/test_bias_benches.py` holds the decks' own arithmetic and measures on the schematic at tt. The hand slope must equal 5 ln(8) k/q over the deck's resistor, the measured slope must lie within 10% of it, and `ib_amp` at 27 C within 10% below and 15% above the hand current. The deck's change with the supply must agree with two runs at 1.08 V and 1.32 V within 0.1%, and the cell without its start-up branch must fail the measure of `bias_start` at ss_cold. A stand-in, `tests/cases/bias_standin.spice`, whose `ib_amp` remembers how fast its supply rose, ends the three copies of `bias_start` unequal, with the slow copy lowest in one case and highest in the other, and the deck's least and greatest ratios must pick them.
 
 ## Known limits
 
