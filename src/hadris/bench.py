@@ -87,6 +87,7 @@ BENCH_TABLE = {
     "bias_temp": Bench("xo_bias", ("ib_cold_ua", "ib_room_ua", "ib_hot_ua", "t_room", "ptat_slope_na_k",
                                    "r_room_kohm", "hand_slope_na_k", "slope_ratio", "hand_room_ua",
                                    "model_slope_na_k"), hbt=True),
+    "loop_chirp": Bench("xo_amp", ("points",), crystal=True),
     "clk": Bench("xo_clk", ("c_ac_ff", "g_ac_us", "atten", "period_ns", "duty_pct", "idd_ua", "c_in_ff", "g_in_us", "swing_min_mv", "swing_mv", "swing_margin", "idd_off_na", "clk_off")),
     "bias_start": Bench("xo_bias", ("iref_ua", "t_fast_us", "t_slow_us", "t_late_us", "ratio_fast", "ratio_slow",
                                     "ratio_late", "ratio_low", "ratio_high"), hbt=True),

@@ -48,6 +48,6 @@ Every bench run writes its deck, log and `.spiceinit` into a fresh folder under 
 | `hadris.ringdown`, `hadris.cost` | the trapezoidal shift of the crystal copy, and the cost of a simulation step of `xo_amp`, `xo_vco`, `xo_bias` or `xo_clk` |
 | `hadris.envelope` | peaks, growth rate, steady amplitude and hold of a start-up record |
 | `hadris.plain_start` | the plain start of `xo_amp` from 1 nA, against equations (2) and (3) |
-| `hadris.lock` | the lock measure of the aided start and the aided run's stop rule |
+| `hadris.loop`, `hadris.lock` | the carrier-level model of the injection, and the lock measure of the aided start and the aided run's stop rule |
 
-The documents in `doc/` are the amplifier's datasheet (`xo_amp.md`), the guide to the mirror, pair, npn array and resistor primitives (`primitives.md`), the crystal model, its simulated resonance shift and the start-up measures (`crystal.md`), the ring oscillator's datasheet (`xo_vco.md`) and its benches (`xo_vco_benches.md`), the PTAT bias's datasheet (`xo_bias.md`), the clock squarer's datasheet (`xo_clk.md`), the lock measure and the stop rule of the start-up loop (`startup_loop.md`), the cost of CI and of a simulation step (`ci.md`), and the project's review table (`design_review.rst`).
+The documents in `doc/` are the amplifier's datasheet (`xo_amp.md`), the guide to the mirror, pair, npn array and resistor primitives (`primitives.md`), the crystal model, its simulated resonance shift and the start-up measures (`crystal.md`), the ring oscillator's datasheet (`xo_vco.md`) and its benches (`xo_vco_benches.md`), the PTAT bias's datasheet (`xo_bias.md`), the clock squarer's datasheet (`xo_clk.md`), the injection model, the lock measure and the stop rule of the start-up loop (`startup_loop.md`), the cost of CI and of a simulation step (`ci.md`), and the project's review table (`design_review.rst`).
