@@ -121,3 +121,37 @@ def test_model_follows_ngspice_over_the_first_10_us(chirps, name):
     print(f"loop: {name} chirp, phase of xi against xo in ngspice and the model {lags} degrees")
     assert error <= AGREEMENT
     assert all(abs(a - b) <= PHASE_AGREEMENT for a, b in lags)
+
+
+def test_trim_nulls_the_in_phase_feed_through_on_xi():
+    f_cal = 1.2 * loop.shifted_resonance(loop.TYPICAL)
+    trimmed = loop.trim(loop.TYPICAL, f_cal, over=0.0)
+    before = loop.residual(loop.TYPICAL, f_cal)
+    after = loop.residual(trimmed, f_cal)
+    print(f"loop: C_c {trimmed.cancellation * 1e12:.3f} pF leaves {after:.4f} of xo on xi, against {before:.4f}")
+
+    # One capacitor nulls the part in phase with xo, and the part in quadrature from r_out and g_xo stays
+    assert abs(after.real) < 0.01 * abs(before)
+    assert abs(after) < 0.25 * abs(before)
+    over = loop.trim(loop.TYPICAL, f_cal, over=0.1)
+    assert over.cancellation == pytest.approx(1.1 * trimmed.cancellation)
+
+
+def test_closed_loop_detects_below_f01_and_reverses_about_it():
+    # C_c trimmed 10% over the null, sampling at 110 degrees, two periods of confirmation
+    circuit = loop.trim(loop.TYPICAL, 1.2 * loop.shifted_resonance(loop.TYPICAL), over=0.1)
+    start = loop.aided_start(circuit, loop.Settings(adapt=4e-6), 8e-6)
+    offsets = start.offsets_ppm()
+    print(f"loop: reversals at {[round(offset) for offset in offsets]} ppm, "
+          f"{start.current_at_ready * 1e6:.0f} uA at ready")
+    assert start.ready is not None
+    assert -60000 < offsets[0] < 0
+    assert any(offset > 0 for offset in offsets[1:]) and any(offset < 0 for offset in offsets[1:])
+
+
+@pytest.mark.parametrize("change", [{"confirm": 0}, {"phase": float("nan")}, {"hold_after": 0},
+                                    {"adapt": -1e-6}, {"confirm": 2.0}],
+                         ids=["no confirmation", "nan phase", "hold after none", "negative adapt", "confirm not whole"])
+def test_garbled_settings_fail(change):
+    with pytest.raises(MeasureError):
+        loop.Settings(**change)

@@ -83,6 +83,11 @@ def simulate(circuit, frequency, stop, steps=STEPS):
     current and the voltage of C_M. The step is one `steps`th of the drive's
     period at the start.
     """
+    return _run(circuit, frequency, stop, steps)
+
+
+def _run(circuit, frequency, stop, steps, settings=None, loop_state=None, sample=None):
+    """Step the circuit, and with settings, move the drive's frequency and take the detector's samples"""
     if not isinstance(circuit, Circuit):
         raise MeasureError(f"expected a Circuit, got {circuit!r}")
     stop = positive(stop, "stop time")
@@ -117,15 +122,21 @@ def simulate(circuit, frequency, stop, steps=STEPS):
                 (xo - xi - resistance * current - charge) / inductance,
                 current / capacitance)
 
+    # Sampling angle of the detector within the drive's period
+    angle = 0.0 if settings is None else 2 * math.pi * settings.phase / 360
+
     # Step the state, the drive's phase following its frequency
     step = 1.0 / (f_start * steps)
     count = int(math.ceil(stop / step))
-    time = np.arange(1, count + 1) * step
-    out = np.empty((count, 3))
+    out = np.empty((count, 4))
     state = (0.0, 0.0, 0.0, 0.0, 0.0)
     phase = 0.0
+    taken = 0
+    index = 0
     for index in range(count):
-        advance = 2 * math.pi * frequency(index * step) * step
+        moment = index * step
+        now = frequency(moment)
+        advance = 2 * math.pi * now * step
         first, middle, last = drive(phase), drive(phase + advance / 2), drive(phase + advance)
         a = derivative(state, first)
         b = derivative(tuple(s + step / 2 * d for s, d in zip(state, a)), middle)
@@ -133,8 +144,20 @@ def simulate(circuit, frequency, stop, steps=STEPS):
         e = derivative(tuple(s + step * d for s, d in zip(state, c)), last)
         state = tuple(s + step / 6 * (p + 2 * q + 2 * r + w) for s, p, q, r, w in zip(state, a, b, c, e))
         phase += advance
-        out[index] = state[3], state[0], state[1]
-    return Record(time, out[:, 0], out[:, 1], out[:, 2])
+        out[index] = moment + step, state[3], state[0], state[1]
+        if settings is None:
+            continue
+
+        # Sample xi once a period, then move the sweep and stop at ready
+        shifted = phase - angle - 2 * math.pi * now * settings.delay
+        if shifted >= 2 * math.pi * (taken + 1):
+            taken = int(shifted // (2 * math.pi))
+            sample(moment + step, state[1])
+        loop_state["frequency"] += loop_state["rate"] * step
+        if loop_state["first"] is not None and moment + step >= loop_state["first"] + settings.adapt:
+            break
+    out = out[:index + 1]
+    return Record(out[:, 0], out[:, 1], out[:, 2], out[:, 3])
 
 
 def envelope(time, values, at, period):
@@ -189,3 +212,151 @@ def fit_output_conductance(target, window, frequency, circuit=TYPICAL, low=0.0, 
         else:
             high = middle
     return (low + high) / 2
+
+
+# The extracted xo_amp at ss_cold and ff_hot by amp_negres, with g_xo fitted
+# to the down chirp of benches/loop_chirp.sp at that corner in scratch runs
+CORNERS = {
+    "tt": TYPICAL,
+    "ss_cold": Circuit(cl1=8.797e-12, cl2=8.792e-12, coupling=0.1423e-12, gm=2.759e-3, g_xo=0.673e-3,
+                       g_xi=6.19e-6, vdd=1.08),
+    "ff_hot": Circuit(cl1=7.242e-12, cl2=7.384e-12, coupling=0.1369e-12, gm=3.116e-3, g_xo=2.172e-3,
+                      g_xi=10.77e-6, vdd=1.32),
+}
+
+
+def shifted_resonance(circuit):
+    """Return f_01 of equation (5) for a circuit, its coupling beside C_0 and C_c counted in CL2 (finding T12)"""
+    return crystal.shifted_resonance(cl2=circuit.cl2 + circuit.cancellation,
+                                     c0=crystal.SHUNT_CAPACITANCE + circuit.coupling)
+
+
+@dataclass(frozen=True)
+class Settings:
+    """The loop's settings: sweep, detector, confirmation, hold and adapt timer
+
+    The sweep starts `start_ppm` above f_01 and falls at the coarse rate. The
+    detector samples the sign of v_xi less `offset` at `phase` degrees of the
+    drive's period after each rising edge of the drive, `delay` later still.
+    A new value that holds for `confirm` samples is accepted. The first
+    acceptance after `blank` reverses the coarse sweep and starts the adapt
+    timer, and each later one reverses the fine sweep. After `hold_after`
+    reversals the sweep holds, where it is not None. `ring` scales the
+    ring's frequency and both rates, as the ring 20% fast or slow does.
+    """
+
+    coarse_rate: float = 3.1e12
+    fine_rate: float = 1e12
+    start_ppm: float = 60000.0
+    phase: float = 110.0
+    delay: float = 0.0
+    offset: float = 0.0
+    confirm: int = 2
+    hold_after: int | None = None
+    adapt: float = 13.5e-6
+    blank: float = 0.3e-6
+    ring: float = 1.0
+
+    def __post_init__(self):
+        for name in ("coarse_rate", "fine_rate", "start_ppm", "adapt", "ring"):
+            positive(getattr(self, name), name)
+        for name in ("phase", "delay", "offset", "blank"):
+            finite(getattr(self, name), name)
+        if isinstance(self.confirm, bool) or not isinstance(self.confirm, int) or self.confirm < 1:
+            raise MeasureError(f"confirm must be a whole number of at least 1, got {self.confirm!r}")
+        if self.hold_after is not None and (isinstance(self.hold_after, bool) or not isinstance(self.hold_after, int)
+                                            or self.hold_after < 1):
+            raise MeasureError(f"hold_after must be None or a whole number of at least 1, got {self.hold_after!r}")
+
+
+@dataclass(frozen=True)
+class Start:
+    """An aided start until ready: reversals as (time, drive frequency), and the motional current at ready"""
+
+    f01: float
+    reversals: tuple
+    ready: float | None
+    current_at_ready: float
+    record: Record
+
+    def offsets_ppm(self):
+        """Return each reversal's drive frequency less f_01 in ppm"""
+        return [(frequency / self.f01 - 1) * 1e6 for _, frequency in self.reversals]
+
+
+def aided_start(circuit, settings, stop, steps=STEPS):
+    """Run the loop from the coarse sweep until ready or stop, with the detector and the state machine in the loop
+
+    The sweep starts settings.start_ppm above f_01, so the run leaves out the
+    calibration state and the precharge, where the crystal sees little. The
+    cancellation is whatever the circuit holds, as a trim in CAL would leave
+    it.
+    """
+    if not isinstance(settings, Settings):
+        raise MeasureError(f"expected Settings, got {settings!r}")
+    f01 = shifted_resonance(circuit)
+    state = {"frequency": f01 * (1 + settings.start_ppm * 1e-6), "rate": -settings.coarse_rate * settings.ring,
+             "accepted": None, "count": 0, "candidate": None, "reversals": [], "first": None, "next": None}
+    fine = settings.fine_rate * settings.ring
+
+    def frequency(time):
+        return state["frequency"]
+
+    def sample(time, level):
+        """Take one detector sample and run the confirmation and the state machine"""
+        value = level > settings.offset
+        if state["accepted"] is None:
+            state["accepted"] = value
+            return
+        if value == state["accepted"]:
+            state["count"] = 0
+            return
+        state["count"] += 1
+        if state["count"] < settings.confirm or time < settings.blank:
+            return
+        state["accepted"], state["count"] = value, 0
+        state["reversals"].append((time, state["frequency"]))
+        if state["first"] is None:
+            state["first"] = time
+            state["rate"] = fine
+        else:
+            state["rate"] = -state["rate"]
+        if settings.hold_after is not None and len(state["reversals"]) > settings.hold_after:
+            state["rate"] = 0.0
+
+    record = _run(circuit, frequency, stop, steps, settings, state, sample)
+    ready = None if state["first"] is None else state["first"] + settings.adapt
+    end = record.time[-1]
+    period = 1 / f01
+    at = ready if ready is not None and ready <= end else end
+    current = envelope(record.time, record.motional, [at], period)[0]
+    return Start(f01, tuple(state["reversals"]), ready if ready is not None and ready <= end else None, current,
+                 record)
+
+
+def residual(circuit, frequency, window=(0.5e-6, 1.0e-6)):
+    """Return the complex fundamental on xi over a window of a run at a held frequency, as CAL sees it"""
+    drive = chirp(frequency, 0.0)
+    record = simulate(circuit, drive, window[1])
+    return phasor(record.time, record.xi, window[0], window[1], drive) / \
+        phasor(record.time, record.xo, window[0], window[1], drive)
+
+
+def trim(circuit, frequency, over=0.1, high=5e-12, rounds=14):
+    """Return the circuit with C_c trimmed as CAL trims it: the fundamental on xi nulled at a held frequency, then raised by `over`
+
+    The null is found by halving C_c between 0 and `high`, on the sign of the
+    real part of xi's fundamental against xo's, which falls through zero as
+    C_c cancels the feed-through.
+    """
+    over = finite(over, "over-cancellation")
+    low = 0.0
+    if residual(replace(circuit, cancellation=high), frequency).real > 0:
+        raise MeasureError(f"a C_c of {high * 1e12:g} pF does not cancel the feed-through")
+    for _ in range(rounds):
+        middle = (low + high) / 2
+        if residual(replace(circuit, cancellation=middle), frequency).real > 0:
+            low = middle
+        else:
+            high = middle
+    return replace(circuit, cancellation=(low + high) / 2 * (1 + over))

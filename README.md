@@ -28,7 +28,7 @@ Every bench run writes its deck, log and `.spiceinit` into a fresh folder under 
 | `src/hadris/` | the library, with the cell generators under `cells/` |
 | `xschem/` | symbols and schematics of the primitives and cells |
 | `benches/` | ngspice decks and the crystal model |
-| `scripts/` | the netlist script, the layout snapshot, the shifted resonance that sign-off prints after the `amp` bench, the plot of the ring's tuning curves, and the drawings of `xschem/xo_vco.sch`, and of `xschem/xo_bias.sch` and `xschem/xo_clk.sch` through `scripts/schematic.py`, from their device tables |
+| `scripts/` | the netlist script, the layout snapshot, the shifted resonance that sign-off prints after the `amp` bench, the plot of the ring's tuning curves, and the drawings of `xschem/xo_vco.sch`, and of `xschem/xo_bias.sch` and `xschem/xo_clk.sch` through `scripts/schematic.py`, from their device tables, and the first look at the start-up loop |
 | `signoff/` | `xo.toml`, the locked `xo.limits.toml` and `pending` |
 | `tests/` | pytest, with `cases/` for inputs the project writes and `faults/` for planted faults |
 | `doc/` | datasheets, the cost of CI and the design review |

@@ -1,6 +1,6 @@
 # Start-up loop
 
-The aided start is a loop. The ring drives `xo` through the injection buffer, the zero-phase detector reports the polarity of the phase of `xi` against `xo`, and the state machine reverses the sweep of the ring after each confirmed change. Three rows rest on how this loop behaves: the start-up ratio and lock with the ring 20% fast and 20% slow. This page describes the open-loop part of a carrier-level model of the injection, `hadris.loop`, with its check against ngspice, and the two measures that the top-level benches will use to judge the runs, `hadris.lock`. The detector, the state machine and the first look at the loop's settings are not built yet.
+The aided start is a loop. The ring drives `xo` through the injection buffer, the zero-phase detector reports the polarity of the phase of `xi` against `xo`, and the state machine reverses the sweep of the ring after each confirmed change. Three rows rest on how this loop behaves: the start-up ratio and lock with the ring 20% fast and 20% slow. This page describes a carrier-level model of the injection and of the loop, `hadris.loop`, with its check against ngspice and a first look at the loop's settings, and the two measures that the top-level benches will use to judge the runs, `hadris.lock`.
 
 ## Injection model
 
@@ -38,6 +38,33 @@ The architecture gives single facts from earlier runs of the extracted amplifier
 
 The passes agree within 5%. The held drive runs 13% to 17% low, and the conditions of those earlier runs, such as how the drive was held at f_01, are not recorded, so this page does not explain the gap. The check above, on runs whose conditions the test fixes, is the one that counts.
 
+## Closed loop
+
+`loop.aided_start(circuit, settings, stop)` runs the same circuit with the detector and the state machine in the loop. The sweep starts `start_ppm` (60 000 ppm) above f_01 and falls at the coarse rate. The detector samples the sign of `xi` about its mean less an offset, once a period, at a sampling phase after each rising edge of the drive and a delay after that. A new value that holds for `confirm` samples is accepted. The first acceptance after a blank of 0.3 us reverses the coarse sweep into the fine rate and starts the adapt timer, each later one reverses the fine sweep, and after `hold_after` reversals the sweep may hold. When the adapt timer ends, the run stops at `ready` and gives the motional current there, the reversals with their frequencies and f_01 of equation (5) with C_c in CL2 and the coupling beside C_0 (finding T12). The ring's frequency is swept directly at the given rates, with no tuning curve of the ring behind it.
+
+`loop.trim(circuit, frequency, over)` trims C_c as CAL would, at a held frequency. It halves C_c until the part of the fundamental on `xi` that is in phase with `xo` vanishes, then raises it by `over`. One capacitor cannot null the part in quadrature, which the buffer's resistance and the loading of `xo` leave, about a quarter of the feed-through at tt. Because `xo` swings less than the twin's node, the null lies at 0.80, 0.89 and 0.74 times C_0 plus the coupling at tt, ss_cold and ff_hot, not at 1.
+
+`tests/test_loop.py` holds the trim to a null of the in-phase part within 1% of the feed-through, and a closed-loop run at tt, trimmed 10% over the null, to a first detection below f_01 and fine reversals on both sides of it. Garbled settings fail.
+
+## First look
+
+`python3 scripts/loop_first_look.py doc/startup_loop_cases.md doc/startup_loop_best.svg --processes 6` runs 210 cases of the closed loop, 43 s on six cores, and writes every case into `doc/startup_loop_cases.md`, the failing ones too, and the case at tt that carried the most current into `doc/startup_loop_best.svg`. Both files in the repository were written by that command with the model of the commit that added them. The ring is nominal, the confirmation two periods, the fine rate 1 MHz/us, the adapt timer 13.5 us and the coarse rate that of each corner's ring. Each corner runs with no cancellation, with a fixed C_c (the null at tt raised by 10%, moved by the MIM's 10% at ss_cold and ff_hot), and with C_c trimmed 0%, 5%, 10%, 20% and 30% over the corner's null, at sampling phases of 90 to 130 degrees, with no hold and with a hold after four reversals. The time after `en` adds CAL (1 us) and the coarse sweep from the ring's precharge to the model's start to the model's own time. The least ratio adds to it the plain growth at the rate alpha of the plain start from the current at `ready` to 0.9 I_ss, which the stop rule uses and which the saturating amplifier only lengthens, so it bounds the ratio from below.
+
+| cancellation | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| none | at most 55 uA, no detection | at most 45 uA, no detection | at most 32 uA, no detection |
+| trimmed +0% | at most 24 uA, a false detection at the end of the blank | up to 767 uA | at most 24 uA |
+| trimmed +5% | 600 uA to 828 uA at every phase, locked | 728 uA to 816 uA at every phase, locked | 655 uA to 798 uA at every phase, locked |
+| trimmed +10% | 667 uA to 826 uA from 110 to 130 degrees | 657 uA to 771 uA at 120 and 130 degrees | 644 uA to 906 uA from 100 to 130 degrees |
+| trimmed +20% and +30% | at most 63 uA | at most 41 uA | at most 43 uA |
+| fixed | up to 826 uA | up to 826 uA | up to 800 uA |
+
+The figures are motional currents at `ready` without a hold. With a trimmed or fixed C_c of 5% or 10% over the null, a hold after four reversals left 10 uA to 336 uA, since the sweep then stops following the phase. Without cancellation no case detected at all, which agrees with the reference model's finding that no setting without it carries the current past about 130 uA. The band in which the loop works is narrow and lies just above the null, 5% to 10% over it, where the reference model put it at C_0 to 1.2 C_0. The trim must therefore null the feed-through that `xi` actually sees, with the loading of `xo`, and not C_0 by its size. In the cases that left more than 500 uA, the first detection came 15 000 to 31 000 ppm below f_01, after the coarse sweep had passed it, and the best case of each row of the table locked within 126 ppm to 965 ppm.
+
+Only ss_cold reached 0.9 I_ss by `ready`, with 816 uA and 826 uA against 780 uA. At tt the best case left 828 uA against the 910 uA needed, 19.6 us to 26.8 us after `en` at the three corners. The least ratio lies between 0.047 and 0.075 where the corner's plain start is known, far under 0.2, but the regrowth from 800 uA is slow (about 100 us from 500 uA at tt in the plain runs), so only a top-level run can tell the ratio. A longer adapt time is the first setting to try.
+
+![Motional current and reversals of the best case at tt](startup_loop_best.svg)
+
 ## Lock
 
 A run locks when the state machine has reversed the sweep at least four times after the first reversal, and two successive cycles of those fine reversals are centred on f_01 while their reversals alternate about it. The first reversal ends the coarse sweep and is left out, because its overshoot says nothing about the loop.
@@ -70,4 +97,4 @@ When `ready` rises with a motional current I_r, the amplifier alone needs at lea
 
 ## Not built yet
 
-The model has no detector, confirmation, state machine, CAL trim or adapt timer yet, so it runs only open-loop drives. Its circuit is fitted at tt alone. The first look at the detector's sampling phase, the hold, the fine rate and the cancellation over three corners, with its table of cases and plots, is still to come.
+The model's check against ngspice runs at tt alone, and its circuits at ss_cold and ff_hot rest on fits to scratch runs of the same chirp at those corners, whose worst envelope errors were 2.8% and 4.9% of the peak. The first look leaves out the detector's own offset and delay, a slower fine rate, the ring 20% fast and slow, and the regrowth after `ready`, and it starts the sweep 60 000 ppm above f_01 with an ideal trim instead of simulating CAL. Those, and the choice of the loop's settings, are the closed-loop study's.
