@@ -155,3 +155,20 @@ def test_closed_loop_detects_below_f01_and_reverses_about_it():
 def test_garbled_settings_fail(change):
     with pytest.raises(MeasureError):
         loop.Settings(**change)
+
+
+def test_half_rate_after_four_reversals_slows_the_sweep():
+    circuit = loop.trim(loop.TYPICAL, 1.2 * loop.shifted_resonance(loop.TYPICAL), over=0.1)
+    settings = loop.Settings(adapt=6e-6, slow_after=4, slow_rate=0.5e12)
+    start = loop.aided_start(circuit, settings, 8e-6)
+    times = [time for time, _ in start.reversals]
+    record = start.record
+    late = (record.time > times[4] + 0.05e-6) & (record.time < times[5] - 0.05e-6)
+    rate = np.polyfit(record.time[late], record.frequency[late], 1)[0]
+    print(f"loop: {len(times)} reversals, the sweep after the fifth moves at {rate / 1e12:.3f} MHz/us")
+    assert abs(rate) == pytest.approx(0.5e12, rel=1e-3)
+
+
+def test_garbled_slow_rate_fails():
+    with pytest.raises(MeasureError):
+        loop.Settings(slow_after=4, slow_rate=0.0)

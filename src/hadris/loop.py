@@ -61,12 +61,13 @@ TYPICAL = Circuit(cl1=8.02e-12, cl2=8.09e-12, coupling=0.139e-12, gm=2.96e-3, g_
 
 @dataclass(frozen=True)
 class Record:
-    """Samples of a run: time, motional current from xo to xi, and the voltages of xo and xi about their means"""
+    """Samples of a run: time, motional current from xo to xi, the voltages of xo and xi about their means, and the drive's frequency"""
 
     time: np.ndarray
     motional: np.ndarray
     xo: np.ndarray
     xi: np.ndarray
+    frequency: np.ndarray | None = None
 
 
 def chirp(start, rate):
@@ -128,7 +129,7 @@ def _run(circuit, frequency, stop, steps, settings=None, loop_state=None, sample
     # Step the state, the drive's phase following its frequency
     step = 1.0 / (f_start * steps)
     count = int(math.ceil(stop / step))
-    out = np.empty((count, 4))
+    out = np.empty((count, 5))
     state = (0.0, 0.0, 0.0, 0.0, 0.0)
     phase = 0.0
     taken = 0
@@ -144,7 +145,7 @@ def _run(circuit, frequency, stop, steps, settings=None, loop_state=None, sample
         e = derivative(tuple(s + step * d for s, d in zip(state, c)), last)
         state = tuple(s + step / 6 * (p + 2 * q + 2 * r + w) for s, p, q, r, w in zip(state, a, b, c, e))
         phase += advance
-        out[index] = moment + step, state[3], state[0], state[1]
+        out[index] = moment + step, state[3], state[0], state[1], now
         if settings is None:
             continue
 
@@ -157,7 +158,7 @@ def _run(circuit, frequency, stop, steps, settings=None, loop_state=None, sample
         if loop_state["first"] is not None and moment + step >= loop_state["first"] + settings.adapt:
             break
     out = out[:index + 1]
-    return Record(out[:, 0], out[:, 1], out[:, 2], out[:, 3])
+    return Record(out[:, 0], out[:, 1], out[:, 2], out[:, 3], out[:, 4])
 
 
 def envelope(time, values, at, period):
@@ -240,8 +241,9 @@ class Settings:
     drive's period after each rising edge of the drive, `delay` later still.
     A new value that holds for `confirm` samples is accepted. The first
     acceptance after `blank` reverses the coarse sweep and starts the adapt
-    timer, and each later one reverses the fine sweep. After `hold_after`
-    reversals the sweep holds, where it is not None. `ring` scales the
+    timer, and each later one reverses the fine sweep. After `slow_after`
+    reversals the fine sweep moves at `slow_rate` instead, and after
+    `hold_after` reversals it holds, each where it is not None. `ring` scales the
     ring's frequency and both rates, as the ring 20% fast or slow does.
     """
 
@@ -253,6 +255,8 @@ class Settings:
     offset: float = 0.0
     confirm: int = 2
     hold_after: int | None = None
+    slow_after: int | None = None
+    slow_rate: float = 0.5e12
     adapt: float = 13.5e-6
     blank: float = 0.3e-6
     ring: float = 1.0
@@ -264,9 +268,11 @@ class Settings:
             finite(getattr(self, name), name)
         if isinstance(self.confirm, bool) or not isinstance(self.confirm, int) or self.confirm < 1:
             raise MeasureError(f"confirm must be a whole number of at least 1, got {self.confirm!r}")
-        if self.hold_after is not None and (isinstance(self.hold_after, bool) or not isinstance(self.hold_after, int)
-                                            or self.hold_after < 1):
-            raise MeasureError(f"hold_after must be None or a whole number of at least 1, got {self.hold_after!r}")
+        positive(self.slow_rate, "slow_rate")
+        for name in ("hold_after", "slow_after"):
+            value = getattr(self, name)
+            if value is not None and (isinstance(value, bool) or not isinstance(value, int) or value < 1):
+                raise MeasureError(f"{name} must be None or a whole number of at least 1, got {value!r}")
 
 
 @dataclass(frozen=True)
@@ -321,6 +327,8 @@ def aided_start(circuit, settings, stop, steps=STEPS):
             state["rate"] = fine
         else:
             state["rate"] = -state["rate"]
+        if settings.slow_after is not None and len(state["reversals"]) > settings.slow_after:
+            state["rate"] = math.copysign(settings.slow_rate * settings.ring, state["rate"])
         if settings.hold_after is not None and len(state["reversals"]) > settings.hold_after:
             state["rate"] = 0.0
 

@@ -48,9 +48,9 @@ The passes agree within 5%. The held drive runs 13% to 17% low, and the conditio
 
 ## First look
 
-`python3 scripts/loop_first_look.py doc/startup_loop_cases.md doc/startup_loop_best.svg --processes 6` runs 210 cases of the closed loop, 43 s on six cores, and writes every case into `doc/startup_loop_cases.md`, the failing ones too, and the case at tt that carried the most current into `doc/startup_loop_best.svg`. Both files in the repository were written by that command with the model of the commit that added them. The ring is nominal, the confirmation two periods, the fine rate 1 MHz/us, the adapt timer 13.5 us and the coarse rate that of each corner's ring. Each corner runs with no cancellation, with a fixed C_c (the null at tt raised by 10%, moved by the MIM's 10% at ss_cold and ff_hot), and with C_c trimmed 0%, 5%, 10%, 20% and 30% over the corner's null, at sampling phases of 90 to 130 degrees, with no hold and with a hold after four reversals. The time after `en` adds CAL (1 us) and the coarse sweep from the ring's precharge to the model's start to the model's own time. The least ratio adds to it the plain growth at the rate alpha of the plain start from the current at `ready` to 0.9 I_ss, which the stop rule uses and which the saturating amplifier only lengthens, so it bounds the ratio from below.
+`python3 scripts/loop_first_look.py doc/startup_loop_cases.md doc/startup_loop_best.svg --processes 6` runs 312 cases of the closed loop, about 1 minute on six cores, and writes every case into `doc/startup_loop_cases.md`, the failing ones too, and the nominal case at tt that carried the most current into `doc/startup_loop_best.svg`. Both files in the repository were written by that command with the model of the commit that added them. The confirmation is two periods, the fine rate 1 MHz/us, the adapt timer 13.5 us and the coarse rate that of each corner's ring. Each corner runs with no cancellation, with a fixed C_c (the null at tt raised by 10%, moved by the MIM's 10% at ss_cold and ff_hot), and with C_c trimmed 0%, 5%, 10%, 20% and 30% over the corner's null, at sampling phases of 90 to 130 degrees, going on at the fine rate after four reversals and holding after them. With C_c trimmed 5% and 10% over the null, the cases also run at half the fine rate after four reversals, with the ring 20% slow and 20% fast (its rates and precharge scaled with it), and at 110 degrees with the detector's offset at -5 mV and +5 mV. The time after `en` adds CAL (1 us) and the coarse sweep from the ring's precharge to the model's start to the model's own time. The least ratio adds to it the plain growth at the rate alpha of the plain start from the current at `ready` to 0.9 I_ss, which the stop rule uses and which the saturating amplifier only lengthens, so it bounds the ratio from below.
 
-| cancellation | tt | ss_cold | ff_hot |
+| cancellation, at the nominal ring and fine rate | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | none | at most 55 uA, no detection | at most 45 uA, no detection | at most 32 uA, no detection |
 | trimmed +0% | at most 24 uA, a false detection at the end of the blank | up to 767 uA | at most 24 uA |
@@ -59,9 +59,11 @@ The passes agree within 5%. The held drive runs 13% to 17% low, and the conditio
 | trimmed +20% and +30% | at most 63 uA | at most 41 uA | at most 43 uA |
 | fixed | up to 826 uA | up to 826 uA | up to 800 uA |
 
-The figures are motional currents at `ready` without a hold. With a trimmed or fixed C_c of 5% or 10% over the null, a hold after four reversals left 10 uA to 336 uA, since the sweep then stops following the phase. Without cancellation no case detected at all, which agrees with the reference model's finding that no setting without it carries the current past about 130 uA. The band in which the loop works is narrow and lies just above the null, 5% to 10% over it, where the reference model put it at C_0 to 1.2 C_0. The trim must therefore null the feed-through that `xi` actually sees, with the loading of `xo`, and not C_0 by its size. In the cases that left more than 500 uA, the first detection came 15 000 to 31 000 ppm below f_01, after the coarse sweep had passed it, and the best case of each row of the table locked within 126 ppm to 965 ppm.
+The figures are motional currents at `ready`. With a trimmed or fixed C_c of 5% or 10% over the null, a hold after four reversals left 10 uA to 336 uA, since the sweep then stops following the phase. Half the fine rate after four reversals raised the best cases to 965 uA at tt, 931 uA at ss_cold and 1009 uA at ff_hot, but lowered others. Without cancellation no case detected at all, which agrees with the reference model's finding that no setting without it carries the current past about 130 uA. The band in which the loop works is narrow and lies just above the null, 5% to 10% over it, where the reference model put it at C_0 to 1.2 C_0. The trim must therefore null the feed-through that `xi` actually sees, with the loading of `xo`, and not C_0 by its size. In the nominal cases that left more than 500 uA, the first detection came 15 000 to 31 000 ppm below f_01, after the coarse sweep had passed it, and the best case of each row of the table locked within 126 ppm to 965 ppm.
 
-Only ss_cold reached 0.9 I_ss by `ready`, with 816 uA and 826 uA against 780 uA. At tt the best case left 828 uA against the 910 uA needed, 19.6 us to 26.8 us after `en` at the three corners. The least ratio lies between 0.047 and 0.075 where the corner's plain start is known, far under 0.2, but the regrowth from 800 uA is slow (about 100 us from 500 uA at tt in the plain runs), so only a top-level run can tell the ratio. A longer adapt time is the first setting to try.
+The ring 20% slow, whose fine rate is then 0.8 MHz/us, did better than the nominal ring: with C_c 5% over the null it carried 836 uA to 965 uA and locked at every phase at tt and ss_cold. The ring 20% fast did worse: 566 uA to 765 uA with C_c 5% over the null, locked at every phase, and 10% over it lost three or four of its five phases. A detector offset of 5 mV either way broke the loop in most of the twelve cases, with a false detection at the end of the blank at -5 mV and C_c 5% over, so the detector's offset must lie well under 5 mV.
+
+0.9 I_ss was reached by `ready` in 19 cases, all at tt and ss_cold with the ring slow, half the fine rate or the best nominal settings at ss_cold. At tt with the nominal ring and fine rate the best case left 828 uA against the 910 uA needed, 19.6 us to 26.8 us after `en` at the three corners. The least ratio lies between 0.04 and 0.12 in the working cases where the corner's plain start is known, far under 0.2, but the regrowth from 800 uA is slow (about 100 us from 500 uA at tt in the plain runs), so only a top-level run can tell the ratio. A longer adapt time and a slower fine rate are the first settings to try.
 
 ![Motional current and reversals of the best case at tt](startup_loop_best.svg)
 
@@ -97,4 +99,4 @@ When `ready` rises with a motional current I_r, the amplifier alone needs at lea
 
 ## Not built yet
 
-The model's check against ngspice runs at tt alone, and its circuits at ss_cold and ff_hot rest on fits to scratch runs of the same chirp at those corners, whose worst envelope errors were 2.8% and 4.9% of the peak. The first look leaves out the detector's own offset and delay, a slower fine rate, the ring 20% fast and slow, and the regrowth after `ready`, and it starts the sweep 60 000 ppm above f_01 with an ideal trim instead of simulating CAL. Those, and the choice of the loop's settings, are the closed-loop study's.
+The model's check against ngspice runs at tt alone, and its circuits at ss_cold and ff_hot rest on fits to scratch runs of the same chirp at those corners, whose worst envelope errors were 2.8% and 4.9% of the peak. The model sweeps the drive's frequency at the given rates with no tuning curve of the ring behind it, trims C_c with an ideal trim instead of simulating CAL, starts the sweep 60 000 ppm above f_01, and stops at `ready`, so it gives no regrowth, no time to the 50-period hold and no ratio beyond its lower bound. The first look leaves out the detector's delay. Those, and the choice of the loop's settings, are the closed-loop study's.
