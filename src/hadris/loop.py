@@ -186,9 +186,14 @@ def phasor(time, values, start, stop, frequency):
     return 2 * np.trapezoid(samples * weights, grid) / (stop - start)
 
 
+def transfer(time, xo, xi, start, stop, frequency):
+    """Return the fundamental of xi over that of xo over a window, as a complex number"""
+    return phasor(time, xi, start, stop, frequency) / phasor(time, xo, start, stop, frequency)
+
+
 def lag(record_time, xo, xi, start, stop, frequency):
     """Return the phase of xi against xo over a window, in degrees from -180 to 180"""
-    ratio = phasor(record_time, xi, start, stop, frequency) / phasor(record_time, xo, start, stop, frequency)
+    ratio = transfer(record_time, xo, xi, start, stop, frequency)
     return math.degrees(math.atan2(ratio.imag, ratio.real))
 
 
@@ -302,7 +307,7 @@ def aided_start(circuit, settings, stop, steps=STEPS):
         raise MeasureError(f"expected Settings, got {settings!r}")
     f01 = shifted_resonance(circuit)
     state = {"frequency": f01 * (1 + settings.start_ppm * 1e-6), "rate": -settings.coarse_rate * settings.ring,
-             "accepted": None, "count": 0, "candidate": None, "reversals": [], "first": None, "next": None}
+             "accepted": None, "count": 0, "reversals": [], "first": None}
     fine = settings.fine_rate * settings.ring
 
     def frequency(time):
@@ -334,20 +339,18 @@ def aided_start(circuit, settings, stop, steps=STEPS):
 
     record = _run(circuit, frequency, stop, steps, settings, state, sample)
     ready = None if state["first"] is None else state["first"] + settings.adapt
-    end = record.time[-1]
-    period = 1 / f01
-    at = ready if ready is not None and ready <= end else end
-    current = envelope(record.time, record.motional, [at], period)[0]
-    return Start(f01, tuple(state["reversals"]), ready if ready is not None and ready <= end else None, current,
-                 record)
+    if ready is not None and ready > record.time[-1]:
+        ready = None
+    at = record.time[-1] if ready is None else ready
+    current = envelope(record.time, record.motional, [at], 1 / f01)[0]
+    return Start(f01, tuple(state["reversals"]), ready, current, record)
 
 
 def residual(circuit, frequency, window=(0.5e-6, 1.0e-6)):
     """Return the complex fundamental on xi over a window of a run at a held frequency, as CAL sees it"""
     drive = chirp(frequency, 0.0)
     record = simulate(circuit, drive, window[1])
-    return phasor(record.time, record.xi, window[0], window[1], drive) / \
-        phasor(record.time, record.xo, window[0], window[1], drive)
+    return transfer(record.time, record.xo, record.xi, window[0], window[1], drive)
 
 
 def trim(circuit, frequency, over=0.1, high=5e-12, rounds=14):

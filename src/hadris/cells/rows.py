@@ -217,3 +217,22 @@ def draw_tabs(top, caps, tabs):
     route.draw_rect(top, "Metal5", tab.left, tab.center().y, tab.right, plate.bottom)
     for riser in tabs:
         riser.y = y
+
+
+def draw_channel_and_capacitor(top, name, risers, regions, wide, capacitor, nets):
+    """Draw the rails between the rows and a capacitor right of the rows above them, and return the rails
+
+    capacitor is the (cell, ports) of a mim_array and nets its (top, bottom)
+    plate nets. The plate tabs take part in the channel, so they are planned
+    before the rails, and the capacitor stands just above the channel's top.
+    """
+    nmos_region, pmos_region = region_box(regions["nmos"]), region_box(regions["pmos"])
+    cap_cell, cap_ports = capacitor
+    cap_left = max(nmos_region.right, pmos_region.right) + primitives.RING_WIDTH + CAP_GAP
+    plate = cap_ports["bottom"].box
+    tabs = plan_tabs(cap_left, plate.width(), *nets)
+    rails, channel_top = draw_channel(top, name, risers + tabs, nmos_region, pmos_region, wide)
+    caps = cap_ports.moved(place(top, cap_cell, cap_left - plate.left, channel_top + CAP_GAP + STACK - plate.bottom))
+    draw_tabs(top, caps, tabs)
+    risers += tabs
+    return rails

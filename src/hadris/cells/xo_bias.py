@@ -131,8 +131,7 @@ def place_matched(layout, top, matched, region, x, risers):
 
     # Turn an nmos cell over so that its straps face the channel above it
     flip = matched.kind == "nmos"
-    box = cell.dbbox().transformed(db.DTrans(db.DTrans.M0, db.DVector(0, 0)) if flip else db.DTrans())
-    y = region.bottom + rows.ROW_INSET if flip else region.top - rows.ROW_INSET - box.height()
+    y = region.bottom + rows.ROW_INSET if flip else region.top - rows.ROW_INSET - cell.dbbox().height()
     ports = place_cell(top, cell, local, x + rows.GATE_ROOM, y, flip)
     common.fits(NAME, inner(region), ports, matched.name)
 

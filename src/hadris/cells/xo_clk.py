@@ -2,7 +2,7 @@
 
 from .. import guards, primitives
 from . import common, rows
-from .common import draw_rings, place, region_box
+from .common import draw_rings, region_box
 from .rows import nmos, pmos
 
 NAME = "xo_clk"
@@ -64,7 +64,6 @@ def build(layout):
     """Draw xo_clk into layout and return the top cell"""
     top = layout.create_cell(NAME)
     regions = guards.regions(NAME)
-    nmos_region, pmos_region = region_box(regions["nmos"]), region_box(regions["pmos"])
     risers = []
 
     # Devices and rings
@@ -72,19 +71,11 @@ def build(layout):
     draw_rings(layout, top, NAME, regions)
     rows.tie_rings(top, regions, risers)
 
-    # Plan the capacitor right of the rows, so that its tabs take part in the channel
-    cap_left = max(nmos_region.right, pmos_region.right) + primitives.RING_WIDTH + rows.CAP_GAP
-    cap_cell, cap_ports = primitives.mim_array(layout, f"{NAME}_{CAPACITOR['name']}", 1, 1, CAPACITOR["width"],
-                                               CAPACITOR["length"])
-    plate = cap_ports["bottom"].box
-    tabs = rows.plan_tabs(cap_left, plate.width(), CAPACITOR["top"], CAPACITOR["bottom"])
-    risers += tabs
-
     # Channel between the rows, then the capacitor above it
-    rails, channel_top = rows.draw_channel(top, NAME, risers, nmos_region, pmos_region, WIDE)
-    caps = cap_ports.moved(place(top, cap_cell, cap_left - plate.left,
-                                 channel_top + rows.CAP_GAP + rows.STACK - plate.bottom))
-    rows.draw_tabs(top, caps, tabs)
+    capacitor = primitives.mim_array(layout, f"{NAME}_{CAPACITOR['name']}", 1, 1, CAPACITOR["width"],
+                                     CAPACITOR["length"])
+    rails = rows.draw_channel_and_capacitor(top, NAME, risers, regions, WIDE, capacitor,
+                                            (CAPACITOR["top"], CAPACITOR["bottom"]))
     rows.draw_risers(top, risers, rails)
     common.label_ports(top, PORTS, rails)
     return top

@@ -5,8 +5,8 @@ from dataclasses import dataclass
 from .. import guards, primitives, route, tech
 from . import common, rows
 from .common import draw_rings, place, region_box
-from .rows import (CAP_GAP, PAD, PAD_LENGTH, RAIL_OVERHANG, RAIL_SPACE, ROW_INSET, ROW_START,
-                   STACK, Riser, draw_risers, inner, nmos, pmos, tie_rings)
+from .rows import (PAD, PAD_LENGTH, RAIL_OVERHANG, RAIL_SPACE, ROW_INSET, ROW_START, Riser, draw_risers,
+                   inner, nmos, pmos, tie_rings)
 
 NAME = "xo_vco"
 
@@ -160,11 +160,6 @@ def place_devices(layout, top, regions, risers):
     return x
 
 
-def plan_tabs(left, width):
-    """Return the risers of the capacitor's two plate tabs, at their x, to be placed above the channel"""
-    return rows.plan_tabs(left, width, CAPACITOR["top"], CAPACITOR["bottom"])
-
-
 def assign_tracks(risers):
     """Pack each net's rail into the lowest track free over its span, and return the tracks by net"""
     return rows.assign_tracks(risers, WIDE)
@@ -174,7 +169,6 @@ def build(layout):
     """Draw xo_vco into layout and return the top cell"""
     top = layout.create_cell(NAME)
     regions = guards.regions(NAME)
-    nmos_region, pmos_region = region_box(regions["nmos"]), region_box(regions["pmos"])
     risers = []
 
     # Devices, resistor and rings
@@ -182,19 +176,11 @@ def build(layout):
     draw_rings(layout, top, NAME, regions)
     tie_rings(top, regions, risers)
 
-    # Plan the capacitor right of the rows, so that its tabs take part in the channel
-    cap_left = max(nmos_region.right, pmos_region.right) + primitives.RING_WIDTH + CAP_GAP
-    cap_cell, cap_ports = primitives.mim_array(layout, f"{NAME}_{CAPACITOR['name']}", CAPACITOR["units"],
-                                               CAPACITOR["columns"], CAPACITOR["side"], CAPACITOR["side"])
-    plate = cap_ports["bottom"].box
-    tabs = plan_tabs(cap_left, plate.width())
-    risers += tabs
-
     # Channel between the rows, then the capacitor above it
-    rails, channel_top = rows.draw_channel(top, NAME, risers, nmos_region, pmos_region, WIDE)
-    caps = cap_ports.moved(place(top, cap_cell, cap_left - plate.left,
-                                 channel_top + CAP_GAP + STACK - plate.bottom))
-    rows.draw_tabs(top, caps, tabs)
+    capacitor = primitives.mim_array(layout, f"{NAME}_{CAPACITOR['name']}", CAPACITOR["units"],
+                                     CAPACITOR["columns"], CAPACITOR["side"], CAPACITOR["side"])
+    rails = rows.draw_channel_and_capacitor(top, NAME, risers, regions, WIDE, capacitor,
+                                            (CAPACITOR["top"], CAPACITOR["bottom"]))
     draw_risers(top, risers, rails)
     common.label_ports(top, PORTS, rails)
     return top
