@@ -52,7 +52,7 @@ demo: setup layout netlist
 # Run the full plain start of the extracted amplifier, outside CI
 plain-start: setup layout
 	signoff extract signoff/xo.toml xo_amp
-	$(PYTHON) -m hadris.plain_start build/extracted/xo_amp.spice tt ss_cold
+	$(PYTHON) -m hadris.plain_start build/extracted/xo_amp.spice tt ss_cold ff_hot --regrowth doc/plain_regrowth.csv
 
 clean:
 	rm -rf build

@@ -232,8 +232,10 @@ Findings
        ``xo_fsm`` is drawn. Lock is judged on weighted cycle centres within
        1000 ppm for two successive cycles, and the motional current at
        ``ready`` is printed.
-     - The loop study, a unit test of the lock measure with reversals placed
-       by hand, and the ``lock_shift`` bench with ``xo_top``. The rows
+     - The loop model ``hadris.loop`` with its check against ngspice and its
+       first look in ``doc/startup_loop.md``, the lock measure's unit tests
+       with reversals placed by hand, and the ``lock_shift`` bench with
+       ``xo_top``. The closed-loop study is not built yet, and the rows
        lock_fast and lock_slow stay open.
    * - T5
      - A first detection at a count whose bit 7 is high could set ``ready``
@@ -265,8 +267,8 @@ Findings
      - Every ring run has a fixed stop, and an undecided run is not locked.
        The aided run stops at ``ready`` when the growth from there could no
        longer meet 0.2 T_plain.
-     - The ``lock_shift`` and ``startup`` benches and a unit test of the stop
-       rule, with ``xo_top``. The time at which ``clamp`` rises is now
+     - The ``lock_shift`` and ``startup`` benches with ``xo_top``, and the
+       unit test of the stop rule in ``tests/test_lock.py``. The time at which ``clamp`` rises is now
        measured by ``benches/vco_clamp.sp`` and given in ``doc/xo_vco.md``.
    * - T8
      - At trtol=7 each ring period scatters by 7670 ppm rms, as large as the
@@ -297,9 +299,12 @@ Findings
        coupling from ``xo`` to ``xi``.
      - high
      - The cancellation is trimmed at every start in a calibration state CAL
-       and held with about 10% over-cancellation.
-     - The loop model's corner cases, the closed-loop study and ``detect`` at
-       three corners, none built yet.
+       and held over the null of its in-phase part. The loop model's first
+       look puts the working band at 2.5% to 5% over that null at all three
+       corners, 0.76 to 0.93 times the feed-through.
+     - The loop model's first look at three corners in
+       ``doc/startup_loop.md``. The closed-loop study and ``detect`` are not
+       built yet.
    * - T11
      - The ``detect`` figure as first defined is set by the chirp's lag, the
        sampling phase and the residual, not by mismatch.

@@ -148,6 +148,7 @@ def main(argv=None):
     parser.add_argument("folder", type=Path, nargs="?", default=ROOT / "build/signoff/xo.sim.vco_tune",
                         help="folder of 'signoff sim signoff/xo.toml vco_tune' (default: %(default)s)")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/xo_vco_tuning.svg")
+    parser.add_argument("--csv", type=Path, help="also write the curves as CSV, which hadris.loop reads")
     arguments = parser.parse_args(argv)
 
     # Read the runs and name them
@@ -167,6 +168,15 @@ def main(argv=None):
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
     arguments.out.write_text(svg(title, runs, target))
     print(f"plot_tuning: wrote {arguments.out}, titled '{title}'")
+
+    # Write the curves for the loop model
+    if arguments.csv:
+        lines = [f"# written by scripts/plot_tuning.py from the runs of {kind} xo_vco in {arguments.folder.name}; "
+                 "do not edit", "corner,vctrl_v,frequency_mhz"]
+        for corner, (_, points) in runs.items():
+            lines += [f"{corner},{level:.6g},{frequency:.6g}" for level, frequency in points]
+        arguments.csv.write_text("\n".join(lines) + "\n")
+        print(f"plot_tuning: wrote {arguments.csv}")
     return 0
 
 

@@ -345,3 +345,44 @@ def test_mean_step_refuses_a_garbled_time(time):
     print(f"mean step of {time}")
     with pytest.raises(MeasureError):
         plain_start.mean_step(time, 0.0, 3e-9)
+
+
+def test_analyse_refuses_a_slow_late_growth():
+    # The extracted run at ff_hot grew by 6% over its last 50 us and passed the check over 100 periods
+    time, current = logistic_record(2.0e6, 1e-3, crystal.INITIAL_CURRENT, 14e-6)
+    late = time > 10e-6
+    current[late] *= 1.0 + 0.05 * (time[late] - 10e-6) / 4e-6
+    with pytest.raises(MeasureError, match="not settled"):
+        plain_start.analyse(time, current, 400.0, growth_window=(1e-6, 4e-6), short_window=(0.2e-6, 2.2e-6))
+
+
+def test_settled_takes_a_change_just_inside_and_just_past_its_spread():
+    times = np.arange(8000) * 13e-9
+    for change, fails in ((0.0099, False), (0.0101, True)):
+        amplitudes = np.full(times.size, 1e-3)
+        amplitudes[-200:] *= 1.0 + change
+        steady = float(amplitudes[-200:].mean())
+        if fails:
+            with pytest.raises(MeasureError, match="not settled"):
+                plain_start.settled(times, amplitudes, steady)
+        else:
+            plain_start.settled(times, amplitudes, steady)
+
+
+def test_regrowth_table_reads_back_into_the_loop_model(tmp_path):
+    from hadris import loop
+
+    growth, steady = 2.0e6, 1e-3
+    time, current = logistic_record(growth, steady, crystal.INITIAL_CURRENT, 14e-6)
+    result = plain_start.analyse(time, current, 400.0, growth_window=(1e-6, 4e-6), short_window=(0.2e-6, 2.2e-6),
+                                 table_step=100e-6)
+    path = tmp_path / "regrowth.csv"
+    plain_start.write_table({"tt": result}, path, "a test", failed=["ss_cold"])
+    print(path.read_text())
+    table = loop.read_regrowth(path)
+    assert set(table) == {"tt"}
+    assert table["tt"].steady == pytest.approx(steady, rel=1e-4)
+    assert table["tt"].levels[0] == pytest.approx(100e-6)
+    assert len(table["tt"].levels) == 8
+    for level, regrowth in result.table:
+        assert table["tt"].to_hold(level) == pytest.approx(regrowth, abs=1e-8)

@@ -2,10 +2,12 @@
 
 import math
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
 from . import crystal
+from .lock import HOLD_SHARE
 from .measure import MeasureError, finite, positive
 
 # Integration steps in one period of the drive
@@ -154,8 +156,8 @@ def _run(circuit, frequency, stop, steps, settings=None, loop_state=None, sample
         if shifted >= 2 * math.pi * (taken + 1):
             taken = int(shifted // (2 * math.pi))
             sample(moment + step, state[1])
-        loop_state["frequency"] += loop_state["rate"] * step
-        if loop_state["first"] is not None and moment + step >= loop_state["first"] + settings.adapt:
+        loop_state["move"](moment + step, step)
+        if loop_state["timer"] is not None and moment + step >= loop_state["timer"] + settings.adapt:
             break
     out = out[:index + 1]
     return Record(out[:, 0], out[:, 1], out[:, 2], out[:, 3], out[:, 4])
@@ -221,7 +223,8 @@ def fit_output_conductance(target, window, frequency, circuit=TYPICAL, low=0.0, 
 
 
 # The extracted xo_amp at ss_cold and ff_hot by amp_negres, with g_xo fitted
-# to the down chirp of benches/loop_chirp.sp at that corner in scratch runs
+# to the down chirp of benches/loop_chirp.sp at that corner by
+# scripts/loop_corner_fits.py, whose report is doc/startup_loop_fits.md
 CORNERS = {
     "tt": TYPICAL,
     "ss_cold": Circuit(cl1=8.797e-12, cl2=8.792e-12, coupling=0.1423e-12, gm=2.759e-3, g_xo=0.673e-3,
@@ -241,15 +244,18 @@ def shifted_resonance(circuit):
 class Settings:
     """The loop's settings: sweep, detector, confirmation, hold and adapt timer
 
-    The sweep starts `start_ppm` above f_01 and falls at the coarse rate. The
-    detector samples the sign of v_xi less `offset` at `phase` degrees of the
-    drive's period after each rising edge of the drive, `delay` later still.
-    A new value that holds for `confirm` samples is accepted. The first
-    acceptance after `blank` reverses the coarse sweep and starts the adapt
-    timer, and each later one reverses the fine sweep. After `slow_after`
-    reversals the fine sweep moves at `slow_rate` instead, and after
-    `hold_after` reversals it holds, each where it is not None. `ring` scales the
-    ring's frequency and both rates, as the ring 20% fast or slow does.
+    Without a Ring, the sweep starts `start_ppm` above f_01 and falls at the
+    coarse rate. With one, CAL holds the ring at its precharge frequency for
+    `calibration`, and the coarse sweep then discharges vctrl, so that the
+    rates are those at f_01 on the nominal ring's curve. The detector samples
+    the sign of v_xi less `offset` at `phase` degrees of the drive's period
+    after each rising edge of the drive, `delay` later still. A new value
+    that holds for `confirm` samples is accepted. The first acceptance after
+    `blank` reverses the coarse sweep and starts the adapt timer, and each
+    later one reverses the fine sweep. After `slow_after` reversals the fine
+    sweep moves at `slow_rate` instead, and after `hold_after` reversals it
+    holds, each where it is not None. `ring` scales the ring's frequency and
+    so its rates, as the ring 20% fast or slow does.
     """
 
     coarse_rate: float = 3.1e12
@@ -265,9 +271,10 @@ class Settings:
     adapt: float = 13.5e-6
     blank: float = 0.3e-6
     ring: float = 1.0
+    calibration: float = 1e-6
 
     def __post_init__(self):
-        for name in ("coarse_rate", "fine_rate", "start_ppm", "adapt", "ring"):
+        for name in ("coarse_rate", "fine_rate", "start_ppm", "adapt", "ring", "calibration"):
             positive(getattr(self, name), name)
         for name in ("phase", "delay", "offset", "blank"):
             finite(getattr(self, name), name)
@@ -281,40 +288,172 @@ class Settings:
 
 
 @dataclass(frozen=True)
+class Ring:
+    """The ring's measured tuning curve and the sweep of vctrl along it
+
+    `levels` and `frequencies` are the curve of vco_tune at the ring's
+    nominal speed, vctrl rising. `precharge` is vctrl while en is low and in
+    CAL. The coarse path discharges vctrl toward ground through a resistor,
+    the fine paths move it at constant slews, and the clamp holds it at
+    `clamp`. `up_over_down` is the fine up rate over the fine down rate, as
+    the sweep's mirrors leave them.
+    """
+
+    levels: tuple
+    frequencies: tuple
+    precharge: float
+    clamp: float
+    up_over_down: float = 1.0
+
+    def __post_init__(self):
+        levels = [finite(level, "a vctrl level") for level in self.levels]
+        frequencies = [positive(frequency, "a ring frequency") for frequency in self.frequencies]
+        if len(levels) < 2 or len(levels) != len(frequencies):
+            raise MeasureError(f"a curve needs at least two levels, each with a frequency, got {len(levels)} "
+                               f"levels and {len(frequencies)} frequencies")
+        if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+            raise MeasureError("the curve's vctrl levels do not rise")
+        if not levels[0] <= finite(self.clamp, "clamp level") < finite(self.precharge, "precharge level") <= levels[-1]:
+            raise MeasureError(f"the clamp at {self.clamp!r} V and the precharge at {self.precharge!r} V must lie "
+                               f"in that order within the curve from {levels[0]} V to {levels[-1]} V")
+        positive(self.up_over_down, "up_over_down")
+
+    def frequency(self, level):
+        """Return the ring's nominal frequency at a vctrl level, linear between the curve's points"""
+        return float(np.interp(level, self.levels, self.frequencies))
+
+    def level_of(self, frequency):
+        """Return the lowest vctrl level at which the curve reaches a frequency"""
+        for index in range(len(self.levels) - 1):
+            low, high = self.frequencies[index], self.frequencies[index + 1]
+            if low <= frequency <= high and high > low:
+                share = (frequency - low) / (high - low)
+                return self.levels[index] + share * (self.levels[index + 1] - self.levels[index])
+        raise MeasureError(f"the curve does not rise through {frequency / 1e6:.3f} MHz")
+
+    def slope(self, level):
+        """Return the curve's slope in Hz/V over the segment that holds a level"""
+        index = min(max(int(np.searchsorted(self.levels, level)) - 1, 0), len(self.levels) - 2)
+        return ((self.frequencies[index + 1] - self.frequencies[index])
+                / (self.levels[index + 1] - self.levels[index]))
+
+
+def read_table(path, header):
+    """Return {corner: [numbers of each row]} from a CSV of a corner and numbers under `header`, '#' lines left out"""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no table {path}")
+    rows = {}
+    found = False
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = [field.strip() for field in line.split(",")]
+        if not found:
+            if fields != list(header):
+                raise MeasureError(f"{path}:{number}: expected the header '{','.join(header)}', got '{line}'")
+            found = True
+            continue
+        try:
+            if len(fields) != len(header):
+                raise ValueError
+            numbers = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: expected a corner and {len(header) - 1} numbers, "
+                               f"got '{line}'") from None
+        rows.setdefault(fields[0], []).append(numbers)
+    if not rows:
+        raise MeasureError(f"{path} holds no rows")
+    return rows
+
+
+def read_tuning(path):
+    """Return {corner: (levels in V, frequencies in Hz)} from the CSV that scripts/plot_tuning.py --csv writes"""
+    rows = read_table(path, ("corner", "vctrl_v", "frequency_mhz"))
+    return {corner: (tuple(level for level, _ in numbers), tuple(frequency * 1e6 for _, frequency in numbers))
+            for corner, numbers in rows.items()}
+
+
+@dataclass(frozen=True)
 class Start:
-    """An aided start until ready: reversals as (time, drive frequency), and the motional current at ready"""
+    """An aided start until ready: reversals as (time, drive frequency), and the motional current at ready
+
+    With a Ring, every time counts from en, CAL included. Without one, it
+    counts from the model's start `start_ppm` above f_01.
+    """
 
     f01: float
     reversals: tuple
     ready: float | None
     current_at_ready: float
     record: Record
+    clamped: float | None = None
 
     def offsets_ppm(self):
         """Return each reversal's drive frequency less f_01 in ppm"""
         return [(frequency / self.f01 - 1) * 1e6 for _, frequency in self.reversals]
 
 
-def aided_start(circuit, settings, stop, steps=STEPS):
-    """Run the loop from the coarse sweep until ready or stop, with the detector and the state machine in the loop
+def aided_start(circuit, settings, stop, steps=STEPS, ring=None):
+    """Run the loop until ready or stop, with the detector and the state machine in the loop
 
-    The sweep starts settings.start_ppm above f_01, so the run leaves out the
-    calibration state and the precharge, where the crystal sees little. The
-    cancellation is whatever the circuit holds, as a trim in CAL would leave
-    it.
+    Without a Ring, the sweep starts settings.start_ppm above f_01, so the
+    run leaves out CAL and the precharge, where the crystal sees little.
+    With one, the run starts at en: CAL at the precharge frequency, then the
+    coarse discharge of vctrl, and a clamp without a detection starts the
+    adapt timer as the detection would. The cancellation is whatever the
+    circuit holds, as a trim in CAL would leave it.
     """
     if not isinstance(settings, Settings):
         raise MeasureError(f"expected Settings, got {settings!r}")
+    if ring is not None and not isinstance(ring, Ring):
+        raise MeasureError(f"expected a Ring or None, got {ring!r}")
     f01 = shifted_resonance(circuit)
-    state = {"frequency": f01 * (1 + settings.start_ppm * 1e-6), "rate": -settings.coarse_rate * settings.ring,
-             "accepted": None, "count": 0, "reversals": [], "first": None}
-    fine = settings.fine_rate * settings.ring
+    state = {"accepted": None, "count": 0, "reversals": [], "timer": None, "clamped": None,
+             "direction": -1, "speed": "coarse"}
+
+    # Rates of the fine, slow and coarse sweeps, in Hz/s or as slews of vctrl
+    rates = {"fine": settings.fine_rate, "slow": settings.slow_rate, "hold": 0.0}
+    if ring is None:
+        rates["coarse"] = settings.coarse_rate
+        state["frequency"] = f01 * (1 + settings.start_ppm * 1e-6)
+    else:
+        nominal = ring.level_of(f01)
+        slope = ring.slope(nominal)
+        time_constant = nominal * slope / settings.coarse_rate
+        rates = {name: rate / slope for name, rate in rates.items()}
+        state["level"] = ring.precharge
+        state["frequency"] = settings.ring * ring.frequency(ring.precharge)
 
     def frequency(time):
         return state["frequency"]
 
+    def move(time, step):
+        """Move the sweep by one step of the integration"""
+        if ring is None:
+            rate = rates[state["speed"]] * settings.ring * state["direction"]
+            state["frequency"] += rate * step
+            return
+        if time < settings.calibration:
+            return
+        level = state["level"]
+        if state["speed"] == "coarse":
+            level -= level / time_constant * step
+        elif state["direction"] > 0:
+            level += rates[state["speed"]] * ring.up_over_down * step
+        else:
+            level -= rates[state["speed"]] * step
+        if level <= ring.clamp and state["clamped"] is None:
+            state["clamped"] = time
+            if state["timer"] is None:
+                state["timer"] = time
+        state["level"] = min(max(level, ring.clamp), ring.precharge)
+        state["frequency"] = settings.ring * ring.frequency(state["level"])
+
     def sample(time, level):
         """Take one detector sample and run the confirmation and the state machine"""
+        if ring is not None and time < settings.calibration:
+            return
         value = level > settings.offset
         if state["accepted"] is None:
             state["accepted"] = value
@@ -327,23 +466,120 @@ def aided_start(circuit, settings, stop, steps=STEPS):
             return
         state["accepted"], state["count"] = value, 0
         state["reversals"].append((time, state["frequency"]))
-        if state["first"] is None:
-            state["first"] = time
-            state["rate"] = fine
-        else:
-            state["rate"] = -state["rate"]
-        if settings.slow_after is not None and len(state["reversals"]) > settings.slow_after:
-            state["rate"] = math.copysign(settings.slow_rate * settings.ring, state["rate"])
-        if settings.hold_after is not None and len(state["reversals"]) > settings.hold_after:
-            state["rate"] = 0.0
+        state["direction"] = -state["direction"]
+        if state["speed"] == "coarse":
+            state["speed"] = "fine"
+            if state["timer"] is None:
+                state["timer"] = time
+        count = len(state["reversals"])
+        if settings.slow_after is not None and count > settings.slow_after:
+            state["speed"] = "slow"
+        if settings.hold_after is not None and count > settings.hold_after:
+            state["speed"] = "hold"
 
+    state["move"] = move
     record = _run(circuit, frequency, stop, steps, settings, state, sample)
-    ready = None if state["first"] is None else state["first"] + settings.adapt
+    ready = None if state["timer"] is None else state["timer"] + settings.adapt
     if ready is not None and ready > record.time[-1]:
         ready = None
     at = record.time[-1] if ready is None else ready
     current = envelope(record.time, record.motional, [at], 1 / f01)[0]
-    return Start(f01, tuple(state["reversals"]), ready, current, record)
+    return Start(f01, tuple(state["reversals"]), ready, current, record, state["clamped"])
+
+
+@dataclass(frozen=True)
+class Regrowth:
+    """The plain start of the extracted amplifier at a corner, as the aided start's regrowth after ready
+
+    `steady` is I_ss, `plain_time` T_plain extrapolated from 5 us of growth
+    as the startup bench takes it, and `times` the time from each of the
+    rising `levels` to the hold of 0.9 I_ss on the plain run.
+    """
+
+    steady: float
+    plain_time: float
+    levels: tuple
+    times: tuple
+
+    def __post_init__(self):
+        positive(self.steady, "steady amplitude")
+        positive(self.plain_time, "plain start time")
+        levels = [positive(level, "a regrowth level") for level in self.levels]
+        times = [positive(time, "a regrowth time") for time in self.times]
+        if not levels or len(levels) != len(times):
+            raise MeasureError(f"a regrowth table needs levels, each with a time, got {len(levels)} levels "
+                               f"and {len(times)} times")
+        if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+            raise MeasureError("the regrowth levels do not rise")
+        if any(later > earlier for earlier, later in zip(times, times[1:])):
+            raise MeasureError("a regrowth time rises with the level")
+        if levels[-1] >= HOLD_SHARE * self.steady:
+            raise MeasureError(f"a level of {levels[-1]:g} A lies at or above the hold level")
+
+    def to_hold(self, current):
+        """Return the time from a motional current at ready to the hold of 0.9 I_ss on the plain run
+
+        A current at or above the hold level needs none, and one between the
+        table's last level and the hold level is interpolated toward none.
+        Below the table's least level, the plain start's small-signal growth
+        covers the rest.
+        """
+        current = positive(current, "motional current at ready")
+        if current >= HOLD_SHARE * self.steady:
+            return 0.0
+        if current < self.levels[0]:
+            growth = math.log(HOLD_SHARE * self.steady / crystal.INITIAL_CURRENT) / self.plain_time
+            return self.times[0] + math.log(self.levels[0] / current) / growth
+        hold = HOLD_SHARE * self.steady
+        return float(np.interp(current, (*self.levels, hold), (*self.times, 0.0)))
+
+
+def read_regrowth(path):
+    """Return {corner: Regrowth} from the CSV that hadris.plain_start --regrowth writes"""
+    rows = read_table(path, ("corner", "steady_ua", "short_time_us", "level_ua", "regrowth_us"))
+    tables = {}
+    for corner, numbers in rows.items():
+        if len({(steady, plain) for steady, plain, _, _ in numbers}) != 1:
+            raise MeasureError(f"{path}: the rows of {corner} differ in I_ss or T_plain")
+        tables[corner] = Regrowth(numbers[0][0] * 1e-6, numbers[0][1] * 1e-6,
+                                  tuple(level * 1e-6 for _, _, level, _ in numbers),
+                                  tuple(time * 1e-6 for _, _, _, time in numbers))
+    return tables
+
+
+@dataclass(frozen=True)
+class Outcome:
+    """What an aided start gives from en: the first 0.9 I_ss, the start of the 50-period hold and the ratio"""
+
+    ready: float
+    current_at_ready: float
+    reached: float
+    hold: float
+    ratio: float
+
+
+def outcome(start, regrowth, lead=0.0):
+    """Return the Outcome of an aided start, its regrowth after ready taken from the plain run
+
+    `lead` is the time from en to the start's zero, which a run without a
+    Ring leaves out. After ready the amplifier is taken to carry the motional
+    current on from I_r as the plain start does, so the hand-over itself
+    costs nothing here. A run that never reached ready raises.
+    """
+    if not isinstance(start, Start) or not isinstance(regrowth, Regrowth):
+        raise MeasureError("outcome needs a Start and a Regrowth")
+    lead = finite(lead, "lead")
+    if start.ready is None:
+        raise MeasureError("the run stopped before ready")
+    ready = start.ready + lead
+    level = HOLD_SHARE * regrowth.steady
+    hold = ready + regrowth.to_hold(start.current_at_ready)
+    reached = hold
+    if start.current_at_ready >= level:
+        record = start.record
+        above = np.nonzero((np.abs(record.motional) >= level) & (record.time <= start.ready))[0]
+        reached = float(record.time[above[0]]) + lead
+    return Outcome(ready, start.current_at_ready, reached, hold, hold / regrowth.plain_time)
 
 
 def residual(circuit, frequency, window=(0.5e-6, 1.0e-6)):

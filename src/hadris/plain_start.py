@@ -18,12 +18,19 @@ from .measure import MeasureError, figure, finite, is_number, positive
 GROWTH_WINDOW = (20e-6, 200e-6)
 SHORT_WINDOW = (0.5e-6, 5.5e-6)
 STEADY_PERIODS = 100
+
+# Share of the record by which the steady amplitude looks back to check that
+# it has settled, since a slow late growth passes the check over 100 periods
+LOOK_BACK = 0.05
 HOLD_LEVEL = 0.9
 STOP = 1e-3
 
 # Motional amplitudes from which the regrowth to the hold is reported, as an
 # injection might leave them at ready
 REGROWTH_LEVELS = (100e-6, 300e-6, 500e-6)
+
+# Spacing of the levels of the regrowth table that the loop model reads
+TABLE_STEP = 10e-6
 
 
 @dataclass(frozen=True)
@@ -40,6 +47,7 @@ class PlainStart:
     equation_time: float
     short_time: float
     regrowth: tuple
+    table: tuple = ()
 
     def figures(self):
         """Return the figures by the names that reports print"""
@@ -93,6 +101,21 @@ def regrowth(times, amplitudes, hold, levels=REGROWTH_LEVELS):
     return tuple(pairs)
 
 
+def settled(times, amplitudes, steady, look_back=LOOK_BACK, spread=envelope.SETTLED):
+    """Fail unless the steady amplitude matches that of the same span `look_back` of the record earlier"""
+    times, amplitudes = envelope.check_peaks(times, amplitudes)
+    count = 2 * STEADY_PERIODS
+    earlier = np.nonzero(times <= times[-1] - look_back * times[-1])[0]
+    if earlier.size < count:
+        raise MeasureError(f"the record holds {earlier.size} peaks before its last {look_back:.0%}, "
+                           f"{count} needed to check that it settled")
+    before = float(amplitudes[earlier[-count:]].mean())
+    change = steady / before - 1.0
+    if abs(change) > spread:
+        raise MeasureError(f"the amplitude is not settled: it moved by {change:+.2%} over the last "
+                           f"{look_back * times[-1] * 1e6:.1f} us, more than {spread:.0%}")
+
+
 def growth_factor(time, times, start, stop, frequency):
     """Return the trapezoidal growth factor of a growth fit, weighted over the steps of the record
 
@@ -135,7 +158,7 @@ def corrected_growth(time, times, amplitudes, window):
 
 
 def analyse(time, current, negative_resistance, growth_window=GROWTH_WINDOW, short_window=SHORT_WINDOW,
-            levels=REGROWTH_LEVELS):
+            levels=REGROWTH_LEVELS, table_step=None):
     """Return the PlainStart of a record of the motional current from I_0
 
     The plain time runs from the kick to the first instant from which the
@@ -157,6 +180,7 @@ def analyse(time, current, negative_resistance, growth_window=GROWTH_WINDOW, sho
     after = time >= crystal.KICK_DELAY + crystal.KICK_AREA_TIME
     times, amplitudes = envelope.peaks(time[after], current[after])
     steady = envelope.steady_amplitude(times, amplitudes, STEADY_PERIODS)
+    settled(times, amplitudes, steady)
 
     # Find the hold of 0.9 I_ss
     hold = envelope.hold_start(times, amplitudes, HOLD_LEVEL * steady)
@@ -171,18 +195,36 @@ def analyse(time, current, negative_resistance, growth_window=GROWTH_WINDOW, sho
     # Compare with equations (2) and (3)
     equation_time = crystal.startup_time(negative_resistance, steady)
     short_time = math.log(HOLD_LEVEL * steady / crystal.INITIAL_CURRENT) / short
+
+    # Tabulate the regrowth below the hold level, where asked
+    table = ()
+    if table_step is not None:
+        table_step = positive(table_step, "the regrowth table's step")
+        table = regrowth(times, amplitudes, hold, np.arange(table_step, HOLD_LEVEL * steady, table_step))
     return PlainStart(negative_resistance, steady, plain_time, step, fitted, corrected,
                       crystal.growth_rate(negative_resistance), short, equation_time, short_time,
-                      regrowth(times, amplitudes, hold, levels))
+                      regrowth(times, amplitudes, hold, levels), table)
 
 
-def run(corner, netlist_path, stop=STOP):
+def run(corner, netlist_path, stop=STOP, table_step=None):
     """Run amp_negres and the plain start of one netlist at a corner, and return the PlainStart"""
     negres = bench.run("amp_negres", corner, netlist_path)
     record = bench.run("plain_start", corner, netlist_path, params={"tstop": stop})
     time, current = envelope.read_record(record.folder / "motional.txt")
     print(f"plain start at {corner}: {time.size} points in {record.folder}")
-    return analyse(time, current, figure(negres, "rn_ohm"))
+    return analyse(time, current, figure(negres, "rn_ohm"), table_step=table_step)
+
+
+def write_table(results, path, command, failed=()):
+    """Write the regrowth tables of the corners as CSV, with the steady amplitude and the extrapolated plain start"""
+    lines = [f"# written by {command}; do not edit",
+             "# regrowth: time from the first peak at or above a level to the hold of 0.9 I_ss, on the plain run"]
+    lines += [f"# no table at {corner}: its plain start gave no figures" for corner in failed]
+    lines.append("corner,steady_ua,short_time_us,level_ua,regrowth_us")
+    for corner, result in results.items():
+        lines += [f"{corner},{result.steady * 1e6:.2f},{result.short_time * 1e6:.2f},{level * 1e6:.0f},{time * 1e6:.2f}"
+                  for level, time in result.table]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):
@@ -191,6 +233,7 @@ def main(argv=None):
     parser.add_argument("netlist", type=Path, help="netlist of xo_amp, such as build/extracted/xo_amp.spice")
     parser.add_argument("corners", nargs="+", choices=sorted(bench.CORNERS))
     parser.add_argument("--stop", type=spice.time_argument, default=STOP, help="stop time of the transient, default 1000u")
+    parser.add_argument("--regrowth", type=Path, help="CSV of the regrowth from every 10 uA to write, for hadris.loop")
     arguments = parser.parse_args(argv)
     if not arguments.netlist.is_file():
         parser.error(f"no netlist {arguments.netlist}")
@@ -198,9 +241,11 @@ def main(argv=None):
     # Run the corners at once, one ngspice thread each
     print(f"plain start of {arguments.netlist} to {arguments.stop * 1e6:g} us at {', '.join(arguments.corners)}")
     with ThreadPoolExecutor(max_workers=len(arguments.corners)) as pool:
-        futures = {corner: pool.submit(run, corner, arguments.netlist, arguments.stop)
+        step = TABLE_STEP if arguments.regrowth else None
+        futures = {corner: pool.submit(run, corner, arguments.netlist, arguments.stop, step)
                    for corner in arguments.corners}
         failed = False
+        results = {}
         for corner, future in futures.items():
             try:
                 result = future.result()
@@ -208,9 +253,17 @@ def main(argv=None):
                 print(f"{corner}: {error}", file=sys.stderr)
                 failed = True
                 continue
+            results[corner] = result
             print(corner)
             for name, value in result.figures().items():
                 print(f"  {name} = {value:.6g}")
+
+    # Write the regrowth table of the corners that gave one, and fail for the others
+    if arguments.regrowth and results:
+        command = " ".join(["python3 -m hadris.plain_start", str(arguments.netlist), *arguments.corners,
+                            f"--stop {arguments.stop * 1e6:g}u", "--regrowth", str(arguments.regrowth)])
+        write_table(results, arguments.regrowth, command, [corner for corner in futures if corner not in results])
+        print(f"wrote {arguments.regrowth}")
     return 1 if failed else 0
 
 

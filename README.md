@@ -17,7 +17,7 @@ Two commands do all the work:
 | `make demo` | builds the layout and the netlist of every cell and runs the core amplifier's benches and the bias's operating point at the typical corner, printing the figures |
 | `make test` | builds every layout and netlist from source, then runs pytest, the guard-ring check and `signoff run signoff/xo.toml` whole side by side, and prints `signoff/pending` |
 
-Other targets are `make layout` (GDS into `build/gds`), `make netlist` (SPICE into `build/netlist`), and `make pytest`, `make check-guard` and `make signoff`, each of which builds what it needs first. `make test` runs the three side by side because pytest keeps one core busy while the sign-off spreads its simulations over the cores it is given, so their lines interleave in its output. `make plain-start` extracts `xo_amp` and runs its full plain start at tt and ss_cold, which takes about a quarter of an hour and is not part of CI. `doc/xo_amp.md` gives its figures.
+Other targets are `make layout` (GDS into `build/gds`), `make netlist` (SPICE into `build/netlist`), and `make pytest`, `make check-guard` and `make signoff`, each of which builds what it needs first. `make test` runs the three side by side because pytest keeps one core busy while the sign-off spreads its simulations over the cores it is given, so their lines interleave in its output. `make plain-start` extracts `xo_amp` and runs its full plain start for 3 ms at tt, ss_cold and ff_hot, which takes about three quarters of an hour on three cores and is not part of CI. It writes the regrowth table `doc/plain_regrowth.csv` that the loop model reads, and `doc/xo_amp.md` gives its figures.
 
 Every bench run writes its deck, log and `.spiceinit` into a fresh folder under `build/bench`, named after the bench and corner with a random ending, for example `build/bench/amp_op-tt-k2x9f1ab`. `python3 -m hadris.bench` prints that folder after the figures, and a failed run names it in its error. Two runs of one bench at one corner can thus run at once. `hadris.cost` keeps its runs the same way under `build/cost`. The folders stay until `make clean`.
 
@@ -28,7 +28,7 @@ Every bench run writes its deck, log and `.spiceinit` into a fresh folder under 
 | `src/hadris/` | the library, with the cell generators under `cells/` |
 | `xschem/` | symbols and schematics of the primitives and cells |
 | `benches/` | ngspice decks and the crystal model |
-| `scripts/` | the netlist script, the layout snapshot, the shifted resonance that sign-off prints after the `amp` bench, the plot of the ring's tuning curves, and the drawings of `xschem/xo_vco.sch`, and of `xschem/xo_bias.sch` and `xschem/xo_clk.sch` through `scripts/schematic.py`, from their device tables, and the first look at the start-up loop |
+| `scripts/` | the netlist script, the layout snapshot, the shifted resonance that sign-off prints after the `amp` bench, the plot of the ring's tuning curves, and the drawings of `xschem/xo_vco.sch`, and of `xschem/xo_bias.sch` and `xschem/xo_clk.sch` through `scripts/schematic.py`, from their device tables, the fits of the loop model to the extracted amplifier at each corner, and the first look at the start-up loop |
 | `signoff/` | `xo.toml`, the locked `xo.limits.toml` and `pending` |
 | `tests/` | pytest, with `cases/` for inputs the project writes and `faults/` for planted faults |
 | `doc/` | datasheets, the cost of CI and the design review |

@@ -1,6 +1,6 @@
 # Start-up loop
 
-The aided start is a loop. The ring drives `xo` through the injection buffer, the zero-phase detector reports the polarity of the phase of `xi` against `xo`, and the state machine reverses the sweep of the ring after each confirmed change. Three rows rest on how this loop behaves: the start-up ratio and lock with the ring 20% fast and 20% slow. This page describes a carrier-level model of the injection and of the loop, `hadris.loop`, with its check against ngspice and a first look at the loop's settings, and the two measures that the top-level benches will use to judge the runs, `hadris.lock`.
+The aided start is a loop. The ring drives `xo` through the injection buffer, the zero-phase detector reports the polarity of the phase of `xi` against `xo`, and the state machine reverses the sweep of the ring after each confirmed change. Three rows rest on how this loop behaves: the start-up ratio and lock with the ring 20% fast and 20% slow. This page describes a carrier-level model of the injection and of the loop, `hadris.loop`, with its checks against ngspice and a first look at the loop's settings, and the two measures that the top-level benches will use to judge the runs, `hadris.lock`.
 
 ## Injection model
 
@@ -16,56 +16,79 @@ The aided start is a loop. The ring drives `xo` through the injection buffer, th
 | `g_xo`, `g_xi` | conductances of `xo` and `xi` to their means | 1.5 mS, 9.2 uS |
 | `shift` | the share by which the crystal's resonance moves, as a trapezoidal step of ngspice moves it | 0 |
 
-`TYPICAL` takes the node capacitances, the coupling, the transconductance and the input conductance of the extracted `xo_amp` at tt from `amp_negres`. Its `g_xo` is fitted. With the small-signal 156 uS of `amp_negres`, the model swung `xo` by 1.12 V peak to peak under the down chirp below, where ngspice swung it by 0.97 V, because the amplifier's output devices load `xo` far more at rail-to-rail swing. `loop.fit_output_conductance` finds by halving the `g_xo` at which the model's fundamental on `xo` between 4.0 us and 4.3 us matches ngspice's, 1.45 mS, and `TYPICAL` holds 1.5 mS.
+`TYPICAL` takes the node capacitances, the coupling, the transconductance and the input conductance of the extracted `xo_amp` at tt from `amp_negres`, and `loop.CORNERS` does the same at ss_cold and ff_hot. `g_xo` is fitted. With the small-signal 156 uS of `amp_negres`, the model swung `xo` by 1.12 V peak to peak under the down chirp below, where ngspice swung it by 0.97 V, because the amplifier's output devices load `xo` far more at rail-to-rail swing. `loop.fit_output_conductance` finds by halving the `g_xo` at which the model's fundamental on `xo` between 4.0 us and 4.3 us matches ngspice's.
 
 `tests/test_loop.py` holds the model to two hand results on a passive surrounding of 8 pF on each node. Held at f_01, the motional current's envelope must first rise at V_1 / (2 L_M), with V_1 the fundamental across the crystal from the same run, within 10%. Held 2000 ppm off f_01, it must beat and peak at V_1 / (2 pi L_M Δf) half a beat after the start, each within 10%. A garbled parameter or run fails.
 
 ### Check against ngspice
 
-The check runs `benches/loop_chirp.sp`, the extracted `xo_amp` with the crystal at tt, driven by an ideal square chirp through 150 ohm, once down from 40.7 MHz at 1 MHz/us and once up from 31 MHz at 2 MHz/us, for 10 us each. The model runs the same chirps with the crystal's resonance moved by the trapezoidal shift of a step of 1 ns, -4851 ppm. At every 0.5 us from 1 us to 10 us the model's envelope must lie within 10% of the run's peak from ngspice's, and the phase of `xi` against `xo` over windows of 0.3 us from 2 us, 4 us, 6 us and 8 us within 10 degrees. With `TYPICAL` and the shift of -4851 ppm, a run of the test on the extracted cell of commit 3cfd1e7 gave a worst envelope error of 3.4% of the 80.8 uA peak on the down chirp and 4.7% of the 55.6 uA peak on the up chirp, and phases within 1.3 degrees. The phase of `xi` stays within 5 degrees of `xo` in both runs, since the C_0 feed-through outweighs the motional term at these currents. `g_xo` was fitted on the down chirp, so the up chirp is the check that the fit did not see. Both runs of ngspice take about 25 s of one core in CI.
+The check runs `benches/loop_chirp.sp`, the extracted `xo_amp` with the crystal at tt, driven by an ideal square chirp through 150 ohm, once down from 40.7 MHz at 1 MHz/us and once up from 31 MHz at 2 MHz/us, for 10 us each. The model runs the same chirps with the crystal's resonance moved by the trapezoidal shift of a step of 1 ns, -4851 ppm. At every 0.5 us from 1 us to 10 us the model's envelope must lie within 10% of the run's peak from ngspice's, and the phase of `xi` against `xo` over windows of 0.3 us from 2 us, 4 us, 6 us and 8 us within 10 degrees. `tests/test_loop.py` makes this check in CI, and both runs of ngspice take about 25 s of one core there. The phase of `xi` stays within 5 degrees of `xo` in both runs, since the C_0 feed-through outweighs the motional term at these currents.
 
-The architecture gives single facts from earlier runs of the extracted amplifier. The model with `TYPICAL` gives the following, in a scratch run with no shift and the drive at the model's own f_01.
+`python3 scripts/loop_corner_fits.py build/extracted/xo_amp.spice doc/startup_loop_fits.md` makes the same runs at all three corners, adds a drive held at each run's own f_01, fits `g_xo` on the down chirp and writes [startup_loop_fits.md](startup_loop_fits.md). On the extracted cell of commit df7bfa6 the fits came to 1.449 mS, 0.673 mS and 2.174 mS at tt, ss_cold and ff_hot, and `CORNERS` holds them (1.5 mS at tt, within the test's 10%). The worst envelope error was 4.9% of the peak on the chirps and 9.4% on the held drive, and the chirps' phases agreed within 1.7 degrees. On the held drive the phases parted by up to 19 degrees at 8 us. A drive 170 ppm off the run's resonance slips that far in 8 us, and the model's f_01 of equation (5) is not taken from the same run, so part of the gap is the choice of drive frequency. That run does not separate the two.
 
-| case | architecture | model | error |
+The architecture quotes single facts from earlier runs of the extracted amplifier. The held drive of the same report gives the following on the current extraction.
+
+| held at f_01 | architecture | ngspice, tt | model, tt |
 |---|---|---|---|
-| held at f_01, after 1.9 us | 173 uA | 144 uA | -16.8% |
-| held at f_01, after 4.9 us | 430 uA | 362 uA | -15.9% |
-| held at f_01, after 9.9 us | 800 uA | 700 uA | -12.5% |
-| one pass at 0.5 MHz/us | 128 uA | 130 uA | +1.5% |
-| one pass at 1 MHz/us | 93 uA | 88 uA | -4.9% |
-| one pass at 2 MHz/us | 65 uA | 68 uA | +5.0% |
-| one pass at 4 MHz/us | 43 uA | 44 uA | +2.8% |
+| after 1.9 us | 173 uA | 138.0 uA | 143.0 uA |
+| after 4.9 us | 430 uA | 348.9 uA | 360.0 uA |
+| after 9.9 us | 800 uA | 643.1 uA | 696.6 uA |
 
-The passes agree within 5%. The held drive runs 13% to 17% low, and the conditions of those earlier runs, such as how the drive was held at f_01, are not recorded, so this page does not explain the gap. The check above, on runs whose conditions the test fixes, is the one that counts.
+ngspice and the model agree within 4% up to 4.9 us and 8% at 9.9 us. Neither reaches the architecture's figures, which are about 25% higher. Those runs' conditions, such as the buffer's resistance and how the drive was held at f_01, are not recorded, so a drive held at f_01 through 150 ohm builds about 140 uA in 1.9 us on this amplifier, not 173 uA. The single passes of the architecture agree with the model within 5% (at 0.5 MHz/us to 4 MHz/us, 130 uA, 88 uA, 68 uA and 44 uA against 128 uA, 93 uA, 65 uA and 43 uA, in a scratch run of the model alone).
+
+## Ring and regrowth
+
+`loop.Ring` is the ring's measured tuning curve, read by `loop.read_tuning` from [xo_vco_tuning.csv](xo_vco_tuning.csv), which `scripts/plot_tuning.py --csv` writes from `signoff sim signoff/xo.toml vco_tune --at levels=25`. The sweep moves `vctrl` along it as `xo_vco` does. CAL holds `vctrl` at its precharge level, vdd, for 1 us. The coarse path then discharges it toward ground with a time constant chosen so that the coarse rate at f_01 is the measured one, and the fine paths move it at constant slews whose rate at f_01 is the measured one, up and down each its own. The clamp holds `vctrl` at its level, and reaching it without a detection starts the adapt timer. The ring 20% fast or slow scales the whole curve, so its rates at f_01 change as they would.
+
+| corner | precharge | coarse rate | fine down rate | fine up rate | clamp level |
+|---|---|---|---|---|---|
+| tt | 66.88 MHz | 3.124 MHz/us | 0.953 MHz/us | 1.042 MHz/us | 0.124 V |
+| ss_cold | 53.85 MHz | 3.214 MHz/us | 0.649 MHz/us | 0.644 MHz/us | 0.087 V |
+| ff_hot | 74.62 MHz | 3.030 MHz/us | 1.195 MHz/us | 1.346 MHz/us | 0.166 V |
+
+The rates come from `signoff sim signoff/xo.toml vco_sweep` on the extracted `xo_vco` of commit df7bfa6, and the clamp levels from the clamp table of `xo_vco.md`. With the curve of tt, the model passes 38.398 MHz 7.24 us after CAL, where `vco_sweep` on the same cell took 7.19 us, and `tests/test_loop_ring.py` holds that within 2%.
+
+After `ready` the buffer floats and the amplifier carries the oscillation alone. `loop.Regrowth` takes that part from the plain start of the extracted amplifier. `make plain-start` runs it for 3 ms at each corner and writes [plain_regrowth.csv](plain_regrowth.csv), the time from every 10 uA of motional current to the hold of 0.9 I_ss, with I_ss and T_plain extrapolated from 5 us of growth as the `startup` bench takes it. `loop.outcome` adds that time to `ready` for the start of the 50-period hold and divides by T_plain for the ratio. A current at `ready` at or above 0.9 I_ss needs no regrowth. The model takes the hand-over itself to cost nothing, so the outcome holds only as far as the motional current survives it.
 
 ## Closed loop
 
-`loop.aided_start(circuit, settings, stop)` runs the same circuit with the detector and the state machine in the loop. The sweep starts `start_ppm` (60 000 ppm) above f_01 and falls at the coarse rate. The detector samples the sign of `xi` about its mean less an offset, once a period, at a sampling phase after each rising edge of the drive and a delay after that. A new value that holds for `confirm` samples is accepted. The first acceptance after a blank of 0.3 us reverses the coarse sweep into the fine rate and starts the adapt timer, each later one reverses the fine sweep, and after `hold_after` reversals the sweep may hold. When the adapt timer ends, the run stops at `ready` and gives the motional current there, the reversals with their frequencies and f_01 of equation (5) with C_c in CL2 and the coupling beside C_0 (finding T12). The ring's frequency is swept directly at the given rates, with no tuning curve of the ring behind it.
+`loop.aided_start(circuit, settings, stop, ring=ring)` runs the same circuit from `en` with the detector and the state machine in the loop. The detector samples the sign of `xi` about its mean less an offset, once a period, at a sampling phase after each rising edge of the drive and a delay after that. A new value that holds for `confirm` samples is accepted. The first acceptance after CAL reverses the coarse sweep into the fine rate and starts the adapt timer, each later one reverses the fine sweep, and after a count of reversals the sweep may hold or slow to half the fine rate. When the adapt timer ends, the run stops at `ready` and gives the motional current there, the reversals with their frequencies and f_01 of equation (5) with C_c in CL2 and the coupling beside C_0 (finding T12). Without a ring the sweep starts 60 000 ppm above f_01 at the given rates, which the tests use.
 
-`loop.trim(circuit, frequency, over)` trims C_c as CAL would, at a held frequency. It halves C_c until the part of the fundamental on `xi` that is in phase with `xo` vanishes, then raises it by `over`. One capacitor cannot null the part in quadrature, which the buffer's resistance and the loading of `xo` leave, about a quarter of the feed-through at tt. Because `xo` swings less than the twin's node, the null lies at 0.80, 0.89 and 0.74 times C_0 plus the coupling at tt, ss_cold and ff_hot, not at 1.
+`loop.trim(circuit, frequency, over)` trims C_c as CAL would, at a held frequency. It halves C_c until the part of the fundamental on `xi` that is in phase with `xo` vanishes, then raises it by `over`. One capacitor cannot null the part in quadrature, which the buffer's resistance and the loading of `xo` leave, about a quarter of the feed-through at tt. Because `xo` swings less than the twin's node, the null lies near 0.8 times C_0 plus the coupling, not at 1.
 
-`tests/test_loop.py` holds the trim to a null of the in-phase part within 1% of the feed-through, and a closed-loop run at tt, trimmed 10% over the null, to a first detection below f_01 and fine reversals on both sides of it. Garbled settings fail.
+`tests/test_loop.py` holds the trim to a null of the in-phase part within 1% of the feed-through, and a closed-loop run at tt, trimmed 10% over the null, to a first detection below f_01 and fine reversals on both sides of it. `tests/test_loop_ring.py` holds the ring's CAL, coarse rate at f_01, clamp time against tau ln(V_pre / V_clamp), fine rates up and down, and the regrowth and outcome against hand results. Garbled settings, curves and tables fail.
 
 ## First look
 
-`python3 scripts/loop_first_look.py doc/startup_loop_cases.md doc/startup_loop_best.svg --processes 6` runs 312 cases of the closed loop, about 1 minute on six cores, and writes every case into `doc/startup_loop_cases.md`, the failing ones too, and the nominal case at tt that carried the most current into `doc/startup_loop_best.svg`. Both files in the repository were written by that command with the model of the commit that added them. The confirmation is two periods, the fine rate 1 MHz/us, the adapt timer 13.5 us and the coarse rate that of each corner's ring. Each corner runs with no cancellation, with a fixed C_c (the null at tt raised by 10%, moved by the MIM's 10% at ss_cold and ff_hot), and with C_c trimmed 0%, 5%, 10%, 20% and 30% over the corner's null, at sampling phases of 90 to 130 degrees, going on at the fine rate after four reversals and holding after them. With C_c trimmed 5% and 10% over the null, the cases also run at half the fine rate after four reversals, with the ring 20% slow and 20% fast (its rates and precharge scaled with it), and at 110 degrees with the detector's offset at -5 mV and +5 mV. The time after `en` adds CAL (1 us) and the coarse sweep from the ring's precharge to the model's start to the model's own time. The least ratio adds to it the plain growth at the rate alpha of the plain start from the current at `ready` to 0.9 I_ss, which the stop rule uses and which the saturating amplifier only lengthens, so it bounds the ratio from below.
+`python3 scripts/loop_first_look.py doc/startup_loop_cases.md doc --processes 4` runs 807 cases of the closed loop from `en`, about 12 minutes on four cores, and writes every case into [startup_loop_cases.md](startup_loop_cases.md), the failing ones too, and the nominal case of each corner that carried the most current into `startup_loop_tt.svg`, `startup_loop_ss_cold.svg` and `startup_loop_ff_hot.svg`. The files in the repository were written by that command with the model, the ring's curves and the regrowth table of the commit that added them. `--show N` prints the case of row N in full instead, with every reversal's time, frequency and offset from f_01, the first detection, the current at `ready`, the times from `en` to `ready`, to 0.9 I_ss and to the hold, the ratio and the lock decision. Every case runs the ring as built, with CAL of 1 us, a confirmation of two periods and an adapt timer of 13.5 us, at sampling phases of 90 to 130 degrees. It has no cancellation, a fixed C_c (the null at tt raised by 7.5%, moved by the MIM's 10% at ss_cold and ff_hot), or C_c trimmed by 0% to 30% over the corner's own null, and after four reversals it goes on at the fine rate, holds, or slows to half the fine rate. With C_c 2.5% to 10% over the null, the cases also run with the ring 20% slow and 20% fast (trimmed at its own precharge frequency), with a fine rate of 1 MHz/us at every corner, with an adapt timer of 20 us, and at 110 degrees with a detector offset of ±2 mV and ±5 mV and a delay of 1 ns and 2 ns.
 
-| cancellation, at the nominal ring and fine rate | tt | ss_cold | ff_hot |
+CAL trims the null at 1.696 pF, 1.892 pF and 1.573 pF at tt, ss_cold and ff_hot, 0.79, 0.88 and 0.74 times C_0 plus the coupling. The table gives the motional current at `ready` and the phases of five that locked, at the nominal ring going on at the fine rate.
+
+| cancellation | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| none | at most 55 uA, no detection | at most 45 uA, no detection | at most 32 uA, no detection |
-| trimmed +0% | at most 24 uA, a false detection at the end of the blank | up to 767 uA | at most 24 uA |
-| trimmed +5% | 600 uA to 828 uA at every phase, locked | 728 uA to 816 uA at every phase, locked | 655 uA to 798 uA at every phase, locked |
-| trimmed +10% | 667 uA to 826 uA from 110 to 130 degrees | 657 uA to 771 uA at 120 and 130 degrees | 644 uA to 906 uA from 100 to 130 degrees |
-| trimmed +20% and +30% | at most 63 uA | at most 41 uA | at most 43 uA |
-| fixed | up to 826 uA | up to 826 uA | up to 800 uA |
+| none | no detection, 26 uA | no detection, no `ready` by 40 us | no detection, 30 uA |
+| trimmed +0% | a false detection after CAL, at most 18 uA | 1 uA to 877 uA, 1 locked | a false detection after CAL, at most 20 uA |
+| trimmed +2.5% | 691 uA to 809 uA, 5 locked | 852 uA to 961 uA, 5 locked | 497 uA to 627 uA, 5 locked |
+| trimmed +5% | 618 uA to 850 uA, 5 locked | 786 uA to 980 uA, 5 locked | 540 uA to 610 uA, 5 locked |
+| trimmed +7.5% | 590 uA to 879 uA, 5 locked | 12 uA to 922 uA, 4 locked | 428 uA to 754 uA, 5 locked |
+| trimmed +10% | 641 uA to 831 uA, 5 locked | 9 uA to 902 uA, 2 locked | 439 uA to 689 uA, 5 locked |
+| trimmed +12.5% and +15% | 9 uA to 786 uA, 2 locked | at most 37 uA, none locked | 6 uA to 674 uA, 3 locked |
+| trimmed +20% and +30% | at most 46 uA | at most 49 uA | at most 48 uA |
+| fixed | as +7.5% | 697 uA to 1001 uA, 5 locked | 595 uA to 666 uA, 5 locked |
 
-The figures are motional currents at `ready`. With a trimmed or fixed C_c of 5% or 10% over the null, a hold after four reversals left 10 uA to 336 uA, since the sweep then stops following the phase. Half the fine rate after four reversals raised the best cases to 965 uA at tt, 931 uA at ss_cold and 1009 uA at ff_hot, but lowered others. Without cancellation no case detected at all, which agrees with the reference model's finding that no setting without it carries the current past about 130 uA. The band in which the loop works is narrow and lies just above the null, 5% to 10% over it, where the reference model put it at C_0 to 1.2 C_0. The trim must therefore null the feed-through that `xi` actually sees, with the loading of `xo`, and not C_0 by its size. In the nominal cases that left more than 500 uA, the first detection came 15 000 to 31 000 ppm below f_01, after the coarse sweep had passed it, and the best case of each row of the table locked within 126 ppm to 965 ppm.
+Without cancellation no case detected at all, the sweep ran to the clamp (at 23.5 us, 30.7 us and 18.0 us after `en`), and the timeout left about 30 uA. Trimmed exactly to the null, the detector saw no in-phase residual and fired on the quadrature part right after CAL, 33% and 52% above f_01 at tt and ff_hot. C_c trimmed 2.5% to 5% over the null locked at every phase at all three corners, and from 12.5% over it the loop failed at most phases. The band therefore lies at 0.76 to 0.93 times the feed-through, below the reference model's C_0 to 1.2 C_0, because `xo` swings less than the twin's node. This also confirms the reviewer's loss of ss_cold at 1.125 C_0, which is 19% over the null there. The trim should aim at 5% over the in-phase null, the upper end of the band, because a negative offset of the detector acts as under-cancellation (below). The fixed C_c worked at the three corners, since the MIM's corner and the null moved together and left it 4% to 8% over the null. The first look keeps C_0 at 2 pF, and a crystal whose C_0 is off moves the null, which only a trim follows.
 
-The ring 20% slow, whose fine rate is then 0.8 MHz/us, did better than the nominal ring: with C_c 5% over the null it carried 836 uA to 965 uA and locked at every phase at tt and ss_cold. The ring 20% fast did worse: 566 uA to 765 uA with C_c 5% over the null, locked at every phase, and 10% over it lost three or four of its five phases. A detector offset of 5 mV either way broke the loop in most of the twelve cases, with a false detection at the end of the blank at -5 mV and C_c 5% over, so the detector's offset must lie well under 5 mV.
+Holding after four reversals left 6 uA to 416 uA, since the sweep then stops following the phase. Half the fine rate after four reversals raised the best cases to 1007 uA at tt and 1005 uA at ss_cold but widened the spread. The ring 20% slow did better, 677 uA to 936 uA at tt with every phase locked from 2.5% to 7.5% over the null. The ring 20% fast did worse, with 576 uA to 634 uA at 5% over the null at tt, and one phase of five locked at 2.5% over it at tt and ff_hot. A fine rate of 1 MHz/us at every corner, in place of the PTAT rates as built (0.65 MHz/us to 1.20 MHz/us), gave about the same at tt, less at ss_cold (672 uA to 806 uA at 5% over the null) and more at ff_hot (551 uA to 764 uA). An adapt timer of 20 us raised ss_cold to 962 uA to 1182 uA at 2.5% and 5% over the null, but lowered tt and ff_hot, where the current at `ready` fell as the loop ran on.
 
-0.9 I_ss was reached by `ready` in 19 cases, all at tt and ss_cold with the ring slow, half the fine rate or the best nominal settings at ss_cold. At tt with the nominal ring and fine rate the best case left 828 uA against the 910 uA needed, 19.6 us to 26.8 us after `en` at the three corners. The least ratio lies between 0.04 and 0.12 in the working cases where the corner's plain start is known, far under 0.2, but the regrowth from 800 uA is slow (about 100 us from 500 uA at tt in the plain runs), so only a top-level run can tell the ratio. A longer adapt time and a slower fine rate are the first settings to try.
+A detector offset of ±2 mV kept C_c 5% over the null working at every corner (558 uA to 908 uA), while +2 mV broke the cases 10% over it at tt and 7.5% and 10% over it at ss_cold. At -5 mV the cases 2.5% to 7.5% over the null fired above f_01 at every corner and only 10% over it worked, and at +5 mV the cases 7.5% and 10% over it failed at tt and ss_cold and 5% over it at ss_cold. The offset thus adds to the residual that the trim leaves, with a negative offset acting as under-cancellation. The detector's offset must stay well under 2 mV, or CAL must trim with the detector's own decision so that its offset is nulled with the feed-through. A delay of 1 ns kept every case locked at 442 uA to 950 uA. At 2 ns the case 2.5% over the null at tt fired 57% above f_01, and the others carried 397 uA to 823 uA.
 
-![Motional current and reversals of the best case at tt](startup_loop_best.svg)
+The ratio adds to `ready` the regrowth of the plain start from the current at `ready`, and at ff_hot, whose plain start has not settled, it is not known. ss_cold met 0.2 in 42 of its 165 nominal cases, with 0.048 wherever the current at `ready` passed 0.9 I_ss (785 uA), since `ready` at 19.9 us is then the start itself. tt is the hard corner. It met 0.2 in only 14 of its 165 nominal cases. Going on at the fine rate, its best case left 879 uA at `ready` and a ratio of 0.113 (7.5% over the null at 90 degrees), and the others of the band 590 uA to 850 uA and 0.15 to 0.32, because the plain start takes 30 us to 45 us from 850 uA and 800 uA to the hold at 910 uA. The case at tt with half the fine rate after four reversals, which the figure below shows, carried 1007 uA and met 0.063. The cases that lost the phase left a ratio of 0.3 to 0.8. No setting of this first look meets 0.2 at tt at every sampling phase, let alone with 25% margin, so the choice of the rates, the adapt length and the hold is the closed-loop study's.
+
+![Motional current and ring of the best nominal case at tt](startup_loop_tt.svg)
+
+![Motional current and ring of the best nominal case at ss_cold](startup_loop_ss_cold.svg)
+
+![Motional current and ring of the best nominal case at ff_hot](startup_loop_ff_hot.svg)
 
 ## Lock
 
@@ -99,4 +122,4 @@ When `ready` rises with a motional current I_r, the amplifier alone needs at lea
 
 ## Not built yet
 
-The model's check against ngspice runs at tt alone, and its circuits at ss_cold and ff_hot rest on fits to scratch runs of the same chirp at those corners, whose worst envelope errors were 2.8% and 4.9% of the peak. The model sweeps the drive's frequency at the given rates with no tuning curve of the ring behind it, trims C_c with an ideal trim instead of simulating CAL, starts the sweep 60 000 ppm above f_01, and stops at `ready`, so it gives no regrowth, no time to the 50-period hold and no ratio beyond its lower bound. The first look leaves out the detector's delay. Those, and the choice of the loop's settings, are the closed-loop study's.
+The model's check against ngspice runs in CI at tt alone, and the fits at ss_cold and ff_hot come from `scripts/loop_corner_fits.py` outside CI. The model has no time step of ngspice's and none of the edge scatter of a closed-loop run at loose trtol, which the closed-loop study must take up. Its trim is ideal, a halving on the in-phase part of the residual with no binary array, no step and no time beyond CAL's 1 us, and it trims with the crystal's C_0 at 2 pF only. Its detector has an offset and a delay, but no hysteresis, no metastability and no mismatch of its own. The ring's curve is read at the corner's own supply, and its slow first periods after `en` are not modelled. The regrowth after `ready` is the plain start's, so the hand-over from the buffer to the amplifier costs nothing in the model, and at ff_hot, where the plain start has not settled, it gives no ratio at all. The choice of the loop's settings, and the closed loop in ngspice on the extracted ring, are the closed-loop study's.

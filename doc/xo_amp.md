@@ -302,7 +302,7 @@ At ss_cold the rppd reference gives 7.13 uA against the 7 uA of the characterisa
 
 ## Plain start
 
-The plain start is the oscillator's start-up with the aid off, from a motional current of 1 nA to the first instant from which the motional amplitude holds 0.9 I_ss for 50 periods. It sets the time that the aided start is judged against. `make plain-start` extracts `xo_amp`, runs it with the crystal at tt and ss_cold for 1 ms each (`benches/plain_start.sp`, with the fixed bench references of 10 uA and 7 uA), and measures the records with `hadris.plain_start`. The two runs take about a quarter of an hour on two cores and are not part of CI. I_ss is the mean amplitude over the last 100 periods of the same run, and R_n comes from `amp_negres` on the same netlist. The table comes from `make plain-start`.
+The plain start is the oscillator's start-up with the aid off, from a motional current of 1 nA to the first instant from which the motional amplitude holds 0.9 I_ss for 50 periods. It sets the time that the aided start is judged against. `make plain-start` extracts `xo_amp`, runs it with the crystal at tt, ss_cold and ff_hot for 1 ms each (`benches/plain_start.sp`, with the fixed bench references of 10 uA, 7 uA and 13.1 uA), and measures the records with `hadris.plain_start`. The three runs take about a quarter of an hour on three cores and are not part of CI. I_ss is the mean amplitude over the last 100 periods of the same run, and it counts only when it lies within 1% of the mean over the 100 periods that end 5% of the record earlier, 50 us in a run of 1 ms. R_n comes from `amp_negres` on the same netlist. The table comes from `make plain-start` on the extracted cell of commit df7bfa6, which also writes the regrowth from every 10 uA into `plain_regrowth.csv` for the loop model.
 
 | figure | tt | ss_cold |
 |---|---|---|
@@ -317,6 +317,8 @@ The plain start is the oscillator's start-up with the aid off, from a motional c
 | regrowth from 100 uA to the hold | 159.3 us | 175.6 us |
 | regrowth from 300 uA to the hold | 126.7 us | 131.7 us |
 | regrowth from 500 uA to the hold | 103.3 us | 94.5 us |
+
+At ff_hot the amplitude had not settled by 1 ms. It grew from 1.10 mA at 500 us to 1.35 mA at 800 us and 1.86 mA at 1 ms, 6% in the last 50 us, faster near the end than before, so that run gives neither I_ss nor the plain start, and the table leaves ff_hot out. Its small-signal growth, 44.79 per ms against 44.86 per ms by equation (2), and its extrapolation from 5 us, 319.9 us, do not depend on I_ss beyond its logarithm. A run of 3 ms at each corner passed the 30-minute limit of one ngspice run in `hadris.spice`, so the steady amplitude at ff_hot is still unknown.
 
 The small-signal growth agrees with equation (2) within 0.15% at both corners, and the 5 us extrapolation, which the `startup` bench will use for T_plain, lands within 0.2% of equation (3). The true plain start is about 30% longer than both. The amplifier's transconductance falls gradually as the swing grows, so the growth slows well before I_ss, and the last factor of two in amplitude takes about 100 us. The extrapolated T_plain is therefore pessimistic by that 30%, as the specification intends, and the ratio of 0.2 allows about 70 us of aided start at tt and 83 us at ss_cold.
 

@@ -72,7 +72,7 @@ The floor at both ends of the supply, from the same run:
 
 ![Tuning curves of xo_vco](xo_vco_tuning.svg)
 
-The plot comes from `signoff sim signoff/xo.toml vco_tune --at levels=9` on the extracted cell of commit 2030a76.
+The plot comes from `signoff sim signoff/xo.toml vco_tune --at levels=25` on the extracted cell of commit df7bfa6, through `python3 scripts/plot_tuning.py --csv doc/xo_vco_tuning.csv`, which also writes the curves as `xo_vco_tuning.csv` for the loop model.
 
 ## Clamp and timeout
 
