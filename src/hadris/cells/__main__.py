@@ -1,4 +1,4 @@
-"""Write the GDS of every oscillator cell"""
+"""Write the GDS of every oscillator and logic cell"""
 
 import sys
 from pathlib import Path

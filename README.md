@@ -41,6 +41,7 @@ Every bench run writes its deck, log and `.spiceinit` into a fresh folder under 
 | `hadris.guards` | the fixed table of guarded regions, read and validated for generators and the check |
 | `hadris.checks` | the guard-ring check |
 | `hadris.cells` | one generator per oscillator cell, with the two-row placement of `xo_vco`, `xo_bias` and `xo_clk` in `cells/rows.py` |
+| `hadris.logic` | the static CMOS gates as device tables for other cells' rows, drawn alone as the `logic_*` cells by `cells/logic_cells.py` |
 | `hadris.crystal` | the crystal model, the shifted resonance of equation (5) and the start-up time of equation (3) |
 | `hadris.bench`, `hadris.spice` | deck assembly and ngspice runs |
 | `hadris.fingers` | the map of extracted fingers to schematic devices, and the headroom check on the extracted netlist |
@@ -50,4 +51,4 @@ Every bench run writes its deck, log and `.spiceinit` into a fresh folder under 
 | `hadris.plain_start` | the plain start of `xo_amp` from 1 nA, against equations (2) and (3) |
 | `hadris.loop`, `hadris.lock` | the carrier-level model of the injection, and the lock measure of the aided start and the aided run's stop rule |
 
-The documents in `doc/` are the amplifier's datasheet (`xo_amp.md`), the guide to the mirror, pair, npn array and resistor primitives (`primitives.md`), the crystal model, its simulated resonance shift and the start-up measures (`crystal.md`), the ring oscillator's datasheet (`xo_vco.md`) and its benches (`xo_vco_benches.md`), the PTAT bias's datasheet (`xo_bias.md`), the clock squarer's datasheet (`xo_clk.md`), the injection model, the lock measure and the stop rule of the start-up loop (`startup_loop.md`), the cost of CI and of a simulation step (`ci.md`), and the project's review table (`design_review.rst`).
+The documents in `doc/` are the amplifier's datasheet (`xo_amp.md`), the guide to the mirror, pair, npn array and resistor primitives (`primitives.md`), the crystal model, its simulated resonance shift and the start-up measures (`crystal.md`), the ring oscillator's datasheet (`xo_vco.md`) and its benches (`xo_vco_benches.md`), the PTAT bias's datasheet (`xo_bias.md`), the clock squarer's datasheet (`xo_clk.md`), the guide to the static CMOS gates and their cells (`logic.md`), the injection model, the lock measure and the stop rule of the start-up loop (`startup_loop.md`), the cost of CI and of a simulation step (`ci.md`), and the project's review table (`design_review.rst`).
