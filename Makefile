@@ -3,7 +3,7 @@
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PYTHONPATH := $(CURDIR)/src
 
-CELLS := xo_amp xo_vco xo_bias xo_clk logic_inv logic_nand2 logic_nor2 logic_tinv logic_tgate logic_dffr
+CELLS := xo_amp xo_vco xo_bias xo_clk xo_zpd logic_inv logic_nand2 logic_nor2 logic_tinv logic_tgate logic_dffr
 
 .PHONY: setup layout netlist signoff test check-guard demo pytest plain-start clean run-pytest run-check-guard run-signoff
 

@@ -82,7 +82,9 @@ Findings
      - high
      - The mismatch row moves to the detection unit with an analog figure,
        ``detect.offset_ppm``.
-     - ``detect`` bench on ``xo_zpd``, row detect_mismatch.
+     - ``detect`` bench on ``xo_zpd``, row detect_mismatch, which spreads
+       by 375 ppm over five samples at tt and stays open, since its mean
+       lies about 13 000 ppm below f_01 (``doc/xo_zpd.md``).
    * - R7
      - The first plan's runs came to about 3.5 h on two cores.
      - high
@@ -312,7 +314,9 @@ Findings
      - Each chirp starts at least 60 000 ppm from f_01, the detection is the
        first change that the confirmation accepts, and the deck prints the
        figure with mismatch off beside it.
-     - The ``detect`` bench and row detect_mismatch, which stays open.
+     - The ``detect`` bench, which prints both detections and their mean,
+       and row detect_mismatch, which stays open. It does not yet print the
+       figure with mismatch off, which the corner runs stand for.
    * - T12
      - During injection the twin holds the far end of C_c at a low
        impedance, so a passive copy without C_c reads f_01 50 ppm to 54 ppm

@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from schematic import N, P, ROOT, draw, mos
+from schematic import N, P, ROOT, draw, mos, write_symbol
 
 sys.path.insert(0, str(ROOT / "src"))
 
@@ -44,23 +44,6 @@ def direction(cell, port):
     return "ipin", "in"
 
 
-def write_symbol(path, cell, ports):
-    """Write a box symbol with every pin on its left side, in the subcircuit's order"""
-    half = 20 * (len(ports) - 1) + 40
-    out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}",
-           "K {type=subcircuit", 'format="@spiceprefix@name @pinlist @symname"',
-           f'template="name={SHORT[cell]} spiceprefix=X"', "}", "V {}", "S {}", "E {}",
-           f"L 4 -80 {-half} 80 {-half} {{}}", f"L 4 80 {-half} 80 {half} {{}}",
-           f"L 4 80 {half} -80 {half} {{}}", f"L 4 -80 {half} -80 {-half} {{}}"]
-    for index, port in enumerate(ports):
-        y = -half + 40 + 40 * index
-        out += [f"L 4 -100 {y} -80 {y} {{}}",
-                f"B 5 -102.5 {y - 2.5} -97.5 {y + 2.5} {{name={port} dir={direction(cell, port)[1]}}}",
-                f"T {{{port}}} -75 {y - 6} 0 0 0.15 0.15 {{}}"]
-    out += [f"T {{@name}} 85 {-half - 15} 0 0 0.2 0.2 {{}}", f"T {{@symname}} 85 {half + 5} 0 0 0.2 0.2 {{}}"]
-    Path(path).write_text("\n".join(out) + "\n")
-
-
 def instances(cell):
     """Return the schematic instances of a cell's devices"""
     found = []
@@ -77,7 +60,7 @@ def main():
         pins = ports + ["vdd", "vss"]
 
         # Write the symbol and the schematic
-        write_symbol(folder / f"{cell}.sym", cell, pins)
+        write_symbol(folder / f"{cell}.sym", SHORT[cell], [(port, direction(cell, port)[1]) for port in pins])
         title, *rest = NOTES[cell]
         notes = [title, "Drawn by scripts/draw_logic.py from hadris.logic. Edit the table, not this file.", *rest]
         table = instances(cell)

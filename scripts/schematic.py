@@ -77,3 +77,23 @@ def draw(path, ports, instances, notes):
                        f"{{name=l{label[0]} sig_type=std_logic lab={nets[pin]}}}")
 
     Path(path).write_text("\n".join(out) + "\n")
+
+
+def write_symbol(path, short, pins):
+    """Write a box symbol with every pin on its left side, in the subcircuit's order
+
+    pins is a list of (port, direction), with a direction of in, out or inout.
+    """
+    half = 20 * (len(pins) - 1) + 40
+    out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}",
+           "K {type=subcircuit", 'format="@spiceprefix@name @pinlist @symname"',
+           f'template="name={short} spiceprefix=X"', "}", "V {}", "S {}", "E {}",
+           f"L 4 -80 {-half} 80 {-half} {{}}", f"L 4 80 {-half} 80 {half} {{}}",
+           f"L 4 80 {half} -80 {half} {{}}", f"L 4 -80 {half} -80 {-half} {{}}"]
+    for index, (port, direction) in enumerate(pins):
+        y = -half + 40 + 40 * index
+        out += [f"L 4 -100 {y} -80 {y} {{}}",
+                f"B 5 -102.5 {y - 2.5} -97.5 {y + 2.5} {{name={port} dir={direction}}}",
+                f"T {{{port}}} -75 {y - 6} 0 0 0.15 0.15 {{}}"]
+    out += [f"T {{@name}} 85 {-half - 15} 0 0 0.2 0.2 {{}}", f"T {{@symname}} 85 {half + 5} 0 0 0.2 0.2 {{}}"]
+    Path(path).write_text("\n".join(out) + "\n")

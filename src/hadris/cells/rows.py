@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from .. import primitives, route
+from .. import primitives, route, tech
 from . import common
 from .common import place, region_box
 
@@ -28,10 +28,14 @@ RAIL_WIDTH = 0.4
 RAIL_SPACE = 0.35
 RAIL_OVERHANG = 0.5
 
-# Capacitor above the channel, with its plate tabs
+# Capacitors above the channel, with their plate tabs
 CAP_GAP = 3.0
 STACK = 1.7
 TAB_INSET = 2.0
+TAB_SPACE = 1.0
+
+# Room between a resistor and its neighbours
+RESISTOR_GAP = 2.0
 
 
 @dataclass(frozen=True)
@@ -54,6 +58,17 @@ def nmos(name, width, length, drain, gate, source, fingers=1):
 
 def pmos(name, width, length, drain, gate, source, fingers=1):
     return Device(name, "pmos", width, length, fingers, drain, gate, source)
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """A meander resistor of the schematic with an odd number of bends, so that both ends are at its bottom"""
+
+    model: str
+    width: float
+    length: float
+    bends: int
+    ends: tuple
 
 
 @dataclass
@@ -114,6 +129,28 @@ def place_transistor(layout, top, cell_name, device, region, x, risers):
         risers.append(Riser(net, *pad_stripe(top, ports[f"s{index}"].box, facing)))
     risers.append(Riser(device.gate, *pad_gate(top, ports["g"].box, active)))
     return active.right + DEVICE_GAP
+
+
+def place_resistor(layout, top, cell_name, name, resistor, region, x, risers):
+    """Draw a meander resistor in the bottom row from x, collect the risers of its two ends and return the slot's end"""
+    if resistor.bends % 2 != 1:
+        raise ValueError(f"{cell_name}: {name} needs an odd number of bends to end at its bottom, not "
+                         f"{resistor.bends}")
+    cell = tech.pcell(layout, resistor.model, w=f"{resistor.width}u", l=f"{resistor.length}u",
+                      b=str(resistor.bends))
+    box = cell.dbbox()
+    x += RESISTOR_GAP
+    offset = place(top, cell, x - box.left, region.bottom + ROW_INSET - box.bottom)
+    ends = primitives.drawn_boxes(cell, "Metal1")
+    if len(ends) != 2:
+        raise ValueError(f"{cell_name}: the {resistor.model} PCell drew {len(ends)} Metal1 ends, not 2")
+    for end, net in zip(ends, resistor.ends):
+        centre = end.moved(offset).center()
+        route.draw_via_stack(top, "Metal1", "Metal3", centre.x - PAD_LENGTH / 2, centre.y - PAD / 2,
+                             centre.x + PAD_LENGTH / 2, centre.y + PAD / 2)
+        risers.append(Riser(net, centre.x, centre.y))
+    common.fits(cell_name, inner(region), {name: route.Port(name, "Metal1", box.moved(offset))}, name)
+    return box.moved(offset).right + RESISTOR_GAP
 
 
 def tie_rings(top, regions, risers):
@@ -195,8 +232,9 @@ def draw_risers(top, risers, rails):
 def plan_tabs(left, width, top_net, bottom_net):
     """Return the risers of a capacitor's two plate tabs, at their x, to be placed above the channel"""
     half = STACK / 2
-    return [Riser(top_net, route.snap(left + TAB_INSET + half), None),
-            Riser(bottom_net, route.snap(left + width - TAB_INSET - half), None)]
+    inset = min(TAB_INSET, (width - 2 * STACK - TAB_SPACE) / 2)
+    return [Riser(top_net, route.snap(left + inset + half), None),
+            Riser(bottom_net, route.snap(left + width - inset - half), None)]
 
 
 def draw_tabs(top, caps, tabs):
@@ -219,20 +257,36 @@ def draw_tabs(top, caps, tabs):
         riser.y = y
 
 
-def draw_channel_and_capacitor(top, name, risers, regions, wide, capacitor, nets):
-    """Draw the rails between the rows and a capacitor right of the rows above them, and return the rails
+def draw_channel_and_capacitors(top, name, risers, regions, wide, capacitors):
+    """Draw the rails between the rows and capacitors side by side right of the rows above them, and return the rails
 
-    capacitor is the (cell, ports) of a mim_array and nets its (top, bottom)
-    plate nets. The plate tabs take part in the channel, so they are planned
-    before the rails, and the capacitor stands just above the channel's top.
+    capacitors is a list of ((cell, ports), (top, bottom)), the (cell, ports)
+    of a mim_array and its plate nets, from left to right. The plate tabs
+    take part in the channel, so they are planned before the rails, and the
+    capacitors stand just above the channel's top.
     """
     nmos_region, pmos_region = region_box(regions["nmos"]), region_box(regions["pmos"])
-    cap_cell, cap_ports = capacitor
-    cap_left = max(nmos_region.right, pmos_region.right) + primitives.RING_WIDTH + CAP_GAP
-    plate = cap_ports["bottom"].box
-    tabs = plan_tabs(cap_left, plate.width(), *nets)
+
+    # Plan each capacitor's place and tabs
+    left = max(nmos_region.right, pmos_region.right) + primitives.RING_WIDTH + CAP_GAP
+    plans = []
+    for (cap_cell, cap_ports), nets in capacitors:
+        plate = cap_ports["bottom"].box
+        plans.append((cap_cell, cap_ports, left, plan_tabs(left, plate.width(), *nets)))
+        left += plate.width() + CAP_GAP
+
+    # Draw the rails, then the capacitors above them
+    tabs = [riser for *_, pair in plans for riser in pair]
     rails, channel_top = draw_channel(top, name, risers + tabs, nmos_region, pmos_region, wide)
-    caps = cap_ports.moved(place(top, cap_cell, cap_left - plate.left, channel_top + CAP_GAP + STACK - plate.bottom))
-    draw_tabs(top, caps, tabs)
+    for cap_cell, cap_ports, cap_left, pair in plans:
+        plate = cap_ports["bottom"].box
+        caps = cap_ports.moved(place(top, cap_cell, cap_left - plate.left,
+                                     channel_top + CAP_GAP + STACK - plate.bottom))
+        draw_tabs(top, caps, pair)
     risers += tabs
     return rails
+
+
+def draw_channel_and_capacitor(top, name, risers, regions, wide, capacitor, nets):
+    """Draw the rails between the rows and one capacitor right of the rows above them, and return the rails"""
+    return draw_channel_and_capacitors(top, name, risers, regions, wide, [(capacitor, nets)])

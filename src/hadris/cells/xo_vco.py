@@ -1,12 +1,9 @@
 """Ring oscillator, sweep generator and injection buffer layout"""
 
-from dataclasses import dataclass
-
-from .. import guards, primitives, route, tech
+from .. import guards, primitives
 from . import common, rows
-from .common import draw_rings, place, region_box
-from .rows import (PAD, PAD_LENGTH, RAIL_OVERHANG, RAIL_SPACE, ROW_INSET, ROW_START, Riser, draw_risers,
-                   inner, nmos, pmos, tie_rings)
+from .common import draw_rings, region_box
+from .rows import RAIL_OVERHANG, RAIL_SPACE, ROW_START, Resistor, Riser, draw_risers, nmos, pmos, tie_rings
 
 NAME = "xo_vco"
 
@@ -89,17 +86,6 @@ ORDER = [
     pmos("mpo", 40.0, 0.13, "xo", "pg", "vdd", fingers=4),
 ]
 
-@dataclass(frozen=True)
-class Resistor:
-    """A meander resistor of the schematic with an odd number of bends, so that both ends are at its bottom"""
-
-    model: str
-    width: float
-    length: float
-    bends: int
-    ends: tuple
-
-
 # Floor resistor, V-to-I resistor and coarse discharge resistor
 RESISTORS = {
     "rfl": Resistor("rppd", 0.5, 14.0, 19, ("vco_trim", "fls")),
@@ -116,37 +102,10 @@ PORTS = ["en", "coarse", "down", "up", "ib_ring", "ib_sweep", "xo", "ring", "cla
 # Nets whose rails carry the buffer's current
 WIDE = {"vdd": 1.5, "vss": 1.5, "xo": 1.5}
 
-# Room between a resistor and its neighbours
-RESISTOR_GAP = 2.0
-
-
 
 def place_transistor(layout, top, device, region, x, risers):
     """Draw one transistor in the slot from x, facing the channel, and return the slot's end"""
     return rows.place_transistor(layout, top, NAME, device, region, x, risers)
-
-
-def place_resistor(layout, top, name, region, x, risers):
-    """Draw a meander resistor in the bottom row and collect the risers of its two ends"""
-    resistor = RESISTORS[name]
-    if resistor.bends % 2 != 1:
-        raise ValueError(f"{NAME}: {name} needs an odd number of bends to end at its bottom, not {resistor.bends}")
-    cell = tech.pcell(layout, resistor.model, w=f"{resistor.width}u", l=f"{resistor.length}u",
-                      b=str(resistor.bends))
-    box = cell.dbbox()
-    x += RESISTOR_GAP
-    offset = place(top, cell, x - box.left, region.bottom + ROW_INSET - box.bottom)
-    ends = primitives.drawn_boxes(cell, "Metal1")
-    if len(ends) != 2:
-        raise ValueError(f"{NAME}: the {resistor.model} PCell drew {len(ends)} Metal1 ends, not 2")
-    for end, net in zip(ends, resistor.ends):
-        moved = end.moved(offset)
-        centre = moved.center()
-        route.draw_via_stack(top, "Metal1", "Metal3", centre.x - PAD_LENGTH / 2, centre.y - PAD / 2,
-                             centre.x + PAD_LENGTH / 2, centre.y + PAD / 2)
-        risers.append(Riser(net, centre.x, centre.y))
-    common.fits(NAME, inner(region), {name: route.Port(name, "Metal1", box.moved(offset))}, name)
-    return box.moved(offset).right + RESISTOR_GAP
 
 
 def place_devices(layout, top, regions, risers):
@@ -154,7 +113,8 @@ def place_devices(layout, top, regions, risers):
     x = min(region_box(guard).left for guard in regions.values()) + ROW_START
     for device in ORDER:
         if device in RESISTORS:
-            x = place_resistor(layout, top, device, region_box(regions["nmos"]), x, risers)
+            x = rows.place_resistor(layout, top, NAME, device, RESISTORS[device], region_box(regions["nmos"]), x,
+                                    risers)
         else:
             x = place_transistor(layout, top, device, region_box(regions[device.kind]), x, risers)
     return x

@@ -2,7 +2,7 @@
 
 HADRIS is a Python library of analog layout primitives for IHP SG13G2. It draws devices through the kit's SG13_dev PCells with klayout.db and adds its own geometry between them: via stacks, straps, tap rings and MIM capacitor arrays. Every primitive and cell has an xschem schematic, and the netlist from that schematic is the LVS reference.
 
-The library is proven on one block, a 38.4 MHz Pierce crystal oscillator at 1.2 V with zero-phase adaptive chirp start-up. Its cells so far are the core amplifier `xo_amp`, described in [doc/xo_amp.md](doc/xo_amp.md), the ring oscillator with its sweep generator and injection buffer `xo_vco`, described in [doc/xo_vco.md](doc/xo_vco.md), the PTAT bias `xo_bias`, described in [doc/xo_bias.md](doc/xo_bias.md), and the clock squarer `xo_clk`, described in [doc/xo_clk.md](doc/xo_clk.md).
+The library is proven on one block, a 38.4 MHz Pierce crystal oscillator at 1.2 V with zero-phase adaptive chirp start-up. Its cells so far are the core amplifier `xo_amp`, described in [doc/xo_amp.md](doc/xo_amp.md), the ring oscillator with its sweep generator and injection buffer `xo_vco`, described in [doc/xo_vco.md](doc/xo_vco.md), the PTAT bias `xo_bias`, described in [doc/xo_bias.md](doc/xo_bias.md), the clock squarer `xo_clk`, described in [doc/xo_clk.md](doc/xo_clk.md), and the zero-phase detector `xo_zpd`, described in [doc/xo_zpd.md](doc/xo_zpd.md).
 
 ## Set-up
 
@@ -28,7 +28,7 @@ Every bench run writes its deck, log and `.spiceinit` into a fresh folder under 
 | `src/hadris/` | the library, with the cell generators under `cells/` |
 | `xschem/` | symbols and schematics of the primitives and cells |
 | `benches/` | ngspice decks and the crystal model |
-| `scripts/` | the netlist script, the layout snapshot, the shifted resonance that sign-off prints after the `amp` bench, the plot of the ring's tuning curves, and the drawings of `xschem/xo_vco.sch`, and of `xschem/xo_bias.sch` and `xschem/xo_clk.sch` through `scripts/schematic.py`, from their device tables, the fits of the loop model to the extracted amplifier at each corner, and the first look at the start-up loop |
+| `scripts/` | the netlist script, the layout snapshot, the shifted resonance that sign-off prints after the `amp` bench, the plot of the ring's tuning curves, and the drawings of `xschem/xo_vco.sch`, and of `xschem/xo_bias.sch`, `xschem/xo_clk.sch`, `xschem/xo_zpd.sch` and the logic cells through `scripts/schematic.py`, from their device tables, the figures of the `detect` bench, the fits of the loop model to the extracted amplifier at each corner, and the first look at the start-up loop |
 | `signoff/` | `xo.toml`, the locked `xo.limits.toml` and `pending` |
 | `tests/` | pytest, with `cases/` for inputs the project writes and `faults/` for planted faults |
 | `doc/` | datasheets, the cost of CI and the design review |
@@ -40,7 +40,7 @@ Every bench run writes its deck, log and `.spiceinit` into a fresh folder under 
 | `hadris.primitives` | transistors, dummies, guard rings, MIM arrays, current mirrors, matched pairs, common-centroid npn arrays and segmented rppd resistors over the PCells, and the fingers, units and centroids read back from a drawn cell |
 | `hadris.guards` | the fixed table of guarded regions, read and validated for generators and the check |
 | `hadris.checks` | the guard-ring check |
-| `hadris.cells` | one generator per oscillator cell, with the two-row placement of `xo_vco`, `xo_bias` and `xo_clk` in `cells/rows.py` |
+| `hadris.cells` | one generator per oscillator cell, with the two-row placement of `xo_vco`, `xo_bias`, `xo_clk`, `xo_zpd` and the logic cells in `cells/rows.py` |
 | `hadris.logic` | the static CMOS gates as device tables for other cells' rows, drawn alone as the `logic_*` cells by `cells/logic_cells.py` |
 | `hadris.crystal` | the crystal model, the shifted resonance of equation (5) and the start-up time of equation (3) |
 | `hadris.bench`, `hadris.spice` | deck assembly and ngspice runs |
@@ -50,5 +50,6 @@ Every bench run writes its deck, log and `.spiceinit` into a fresh folder under 
 | `hadris.envelope` | peaks, growth rate, steady amplitude and hold of a start-up record |
 | `hadris.plain_start` | the plain start of `xo_amp` from 1 nA, against equations (2) and (3) |
 | `hadris.loop`, `hadris.lock` | the carrier-level model of the injection, and the lock measure of the aided start and the aided run's stop rule |
+| `hadris.detect` | the detection frequencies of the `detect` bench, from the records of its two chirps |
 
-The documents in `doc/` are the amplifier's datasheet (`xo_amp.md`), the guide to the mirror, pair, npn array and resistor primitives (`primitives.md`), the crystal model, its simulated resonance shift and the start-up measures (`crystal.md`), the ring oscillator's datasheet (`xo_vco.md`) and its benches (`xo_vco_benches.md`), the PTAT bias's datasheet (`xo_bias.md`), the clock squarer's datasheet (`xo_clk.md`), the guide to the static CMOS gates and their cells (`logic.md`), the injection model, the lock measure and the stop rule of the start-up loop (`startup_loop.md`), the cost of CI and of a simulation step (`ci.md`), and the project's review table (`design_review.rst`).
+The documents in `doc/` are the amplifier's datasheet (`xo_amp.md`), the guide to the mirror, pair, npn array and resistor primitives (`primitives.md`), the crystal model, its simulated resonance shift and the start-up measures (`crystal.md`), the ring oscillator's datasheet (`xo_vco.md`) and its benches (`xo_vco_benches.md`), the PTAT bias's datasheet (`xo_bias.md`), the clock squarer's datasheet (`xo_clk.md`), the zero-phase detector's datasheet (`xo_zpd.md`), the guide to the static CMOS gates and their cells (`logic.md`), the injection model, the lock measure and the stop rule of the start-up loop (`startup_loop.md`), the cost of CI and of a simulation step (`ci.md`), and the project's review table (`design_review.rst`).

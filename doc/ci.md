@@ -101,7 +101,7 @@ The squarer switches once a period of the crystal, 26 ns, so it takes only about
 
 ### The top level's count
 
-The top level's budget allows 320 MOSFETs after extraction. `xo_amp` holds 48, `xo_vco` 79, `xo_bias` 70 and `xo_clk` 25, 222 in all, which leaves 98 for `xo_fsm` (at most 120) and `xo_zpd` (about 40). The two cells to come thus need about 60 more than the budget leaves, unless the state machine comes in well under its 120.
+The top level's budget allows 320 MOSFETs after extraction. `xo_amp` holds 48, `xo_vco` 79, `xo_bias` 70, `xo_clk` 25 and `xo_zpd` 47, 269 in all, which leaves 51 for `xo_fsm` (at most 120) and the cancellation twin and its trim in `xo_vco`. The cells to come thus need about 70 more than the budget leaves, unless the state machine comes in far under its 120.
 
 ## What pytest runs
 

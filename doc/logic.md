@@ -1,6 +1,6 @@
 # Logic cells
 
-`hadris.logic` holds the project's own static CMOS gates as device tables on `sg13_lv_nmos` and `sg13_lv_pmos` at 0.13 um. Each gate is a function that returns its transistors as `rows.nmos` and `rows.pmos` devices, named from a prefix that you give and wired to the nets that you pass in. You place them in your own cell's rows with `rows.place_transistor`, as `xo_clk` places its devices. Each gate also stands alone as a cell of its own, `logic_inv`, `logic_nand2`, `logic_nor2`, `logic_tinv`, `logic_tgate` and `logic_dffr`, with a schematic, a layout and the sign-off's DRC, LVS and extraction. The zero-phase detector `xo_zpd` and the state machine `xo_fsm` are to be built from these gates.
+`hadris.logic` holds the project's own static CMOS gates as device tables on `sg13_lv_nmos` and `sg13_lv_pmos` at 0.13 um. Each gate is a function that returns its transistors as `rows.nmos` and `rows.pmos` devices, named from a prefix that you give and wired to the nets that you pass in. You place them in your own cell's rows with `rows.place_transistor`, as `xo_clk` places its devices. Each gate also stands alone as a cell of its own, `logic_inv`, `logic_nand2`, `logic_nor2`, `logic_tinv`, `logic_tgate` and `logic_dffr`, with a schematic, a layout and the sign-off's DRC, LVS and extraction. The zero-phase detector `xo_zpd` places the flip-flop's devices in its own rows, and the state machine `xo_fsm` is to be built from these gates.
 
 ## Gates
 
