@@ -72,10 +72,12 @@ alterparam direction=1
 reset
 tran 0.5n $&t_stop 0 1n
 wrdata detect_down.txt v(q) l.xcopy.lm#branch v(xo)
+wrdata detect_down_xi.txt v(xi)
 alterparam direction=-1
 reset
 tran 0.5n $&t_stop 0 1n
 wrdata detect_up.txt v(q) l.xcopy.lm#branch v(xo)
+wrdata detect_up_xi.txt v(xi)
 let points = length(time)
 print points
 .endc

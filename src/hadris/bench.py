@@ -89,6 +89,7 @@ BENCH_TABLE = {
                                    "model_slope_na_k"), hbt=True),
     "loop_chirp": Bench("xo_amp", ("points",), crystal=True),
     "clk": Bench("xo_clk", ("c_ac_ff", "g_ac_us", "atten", "period_ns", "duty_pct", "idd_ua", "c_in_ff", "g_in_us", "swing_min_mv", "swing_mv", "swing_margin", "idd_off_na", "clk_off")),
+    "detect": Bench("xo_zpd", ("points",), crystal=True),
     "zpd_phase": Bench("xo_zpd", ("phase_first_deg", "phase_second_deg", "phase_deg", "split_deg", "idd_ua"),
                        params=(("amplitude", 0.03),)),
     "bias_start": Bench("xo_bias", ("iref_ua", "t_fast_us", "t_slow_us", "t_late_us", "ratio_fast", "ratio_slow",

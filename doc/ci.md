@@ -99,6 +99,10 @@ The extracted cell counts each finger as a MOSFET, dummies included, and 16 of i
 
 The squarer switches once a period of the crystal, 26 ns, so it takes only about a quarter more points per microsecond than a quiet circuit. These runs spread too widely to give a cost for each MOSFET.
 
+### The zero-phase detector xo_zpd
+
+The `detect` deck runs the extracted `xo_zpd` (47 MOSFETs) with the extracted `xo_amp` (48) and the crystal through two chirps of 3.8 us. In `signoff sim signoff/xo.toml detect --samples 5` on the cells of commit d5c8e33, three runs at once on three cores of the machine of 8 took about 2 minutes each. The row detect_mismatch runs five mismatch samples at tt, so the deck adds about 10 minutes of one core, 5 minutes of CI on two cores. The sampling-phase deck `zpd_phase` runs outside CI.
+
 ### The top level's count
 
 The top level's budget allows 320 MOSFETs after extraction. `xo_amp` holds 48, `xo_vco` 79, `xo_bias` 70, `xo_clk` 25 and `xo_zpd` 47, 269 in all, which leaves 51 for `xo_fsm` (at most 120) and the cancellation twin and its trim in `xo_vco`. The cells to come thus need about 70 more than the budget leaves, unless the state machine comes in far under its 120.

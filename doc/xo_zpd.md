@@ -65,6 +65,22 @@ At 30 mV, which `xi` carries while the motional current is still under about 60 
 
 The mismatch samples come from `signoff sim signoff/xo.toml detect --samples 5` on the extracted cell of this commit, and the runs without mismatch from scratch runs of the same deck on the same netlists with the kit's corner models, outside signoff. Mismatch spreads the mean by 375 ppm, a standard deviation, but at tt and ss_cold every run detects well below f_01 in both directions. Coming down, the chirp has passed f_01 when `q` turns, and going up it has not reached it. At ff_hot the up chirp turns `q` 12 263 ppm above f_01, and the mean lies at +994 ppm, just inside the bound. With C_c over the feed-through, `xi` far from f_01 carries the inverted residual, and the motional term turns its phase across the sampling boundary while the drive is still about 15 000 ppm below f_01 on the way up. The loop model's open chirps at tt with the same over-cancellation, in a scratch run, put both detections between -11 700 ppm and -14 700 ppm for sampling phases of 100 to 120 degrees, and moved their mean by about 70 ppm a degree. The figure thus measures where an open chirp turns `q` with this over-cancellation, and a sampling phase cannot centre it.
 
+## Phase of xi through a chirp
+
+`python3 scripts/plot_xi_phase.py doc/xo_zpd_phase.svg` runs the down chirp of the `detect` deck on the extracted `xo_amp` and `xo_zpd` at tt four times, with C_c of 2 fF standing for no cancellation, 10% under the feed-through, the bench's 5% over it, and 20% over it, and plots the phase of `xi` against `xo` over windows of 0.1 us against the drive's offset from the copy's f_01. The figure in the repository was written by that command on the cells of this commit. A negative phase is a lag of `xi`.
+
+![Phase of xi against xo through a down chirp](xo_zpd_phase.svg)
+
+| drive less f_01 | no cancellation | 10% under | 5% over | 20% over |
+|---|---|---|---|---|
+| +34 000 ppm | 0 degrees | -18 degrees | -161 degrees | -172 degrees |
+| +14 500 ppm | -1 degrees | -43 degrees | -158 degrees | -169 degrees |
+| +1 500 ppm to +1 900 ppm | -4 degrees | -94 degrees | -147 degrees | -160 degrees |
+| -11 000 ppm | -10 degrees | -60 degrees | -91 degrees | -118 degrees |
+| -24 000 ppm | +6 degrees | +18 degrees | +23 degrees | +39 degrees |
+
+Without cancellation the feed-through holds `xi` within 15 degrees of `xo` through the whole pass, so a detector that needs the motional phase sees almost nothing, as the architecture found at 2 MHz/us. Under-cancelled, `xi` starts near `xo` and passes -90 degrees close to f_01. Over-cancelled, it starts near -180 degrees, where the inverted residual sits, and its lag falls through the sampling phase of about 106 degrees only some 8 000 ppm below f_01, after the chirp has passed f_01. That lag is the down chirp's detection in the table above. The motional term needs the time that the chirp takes to pass f_01 to outweigh the residual, so the more C_c is over the feed-through, the later the phase turns.
+
 ## Sign-off rows
 
 | row | figure | limit |
@@ -79,4 +95,4 @@ The row fails by more than twelve times its bound at every sample, and it stays 
 
 ## Not built yet
 
-The transient phase of `xi` against the frequency offset, without cancellation, with the bench C_c and with C_c 10% under and 20% over the feed-through, is not plotted yet. The deck does not print `offset_ppm` with mismatch off in the same run, and the corner runs without mismatch stand for it. At 300 mV on `xi` the two boundaries part by about 48 degrees. No row holds the cell's current with `en` low, and the cell has not run in a closed loop with the ring.
+The phase of `xi` is plotted at tt only, and for the down chirp only. The deck does not print `offset_ppm` with mismatch off in the same run, and the corner runs without mismatch stand for it. At 300 mV on `xi` the two boundaries part by about 48 degrees. No row holds the cell's current with `en` low, and the cell has not run in a closed loop with the ring.
