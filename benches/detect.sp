@@ -65,6 +65,12 @@ rcopy xi_copy 0 1g
 .csparam f_start={f_start}
 .csparam rate={rate}
 
+* Run both chirps again with the transistors' mismatch off, as the row's
+* samples carry it. Set to 0 for a deck on the corner models alone, which
+* hold no mismatch parameters to turn off.
+.param mismatch_off=1
+.csparam mismatch_off={mismatch_off}
+
 .options method=trap reltol=1e-4
 .control
 * Chirp down from above f_01, then up from below it
@@ -78,6 +84,24 @@ reset
 tran 0.5n $&t_stop 0 1n
 wrdata detect_up.txt v(q) l.xcopy.lm#branch v(xo)
 wrdata detect_up_xi.txt v(xi)
+if $&mismatch_off
+  alterparam sg13g2_lv_nmos_delvto_mm=0
+  alterparam sg13g2_lv_nmos_factuo_mm=0
+  alterparam sg13g2_lv_nmos_dw_mm=0
+  alterparam sg13g2_lv_nmos_dl_mm=0
+  alterparam sg13g2_lv_pmos_delvto_mm=0
+  alterparam sg13g2_lv_pmos_factuo_mm=0
+  alterparam sg13g2_lv_pmos_dw_mm=0
+  alterparam sg13g2_lv_pmos_dl_mm=0
+  alterparam direction=1
+  reset
+  tran 0.5n $&t_stop 0 1n
+  wrdata detect_nominal_down.txt v(q) l.xcopy.lm#branch v(xo)
+  alterparam direction=-1
+  reset
+  tran 0.5n $&t_stop 0 1n
+  wrdata detect_nominal_up.txt v(q) l.xcopy.lm#branch v(xo)
+end
 let points = length(time)
 print points
 .endc

@@ -314,9 +314,9 @@ Findings
      - Each chirp starts at least 60 000 ppm from f_01, the detection is the
        first change that the confirmation accepts, and the deck prints the
        figure with mismatch off beside it.
-     - The ``detect`` bench, which prints both detections and their mean,
-       and row detect_mismatch, which stays open. It does not yet print the
-       figure with mismatch off, which the corner runs stand for.
+     - The ``detect`` bench, which prints both detections, their mean and
+       the same with the transistors' mismatch off, and row
+       detect_mismatch, which stays open.
    * - T12
      - During injection the twin holds the far end of C_c at a low
        impedance, so a passive copy without C_c reads f_01 50 ppm to 54 ppm

@@ -28,7 +28,7 @@ def run_case(case, corner, netlists, folder):
     label, share = case
     run_folder = Path(folder) / label.split(",")[0].replace(" ", "_").replace("%", "")
     print(f"plot_xi_phase: {label} at {corner}, C_c {share * FEED_THROUGH * 1e12:.3f} pF")
-    deck = bench.deck("detect", corner, netlists, params={"c_c": share * FEED_THROUGH})
+    deck = bench.deck("detect", corner, netlists, params={"c_c": share * FEED_THROUGH, "mismatch_off": 0})
     spice.run(deck, run_folder, name="detect.sp", expect=("points",))
     time, _, copy, xo = detect.read_record(run_folder / "detect_down.txt")
     xi_time, xi = ringdown.read_record(run_folder / "detect_down_xi.txt", name="xi")

@@ -139,3 +139,24 @@ def test_command_without_a_folder_or_supply_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert detect.main([]) == 1
     assert "signoff" in capsys.readouterr().err
+
+
+def test_offset_with_mismatch_off_comes_from_its_own_records(tmp_path):
+    write_record(tmp_path / "detect_down.txt", chirp_record(1.06 * F01, -1e12, 2.4e-6))
+    write_record(tmp_path / "detect_up.txt", chirp_record(0.94 * F01, 1e12, 2.4e-6))
+    assert "offset_nominal_ppm" not in detect.figures(tmp_path, VDD)
+
+    # Later detections with the mismatch off give their own, higher mean
+    write_record(tmp_path / "detect_nominal_down.txt", chirp_record(1.06 * F01, -1e12, 2.5e-6))
+    write_record(tmp_path / "detect_nominal_up.txt", chirp_record(0.94 * F01, 1e12, 2.5e-6))
+    result = detect.figures(tmp_path, VDD)
+    print(f"detect: {result}")
+    assert result["offset_nominal_ppm"] == pytest.approx(
+        (result["nominal_down_ppm"] + result["nominal_up_ppm"]) / 2)
+    assert result["nominal_up_ppm"] > result["up_ppm"]
+    assert result["nominal_down_ppm"] < result["down_ppm"]
+
+    # One record of the pair missing fails
+    (tmp_path / "detect_nominal_up.txt").unlink()
+    with pytest.raises(MeasureError, match="no record"):
+        detect.figures(tmp_path, VDD)

@@ -20,8 +20,9 @@ SETTLE = 1.0e-6
 # Whole periods of the drive in the window that gives the detection frequency
 PERIODS = 8
 
-# Records of the detect deck, down chirp and up chirp
+# Records of the detect deck, down chirp and up chirp, and the same with the transistors' mismatch off
 RECORDS = {"down": "detect_down.txt", "up": "detect_up.txt"}
+NOMINAL = {"nominal_down": "detect_nominal_down.txt", "nominal_up": "detect_nominal_up.txt"}
 
 
 def rising_crossings(time, value, level):
@@ -87,17 +88,23 @@ def detection(time, q, copy, xo, vdd, settle=SETTLE, confirm=CONFIRM, periods=PE
 
 
 def figures(folder, vdd):
-    """Return the detect deck's figures from the records in a run folder"""
-    found = {}
-    for name, record in RECORDS.items():
+    """Return the detect deck's figures from the records in a run folder
+
+    The records with the mismatch off count where the run wrote either of
+    them, and then both must be there.
+    """
+    records = dict(RECORDS)
+    if any((Path(folder) / record).exists() for record in NOMINAL.values()):
+        records.update(NOMINAL)
+    result = {}
+    for name, record in records.items():
         time, q, copy, xo = read_record(Path(folder) / record)
         drive, f01 = detection(time, q, copy, xo, vdd)
-        found[name] = (drive, f01)
-    result = {}
-    for name, (drive, f01) in found.items():
         result[f"f_{name}_mhz"] = drive / 1e6
         result[f"{name}_ppm"] = (drive / f01 - 1) * 1e6
     result["offset_ppm"] = (result["down_ppm"] + result["up_ppm"]) / 2
+    if "nominal_down_ppm" in result:
+        result["offset_nominal_ppm"] = (result["nominal_down_ppm"] + result["nominal_up_ppm"]) / 2
     return result
 
 

@@ -54,7 +54,7 @@ At 30 mV, which `xi` carries while the motional current is still under about 60 
 
 `benches/detect.sp` runs the cell with the extracted `xo_amp` and the crystal. A chirp source drives `xo` rail to rail through 10 ohm, and its inverse drives `xi` through a bench C_c 5% over the feed-through of C_0 and the amplifier's 0.14 pF from `xo` to `xi`, the over-cancellation that the loop model's first look chose. Each chirp starts 60 000 ppm from f_01 and moves toward it at the fine rate of 1 MHz/us, once down and once up, for 3.8 us. The swing rises over the first microsecond, because an abrupt start rings the crystal at its own resonance, and that ringing beats with the drive and turned `q` over before the chirp came near f_01. A passive copy of the crystal with the whole capacitance of `xi`, C_c in it (finding T12), gives f_01 at the run's own steps.
 
-`scripts/detect_figures.py` reads the two records after the run through `hadris.detect`. It samples `q` on each rising edge of `xo` from 1 us on, as the state machine samples it on the ring's edges after CAL, and takes the first new value that holds for two samples. The detection frequency is the drive's edge count over eight whole periods centred there, and f_01 the copy's over the same window. The deck prints both frequencies, each one's offset from f_01 and their mean `offset_ppm`. A chirp with no detection fails the measure. `tests/test_detect.py` holds the measure to chirps made by hand, a new value one sample short of the confirmation and exactly as long, and unequal detections in both orders.
+`scripts/detect_figures.py` reads the two records after the run through `hadris.detect`. It samples `q` on each rising edge of `xo` from 1 us on, as the state machine samples it on the ring's edges after CAL, and takes the first new value that holds for two samples. The detection frequency is the drive's edge count over eight whole periods centred there, and f_01 the copy's over the same window. The deck prints both frequencies, each one's offset from f_01 and their mean `offset_ppm`. It then runs both chirps again with the transistors' mismatch parameters set to zero and prints the same figures with `nominal` in their names, `offset_nominal_ppm` among them, so that the detector's own lag shows apart from mismatch. The rppd and MIM keep their mismatch in that pass. On the corner models alone, which hold no mismatch parameters, you set `mismatch_off=0`. A chirp with no detection fails the measure. `tests/test_detect.py` holds the measure to chirps made by hand, a new value one sample short of the confirmation and exactly as long, and unequal detections in both orders.
 
 | run | down | up | `offset_ppm` |
 |---|---|---|---|
@@ -62,8 +62,9 @@ At 30 mV, which `xi` carries while the motional current is still under about 60 
 | ss_cold, no mismatch | -6 897 ppm | -15 352 ppm | -11 124 ppm |
 | ff_hot, no mismatch | -10 274 ppm | +12 263 ppm | +994 ppm |
 | tt, five mismatch samples | -11 190 ppm to -8 209 ppm | -17 887 ppm to -14 548 ppm | -13 496 ppm to -12 462 ppm |
+| tt, the same samples with the transistors' mismatch off | -10 448 ppm to -10 345 ppm | -16 612 ppm to -16 526 ppm | -13 530 ppm to -13 454 ppm |
 
-The mismatch samples come from `signoff sim signoff/xo.toml detect --samples 5` on the extracted cell of this commit, and the runs without mismatch from scratch runs of the same deck on the same netlists with the kit's corner models, outside signoff. Mismatch spreads the mean by 375 ppm, a standard deviation, but at tt and ss_cold every run detects well below f_01 in both directions. Coming down, the chirp has passed f_01 when `q` turns, and going up it has not reached it. At ff_hot the up chirp turns `q` 12 263 ppm above f_01, and the mean lies at +994 ppm, just inside the bound. With C_c over the feed-through, `xi` far from f_01 carries the inverted residual, and the motional term turns its phase across the sampling boundary while the drive is still about 15 000 ppm below f_01 on the way up. The loop model's open chirps at tt with the same over-cancellation, in a scratch run, put both detections between -11 700 ppm and -14 700 ppm for sampling phases of 100 to 120 degrees, and moved their mean by about 70 ppm a degree. The figure thus measures where an open chirp turns `q` with this over-cancellation, and a sampling phase cannot centre it.
+The mismatch samples and their second pass come from `signoff sim signoff/xo.toml detect --samples 5` on the extracted cell of this commit, and the runs without mismatch from scratch runs of the same deck on the same netlists with the kit's corner models, outside signoff. Mismatch spreads the mean by 375 ppm, a standard deviation, against 31 ppm with the transistors' mismatch off, but at tt and ss_cold every run detects well below f_01 in both directions. Coming down, the chirp has passed f_01 when `q` turns, and going up it has not reached it. At ff_hot the up chirp turns `q` 12 263 ppm above f_01, and the mean lies at +994 ppm, just inside the bound. With C_c over the feed-through, `xi` far from f_01 carries the inverted residual, and the motional term turns its phase across the sampling boundary while the drive is still about 15 000 ppm below f_01 on the way up. The loop model's open chirps at tt with the same over-cancellation, in a scratch run, put both detections between -11 700 ppm and -14 700 ppm for sampling phases of 100 to 120 degrees, and moved their mean by about 70 ppm a degree. The figure thus measures where an open chirp turns `q` with this over-cancellation, and a sampling phase cannot centre it.
 
 ## Phase of xi through a chirp
 
@@ -95,4 +96,4 @@ The row fails by more than twelve times its bound at every sample, and it stays 
 
 ## Not built yet
 
-The phase of `xi` is plotted at tt only, and for the down chirp only. The deck does not print `offset_ppm` with mismatch off in the same run, and the corner runs without mismatch stand for it. At 300 mV on `xi` the two boundaries part by about 48 degrees. No row holds the cell's current with `en` low, and the cell has not run in a closed loop with the ring.
+The phase of `xi` is plotted at tt only, and for the down chirp only. The second pass of the deck leaves the rppd and MIM mismatch on. At 300 mV on `xi` the two boundaries part by about 48 degrees. No row holds the cell's current with `en` low, and the cell has not run in a closed loop with the ring.
