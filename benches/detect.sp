@@ -71,7 +71,7 @@ rcopy xi_copy 0 1g
 .param mismatch_off=1
 .csparam mismatch_off={mismatch_off}
 
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-4 trtol=1
 .control
 * Chirp down from above f_01, then up from below it
 alterparam direction=1

@@ -58,13 +58,13 @@ At 30 mV, which `xi` carries while the motional current is still under about 60 
 
 | run | down | up | `offset_ppm` |
 |---|---|---|---|
-| tt, no mismatch | -10 360 ppm | -16 565 ppm | -13 463 ppm |
-| ss_cold, no mismatch | -6 897 ppm | -15 352 ppm | -11 124 ppm |
-| ff_hot, no mismatch | -10 274 ppm | +12 263 ppm | +994 ppm |
-| tt, five mismatch samples | -11 190 ppm to -8 209 ppm | -17 887 ppm to -14 548 ppm | -13 496 ppm to -12 462 ppm |
-| tt, the same samples with the transistors' mismatch off | -10 448 ppm to -10 345 ppm | -16 612 ppm to -16 526 ppm | -13 530 ppm to -13 454 ppm |
+| tt, no mismatch | -9 687 ppm | -16 480 ppm | -13 084 ppm |
+| ss_cold, no mismatch | -6 843 ppm | -15 664 ppm | -11 254 ppm |
+| ff_hot, no mismatch | -10 277 ppm | +12 248 ppm | +985 ppm |
+| tt, five mismatch samples | -11 080 ppm to -8 307 ppm | -17 894 ppm to -14 406 ppm | -13 100 ppm to -12 395 ppm |
+| tt, the same samples with the transistors' mismatch off | -9 684 ppm to -9 674 ppm | -16 491 ppm to -16 483 ppm | -13 086 ppm to -13 078 ppm |
 
-The mismatch samples and their second pass come from `signoff sim signoff/xo.toml detect --samples 5` on the extracted cell of this commit, and the runs without mismatch from scratch runs of the same deck on the same netlists with the kit's corner models, outside signoff. Mismatch spreads the mean by 375 ppm, a standard deviation, against 31 ppm with the transistors' mismatch off, but at tt and ss_cold every run detects well below f_01 in both directions. Coming down, the chirp has passed f_01 when `q` turns, and going up it has not reached it. At ff_hot the up chirp turns `q` 12 263 ppm above f_01, and the mean lies at +994 ppm, just inside the bound. With C_c over the feed-through, `xi` far from f_01 carries the inverted residual, and the motional term turns its phase across the sampling boundary while the drive is still about 15 000 ppm below f_01 on the way up. The loop model's open chirps at tt with the same over-cancellation, in a scratch run, put both detections between -11 700 ppm and -14 700 ppm for sampling phases of 100 to 120 degrees, and moved their mean by about 70 ppm a degree. The figure thus measures where an open chirp turns `q` with this over-cancellation, and a sampling phase cannot centre it.
+The mismatch samples and their second pass come from `signoff sim signoff/xo.toml detect --samples 5` on the extracted cell of this commit, and the runs without mismatch from scratch runs of the same deck on the same netlists with the kit's corner models and `mismatch_off=0`, outside signoff, as row `detect_corners` runs it. The deck steps at trtol=1, as the architecture asks of every deck that judges a frequency (finding T8). Mismatch spreads the mean by 293 ppm, a standard deviation, against 3 ppm with the transistors' mismatch off, but at tt and ss_cold every run detects well below f_01 in both directions. Coming down, the chirp has passed f_01 when `q` turns, and going up it has not reached it. At ff_hot the up chirp turns `q` 12 248 ppm above f_01, and the mean lies at +985 ppm, just inside the bound. With C_c over the feed-through, `xi` far from f_01 carries the inverted residual, and the motional term turns its phase across the sampling boundary while the drive is still about 15 000 ppm below f_01 on the way up. The loop model's open chirps at tt with the same over-cancellation, in a scratch run, put both detections between -11 700 ppm and -14 700 ppm for sampling phases of 100 to 120 degrees, and moved their mean by about 70 ppm a degree. The figure thus measures where an open chirp turns `q` with this over-cancellation, and a sampling phase cannot centre it.
 
 ## Phase of xi through a chirp
 
@@ -74,21 +74,23 @@ The mismatch samples and their second pass come from `signoff sim signoff/xo.tom
 
 | drive less f_01 | no cancellation | 10% under | 5% over | 20% over |
 |---|---|---|---|---|
-| +34 000 ppm | 0 degrees | -18 degrees | -161 degrees | -172 degrees |
-| +14 500 ppm | -1 degrees | -43 degrees | -158 degrees | -169 degrees |
-| +1 500 ppm to +1 900 ppm | -4 degrees | -94 degrees | -147 degrees | -160 degrees |
-| -11 000 ppm | -10 degrees | -60 degrees | -91 degrees | -118 degrees |
-| -24 000 ppm | +6 degrees | +18 degrees | +23 degrees | +39 degrees |
+| +33 000 ppm | 0 degrees | -18 degrees | -161 degrees | -172 degrees |
+| +13 500 ppm | -1 degrees | -46 degrees | -157 degrees | -169 degrees |
+| +500 ppm | -4 degrees | -92 degrees | -142 degrees | -158 degrees |
+| -6 000 ppm | -10 degrees | -82 degrees | -117 degrees | -138 degrees |
+| -12 500 ppm | -11 degrees | -54 degrees | -80 degrees | -108 degrees |
+| -25 400 ppm | +9 degrees | +28 degrees | +40 degrees | +62 degrees |
 
-Without cancellation the feed-through holds `xi` within 15 degrees of `xo` through the whole pass, so a detector that needs the motional phase sees almost nothing, as the architecture found at 2 MHz/us. Under-cancelled, `xi` starts near `xo` and passes -90 degrees close to f_01. Over-cancelled, it starts near -180 degrees, where the inverted residual sits, and its lag falls through the sampling phase of about 106 degrees only some 8 000 ppm below f_01, after the chirp has passed f_01. That lag is the down chirp's detection in the table above. The motional term needs the time that the chirp takes to pass f_01 to outweigh the residual, so the more C_c is over the feed-through, the later the phase turns.
+Without cancellation the feed-through holds `xi` within 14 degrees of `xo` through the whole pass, so a detector that needs the motional phase sees almost nothing, as the architecture found at 2 MHz/us. Under-cancelled, `xi` starts near `xo` and passes -90 degrees close to f_01. Over-cancelled, it starts near -180 degrees, where the inverted residual sits, and its lag falls through the sampling phase of about 106 degrees only some 8 000 ppm below f_01, after the chirp has passed f_01. That lag is the down chirp's detection in the table above. The motional term needs the time that the chirp takes to pass f_01 to outweigh the residual, so the more C_c is over the feed-through, the later the phase turns.
 
 ## Sign-off rows
 
 | row | figure | limit |
 |---|---|---|
-| `detect_mismatch` | `detect.offset_ppm`, at three corners and in five mismatch samples at tt | -1000 ppm to 1000 ppm |
+| `detect_mismatch` | `detect.offset_ppm` in five mismatch samples at tt | -1000 ppm to 1000 ppm |
+| `detect_corners` | `detect.offset_ppm` at the three corners, with `mismatch_off=0` | -1000 ppm to 1000 ppm |
 
-The row fails by more than twelve times its bound at every sample, and it stays in `signoff/pending` with its best figure, -12 462 ppm. In the closed loop the same boundary did not stop the loop model from locking within 1000 ppm, since the reversals alternate about it, so the row and the loop judge different things.
+The specification's row `detect_mismatch` runs its samples at tt, and the project's own row `detect_corners` runs the same deck at the three corners. Both fail at tt, and `detect_corners` also at ss_cold, by more than ten times the bound. They stay in `signoff/pending` with their best figures, -12 395 ppm and -11 254 ppm. In the closed loop the same boundary did not stop the loop model from locking within 1000 ppm, since the reversals alternate about it, so the rows and the loop judge different things.
 
 ## Layout
 
