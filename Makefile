@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)/src
 
 CELLS := xo_amp xo_vco xo_bias xo_clk xo_zpd logic_inv logic_nand2 logic_nor2 logic_tinv logic_tgate logic_dffr
 
-.PHONY: setup layout netlist signoff test check-guard demo pytest plain-start clean run-pytest run-check-guard run-signoff
+.PHONY: setup layout netlist signoff test check-guard demo pytest plain-start detect-corners clean run-pytest run-check-guard run-signoff
 
 # Install the Python packages that the project imports
 setup:
@@ -53,6 +53,12 @@ demo: setup layout netlist
 plain-start: setup layout
 	signoff extract signoff/xo.toml xo_amp
 	$(PYTHON) -m hadris.plain_start build/extracted/xo_amp.spice tt ss_cold ff_hot --regrowth doc/plain_regrowth.csv
+
+# Run the detect deck at the three corners without mismatch, outside CI
+detect-corners: setup layout netlist
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/xo.toml detect --corner $$corner --at mismatch_off=0 || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -17,7 +17,7 @@ Two commands do all the work:
 | `make demo` | builds the layout and the netlist of every cell and runs the core amplifier's benches and the bias's operating point at the typical corner, printing the figures |
 | `make test` | builds every layout and netlist from source, then runs pytest, the guard-ring check and `signoff run signoff/xo.toml` whole side by side, and prints `signoff/pending` |
 
-Other targets are `make layout` (GDS into `build/gds`), `make netlist` (SPICE into `build/netlist`), and `make pytest`, `make check-guard` and `make signoff`, each of which builds what it needs first. `make test` runs the three side by side because pytest keeps one core busy while the sign-off spreads its simulations over the cores it is given, so their lines interleave in its output. `make plain-start` extracts `xo_amp` and runs its full plain start for 3 ms at tt, ss_cold and ff_hot, which takes about three quarters of an hour on three cores and is not part of CI. It writes the regrowth table `doc/plain_regrowth.csv` that the loop model reads, and `doc/xo_amp.md` gives its figures.
+Other targets are `make layout` (GDS into `build/gds`), `make netlist` (SPICE into `build/netlist`), and `make pytest`, `make check-guard` and `make signoff`, each of which builds what it needs first. `make test` runs the three side by side because pytest keeps one core busy while the sign-off spreads its simulations over the cores it is given, so their lines interleave in its output. `make plain-start` extracts `xo_amp` and runs its full plain start for 3 ms at tt, ss_cold and ff_hot, which takes about three quarters of an hour on three cores and is not part of CI. It writes the regrowth table `doc/plain_regrowth.csv` that the loop model reads, and `doc/xo_amp.md` gives its figures. `make detect-corners` runs the `detect` deck at tt, ss_cold and ff_hot without mismatch through `signoff sim`, about 12 minutes on one core, also outside CI, and `doc/xo_zpd.md` gives its figures.
 
 Every bench run writes its deck, log and `.spiceinit` into a fresh folder under `build/bench`, named after the bench and corner with a random ending, for example `build/bench/amp_op-tt-k2x9f1ab`. `python3 -m hadris.bench` prints that folder after the figures, and a failed run names it in its error. Two runs of one bench at one corner can thus run at once. `hadris.cost` keeps its runs the same way under `build/cost`. The folders stay until `make clean`.
 

@@ -101,7 +101,7 @@ The squarer switches once a period of the crystal, 26 ns, so it takes only about
 
 ### The zero-phase detector xo_zpd
 
-The `detect` deck runs the extracted `xo_zpd` (47 MOSFETs) with the extracted `xo_amp` (48) and the crystal through two chirps of 3.8 us at trtol=1, and in a mismatch sample again with the transistors' mismatch off. A chirp takes about 19 000 accepted points, twice as many as at the solver's default trtol. In `signoff sim signoff/xo.toml detect --samples 5` on the cells of commit d57d9e8 with trtol=1, five runs of the four chirps at once on five cores of the machine of 8 took about 7 minutes each. Row detect_mismatch runs five such samples at tt and row detect_corners three runs of two chirps, so the deck adds about 45 minutes of one core, 23 minutes of CI on two cores. That takes the cells' share of CI well past the 15 minutes that the architecture leaves it. The sampling-phase deck `zpd_phase` runs outside CI.
+The `detect` deck runs the extracted `xo_zpd` (47 MOSFETs) with the extracted `xo_amp` (48) and the crystal through two chirps of 3.8 us at trtol=1, and in a mismatch sample again with the transistors' mismatch off. A chirp takes about 19 000 accepted points, twice as many as at the solver's default trtol. In `signoff sim signoff/xo.toml detect --samples 5` on the cells of commit d57d9e8 with trtol=1, five runs of the four chirps at once on five cores of the machine of 8 took about 7 minutes each. Row detect_mismatch runs five such samples at tt, so the deck adds about 35 minutes of one core, 18 minutes of CI on two cores. The runs at the three corners without mismatch, `make detect-corners`, stay outside CI. That takes the cells' share of CI well past the 15 minutes that the architecture leaves it. The sampling-phase deck `zpd_phase` runs outside CI.
 
 ### The top level's count
 

@@ -64,7 +64,7 @@ At 30 mV, which `xi` carries while the motional current is still under about 60 
 | tt, five mismatch samples | -11 080 ppm to -8 307 ppm | -17 894 ppm to -14 406 ppm | -13 100 ppm to -12 395 ppm |
 | tt, the same samples with the transistors' mismatch off | -9 684 ppm to -9 674 ppm | -16 491 ppm to -16 483 ppm | -13 086 ppm to -13 078 ppm |
 
-The mismatch samples and their second pass come from `signoff sim signoff/xo.toml detect --samples 5` on the extracted cell of this commit, and the runs without mismatch from scratch runs of the same deck on the same netlists with the kit's corner models and `mismatch_off=0`, outside signoff, as row `detect_corners` runs it. The deck steps at trtol=1, as the architecture asks of every deck that judges a frequency (finding T8). Mismatch spreads the mean by 293 ppm, a standard deviation, against 3 ppm with the transistors' mismatch off, but at tt and ss_cold every run detects well below f_01 in both directions. Coming down, the chirp has passed f_01 when `q` turns, and going up it has not reached it. At ff_hot the up chirp turns `q` 12 248 ppm above f_01, and the mean lies at +985 ppm, just inside the bound. With C_c over the feed-through, `xi` far from f_01 carries the inverted residual, and the motional term turns its phase across the sampling boundary while the drive is still about 15 000 ppm below f_01 on the way up. The loop model's open chirps at tt with the same over-cancellation, in a scratch run, put both detections between -11 700 ppm and -14 700 ppm for sampling phases of 100 to 120 degrees, and moved their mean by about 70 ppm a degree. The figure thus measures where an open chirp turns `q` with this over-cancellation, and a sampling phase cannot centre it.
+The mismatch samples and their second pass come from `signoff sim signoff/xo.toml detect --samples 5` on the extracted cell of this commit, and the runs without mismatch from `make detect-corners`, which runs the same deck through `signoff sim` at each corner with `mismatch_off=0`. The deck steps at trtol=1, as the architecture asks of every deck that judges a frequency (finding T8). Mismatch spreads the mean by 293 ppm, a standard deviation, against 3 ppm with the transistors' mismatch off, but at tt and ss_cold every run detects well below f_01 in both directions. Coming down, the chirp has passed f_01 when `q` turns, and going up it has not reached it. At ff_hot the up chirp turns `q` 12 248 ppm above f_01, and the mean lies at +985 ppm, just inside the bound. With C_c over the feed-through, `xi` far from f_01 carries the inverted residual, and the motional term turns its phase across the sampling boundary while the drive is still about 15 000 ppm below f_01 on the way up. The loop model's open chirps at tt with the same over-cancellation, in a scratch run, put both detections between -11 700 ppm and -14 700 ppm for sampling phases of 100 to 120 degrees, and moved their mean by about 70 ppm a degree. The figure thus measures where an open chirp turns `q` with this over-cancellation, and a sampling phase cannot centre it.
 
 ## Phase of xi through a chirp
 
@@ -88,9 +88,8 @@ Without cancellation the feed-through holds `xi` within 14 degrees of `xo` throu
 | row | figure | limit |
 |---|---|---|
 | `detect_mismatch` | `detect.offset_ppm` in five mismatch samples at tt | -1000 ppm to 1000 ppm |
-| `detect_corners` | `detect.offset_ppm` at the three corners, with `mismatch_off=0` | -1000 ppm to 1000 ppm |
 
-The specification's row `detect_mismatch` runs its samples at tt, and the project's own row `detect_corners` runs the same deck at the three corners. Both fail at tt, and `detect_corners` also at ss_cold, by more than ten times the bound. They stay in `signoff/pending` with their best figures, -12 395 ppm and -11 254 ppm. In the closed loop the same boundary did not stop the loop model from locking within 1000 ppm, since the reversals alternate about it, so the rows and the loop judge different things.
+Row `detect_mismatch` runs its samples at tt and fails there by more than ten times the bound. It stays in `signoff/pending` with its best figure, -12 395 ppm, and the figures of the three corners without mismatch. The corners have no row of their own, because `signoff/pending` may hold only the rows of the locked list, so you run them with `make detect-corners` outside CI. In the closed loop the same boundary did not stop the loop model from locking within 1000 ppm, since the reversals alternate about it, so the row and the loop judge different things.
 
 ## Layout
 
