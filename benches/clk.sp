@@ -17,10 +17,11 @@ fclk bench nd vsense 0.2
 xnd nd nd 0 0 sg13_lv_nmos w=0.5u l=8u ng=1 m=2
 xno ib_clk nd 0 0 sg13_lv_nmos w=0.5u l=8u ng=1 m=2
 
-* Drive of xi at 38.4 MHz with the steady swing of the extracted xo_amp
-* amp_swing gave 0.700 V, 0.629 V and 0.772 V peak to peak on xi at tt,
-* ss_cold and ff_hot around a mean of 0.28 V. The corner is told by its
-* supply, so the deck takes no supply of its own choosing.
+* Drive of xi at 38.4 MHz with the swing of the extracted xo_amp at the end
+* of a 40 us amp_swing run, 0.700 V, 0.629 V and 0.772 V peak to peak on xi
+* at tt, ss_cold and ff_hot around a mean of 0.28 V. At ff_hot the amplitude
+* still grows at that time, so its swing is not a steady one. The corner is
+* told by its supply, so the deck takes no supply of its own choosing.
 .param swing={vdd < 1.14 ? 0.3145 : (vdd > 1.26 ? 0.386 : 0.350)}
 .param frequency=38.4e6
 vxi xi 0 dc 0.28 ac 1 sin(0.28 {swing} {frequency})
@@ -59,7 +60,7 @@ let g_ac_us = real(-i(vxi)) * 1e6
 let atten = mag(v(xclk.g1))
 print c_ac_ff g_ac_us atten
 
-* Steady drive: duty cycle and supply current over whole periods
+* Duty cycle and supply current at the drive swing over whole periods
 tran 0.05n $&t_run 0 0.05n
 meas tran t_a when v(clk_out)=$&half_vdd rise=$&first
 let last = first + count
@@ -71,7 +72,7 @@ meas tran charge integ i(vdd) from=$&t_a to=$&t_b
 let idd_ua = -charge / (t_b - t_a) * 1e6
 print period_ns duty_pct idd_ua
 
-* Input capacitance and conductance under the steady drive, from the
+* Input capacitance and conductance at the drive swing, from the
 * fundamentals of v(xi) and of the current that the cell draws from it over
 * the same whole periods. The integrals against cos and sin give the phasor's
 * real part and the negative of its imaginary part.
@@ -90,7 +91,7 @@ let c_in_ff = (i_re * v_im - i_im * v_re) / v_squared / (2 * pi * $&frequency) *
 let g_in_us = (i_re * v_re + i_im * v_im) / v_squared * 1e6
 print c_in_ff g_in_us
 
-* Least swing that still squares, by halving between no drive and the steady swing
+* Least swing that still squares, by halving between no drive and the drive swing
 * A swing squares when clk_out crosses half the supply on the way up once in
 * each input period of the window and reaches below 10% and above 90% of it.
 * Each run makes a plot of its own, so the bounds are kept as variables.

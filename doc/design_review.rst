@@ -8,11 +8,12 @@ Findings S1 to S4 come from a second review of the plan and the specification.
 Findings T1 to T5 come from the review of the revised top level, read after
 the core amplifier landed. Findings T6 to T9 come from the review of the
 injection target and the top-level budget, and T10 to T12 from the review of
-feed-through cancellation. Where a later finding replaced the fix of an
-earlier one, the earlier row gives the fix that the design has now and names
-the later finding. Where the covering test or run belongs to a cell that is
-not built yet, the row names that cell, and the cell's row in
-``signoff/pending`` stays open until it is built.
+feed-through cancellation. U1 comes from a run of the built cells together at
+ff_hot. Where a later finding replaced the fix of an earlier one, the earlier
+row gives the fix that the design has now and names the later finding. Where
+the covering test or run belongs to a cell that is not built yet, the row
+names that cell, and the cell's row in ``signoff/pending`` stays open until it
+is built.
 
 Findings
 --------
@@ -326,6 +327,12 @@ Findings
        C_c.
      - The passive copy's test, ``detect`` and ``lock_shift``, none built
        yet.
+   * - U1
+     - At ff_hot the mean current of MP grows with the swing, so the
+       amplitude does not settle and the built cells pass 200 uA.
+     - high
+     - None yet. Row idd_corners stays in ``signoff/pending``.
+     - The ``steady`` bench with ``xo_top``, not built.
 
 Second review, case by case
 ---------------------------

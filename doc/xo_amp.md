@@ -2,7 +2,7 @@
 
 `xo_amp` is the amplifier that sustains the 38.4 MHz Pierce oscillation once start-up is over. An NMOS transconductor MN drives `xo` from `xi`, and its load is a PMOS current source MP whose gate `pg` is AC-coupled to `xi` by CC, so that both devices add transconductance. Two triode NMOS in series, MRF1 and MRF2, feed `xo` back to `xi` and set the DC point of both nodes. The load capacitors are MIM arrays in the cell and take the paper's names, CL1 on `xo` (V_XO+, the node that the injection buffer will drive) and CL2 on `xi` (V_XO-).
 
-MP mirrors a reference device MR whose gate is the same node `pg`. With a plain diode mirror, the swing on `pg` in oscillation raises the mean current of MP to more than three times its bias. Here MR sees the same AC swing as MP. Its drain `ib` is filtered by CF, and the triode PMOS MRB returns that drain to `pg`. The loop through MR, CF and MRB therefore holds the mean current of MR at the reference, and the mean current of MP stays near its bias (see the swing study below).
+MP mirrors a reference device MR whose gate is the same node `pg`. With a plain diode mirror, the swing on `pg` in oscillation raises the mean current of MP to more than three times its bias. Here MR sees the same AC swing as MP. Its drain `ib` is filtered by CF, and the triode PMOS MRB returns that drain to `pg`. The loop through MR, CF and MRB therefore holds the mean current of MR at the reference, and the mean current of MP stays near its bias at tt (see the swing study below). At ff_hot the mean current of MP rises with the swing and the amplitude does not settle.
 
 ## Ports
 

@@ -32,7 +32,7 @@ The subcircuit is `.subckt xo_clk xi ready ib_clk clk_out vdd vss`, in that orde
 
 ## Figures
 
-These figures come from `signoff sim signoff/xo.toml clk` at each corner on the extracted cell of commit c969ce0. `xi` is driven at 38.4 MHz about 0.28 V with the steady swing of the extracted `xo_amp` at that corner, from `python3 -m hadris.bench amp_swing CORNER --netlist build/extracted/xo_amp.spice` in a scratch run, and `ib_clk` is sunk at a fifth of the bench reference of the amplifier's decks.
+These figures come from `signoff sim signoff/xo.toml clk` at each corner on the extracted cell of commit c969ce0. `xi` is driven at 38.4 MHz about 0.28 V with the swing that the extracted `xo_amp` reached at that corner at the end of a 40 us scratch run of `python3 -m hadris.bench amp_swing CORNER --netlist build/extracted/xo_amp.spice`, and `ib_clk` is sunk at a fifth of the bench reference of the amplifier's decks. At ff_hot that swing is not a steady one, because the amplitude there still grows at the end of the run.
 
 | figure | tt | ss_cold | ff_hot | row |
 |---|---|---|---|---|
@@ -40,15 +40,15 @@ These figures come from `signoff sim signoff/xo.toml clk` at each corner on the 
 | duty cycle of `clk_out` | 47.5% | 55.4% | 45.2% | 40% to 60% |
 | supply current, starve diode included | 12.0 uA | 7.1 uA | 17.6 uA | 15 uA, 10 uA, 20 uA |
 | least swing on `xi` that still squares, peak | 77 mV | 54 mV | 90 mV | |
-| steady swing over the least swing | 4.6 | 5.8 | 4.3 | at least 2 |
-| capacitance added to `xi` under the steady drive | 24.3 fF | 22.4 fF | 24.8 fF | |
+| drive swing over the least swing | 4.6 | 5.8 | 4.3 | at least 2 |
+| capacitance added to `xi` under the drive | 24.3 fF | 22.4 fF | 24.8 fF | |
 | supply current with `ready` low | 1.6 nA | 0.12 nA | 26 nA | at most 1000 nA |
 
-The duty cycle spreads by 10 points over the corners, because the starved stage rises more slowly against its fall at ss_cold. The least swing is found by halving six times between no drive and the steady swing, so it is known to within a sixty-fourth of the steady swing.
+The duty cycle spreads by 10 points over the corners, because the starved stage rises more slowly against its fall at ss_cold. The least swing is found by halving six times between no drive and the drive swing, so it is known to within a sixty-fourth of the drive swing.
 
 ## Load on the crystal
 
-The squarer adds about 25 fF to `xi` under the steady drive, and a conductance of 1.2 uS to 1.7 uS. The capacitance is CC in series with the first stage, whose gain multiplies its gate-drain capacitance, and with the wiring of `g1`. The small-signal figure at the operating point is about 4 fF higher. The amplifier's CL2 is twelve MIM units of 20 um, about 0.6 pF each, and `xi` carries 7.5 pF to 8.9 pF in all over the corners. The squarer's share is about 4% of one unit, so CL2 keeps all twelve units when the two cells are joined in `xo_top`, since taking one away would move CL2 by 25 times what the squarer adds. Equation (5) moves by under 1 ppm.
+The squarer adds about 25 fF to `xi` under the drive of the figures above, and a conductance of 1.2 uS to 1.7 uS. The capacitance is CC in series with the first stage, whose gain multiplies its gate-drain capacitance, and with the wiring of `g1`. The small-signal figure at the operating point is about 4 fF higher. The amplifier's CL2 is twelve MIM units of 20 um, about 0.6 pF each, and `xi` carries 7.5 pF to 8.9 pF in all over the corners. The squarer's share is about 4% of one unit, so CL2 keeps all twelve units when the two cells are joined in `xo_top`, since taking one away would move CL2 by 25 times what the squarer adds. Equation (5) moves by under 1 ppm.
 
 In a scratch run of `amp_negres` on the extracted `xo_amp`, with 25 fF and 690 kohm, AC-coupled, added to `xi` alone, the safety factor fell by 0.27% at each corner, from 4.742 to 4.730 at tt, from 4.131 to 4.121 at ss_cold and from 5.284 to 5.270 at ff_hot. The wiring between the two cells in `xo_top` adds to this, and the top level's `negres` bench decides.
 
